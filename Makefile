@@ -13,9 +13,11 @@ all: cosim
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/brv_sequencer.sv rtl/brv_sequencer_cosim.sv
+$(COSIM): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv rtl/brv_sequencer_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen ../../rtl/brv_sequencer_cosim.sv ../../rtl/brv_sequencer.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	# vlnggen names the library after its first .v argument
+	ln -s ../../rtl/brv_sequencer_cosim.sv build/cosim/brv_sequencer_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module brv_sequencer_cosim -Wall ../../rtl/brv_clock_gate.sv ../../rtl/brv_sequencer.sv brv_sequencer_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f $@
 
 tables:

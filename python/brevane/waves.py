@@ -7,26 +7,34 @@ class WaveError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Read a wrdata file of len(names) vectors into a dict of arrays, with 'time' from the first scale column.
-
-    wrdata writes a scale column before every vector, so a file of n vectors has 2n columns.
-    """
+def read_columns(path):
+    """Time and the vectors of a plain wrdata file, which writes a scale column before every vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveError(f"{path}: cannot read ({error})") from None
-    if data.shape[1] != 2 * len(names):
-        raise WaveError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {len(names)} vectors")
-    if data.shape[0] < 3:
-        raise WaveError(f"{path}: only {data.shape[0]} points")
+    rows, columns = data.shape
+    if columns < 2 or columns % 2:
+        raise WaveError(f"{path}: {columns} columns, expected pairs of scale and value")
+    if rows < 3:
+        raise WaveError(f"{path}: only {rows} points")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: holds values that are not finite")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0) or np.any(data[:, 0::2] != time[:, None]):
-        raise WaveError(f"{path}: the time columns disagree or run backwards")
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise WaveError(f"{path}: the time columns disagree")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError(f"{path}: time does not increase")
+    return time, data[:, 1::2]
+
+
+def read_wrdata(path, names):
+    """A wrdata file of len(names) vectors as a dict of arrays, with 'time' as well."""
+    time, vectors = read_columns(path)
+    if vectors.shape[1] != len(names):
+        raise WaveError(f"{path}: {vectors.shape[1]} vectors, expected {len(names)}")
     waves = {"time": time}
-    waves.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
+    waves.update({name: vectors[:, index] for index, name in enumerate(names)})
     return waves
 
 

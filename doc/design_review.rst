@@ -1,0 +1,78 @@
+Design review findings
+======================
+
+The plan of the macro was reviewed before design work started. Each finding below was worked through a
+concrete case, and the plan was changed before any block was sized. The last column names the bench, row
+or test of this project that now covers the finding. A finding whose covering run is not built yet says so,
+and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An 800 MHz phase clock with about 25 flip-flops clocked every phase costs 500 to 660 uW in the
+       sequencer alone, and d_cosim draws no supply current, so ``read_power`` would never see it.
+     - high
+     - 400 MHz phase clock with half-period events on falling edges, capture registers loaded once per
+       access through a clock gate, sequencer gated off while CEN is high, flow power report added to
+       the datasheet's power.
+     - ``read_power`` (macro_pattern at tt) covers the transistors. The flow's power report is not built
+       yet (pending ``sequencer_flow``).
+   * - R2
+     - Reading a stored 1 at fs_hot with PD_B 2.0/0.45 lifts node B to about 0.18 V against a trip
+       point near 0.35 V, so the stored-1 lobe falls under 50 mV at mean minus 3 sigma.
+     - high
+     - PD_B 4.0/0.45, PD_A 0.40/0.30, PU_A 0.60/0.40. Writes of 1 rechecked after the change.
+     - ``read_snm_1`` (snm, 30 samples at five corners). Writes of both values over the opposite value in
+       ``full_pattern`` and ``macro_access`` at every corner.
+   * - R3
+     - With ISO opened before SAE the StrongARM gates float, and charge sharing as the tail turns on leaves
+       the pair only 0.2 to 0.35 of the split.
+     - high
+     - SAE rises while the isolation pair conducts and ISO opens one buffer delay later. C_BL and C_BLB
+       balanced within 2 %. Offset budgeted at the bitlines.
+     - ``sense_offset_sigma`` (sense path with the control driver's order and balanced loads, five
+       corners) and ``bitline_split``.
+   * - R4
+     - ADDR_Q and WLEN switch on one edge and the complement predecode lines lag by one inverter, so on a
+       step from word 0 to word 15 every row NOR rises for a moment.
+     - medium
+     - WLEN reaches the row NOR through a replica of the predecoder path plus one inverter.
+     - ``macro_access``: address steps 0 to 15, 15 to 0, 5 to 10 and 10 to 5 in reads and writes, with the
+       peak of every unselected wordline printed.
+   * - R5
+     - Capture registers that load only on phase 0 stay unknown after RST_N. Verilator starts them at 0 and
+       hides it.
+     - medium
+     - RST_N clears every register, and each output's value after reset is stated.
+     - ``macro_access`` starts with a read of word 15 after reset. The Icarus reset test
+       (``sequencer_reset``) is not built yet (pending ``sequencer_benches``).
+   * - R6
+     - The first CPU estimate of CI came to 266 CPU minutes against 240.
+     - medium
+     - Planted faults aim at short rows, the offset is found by bisection in one run a sample, and the
+       plan carries a CPU table that counts faults.
+     - The CPU time of each bench is recorded in the README from a whole sign-off run on 8 cores.
+   * - R7
+     - C_BL was taken as 20 fF and the sense window from WL at 50 %, so the 3.8 uA read current gave about
+       90 mV, not the 150 mV target.
+     - medium
+     - C_BL 30 fF, window 0.6 ns, stored-0 read current target 8 uA at ss_cold, split target 160 mV.
+     - ``bitline_split`` (macro_access at ss_cold, 1.14 V), and ``make size`` for the read current.
+   * - R8
+     - The SAE path was budgeted as 0.35 ns including the decision, which leaves the latch under 75 ps.
+     - low
+     - Separate budgets for the bridge and buffer chain (0.30 ns) and the decision (0.25 ns).
+     - ``access_time`` and ``access_time_stretch`` (macro_access).
+   * - R9
+     - The power budget assumed 0.3 V of bitline swing, while at tt a bitline open for 1.25 ns swings
+       about 0.9 V.
+     - low
+     - WLEN falls at SAE, and the budget counts swings up to 0.9 V on 30 fF.
+     - ``read_power``.

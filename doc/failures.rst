@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a block that did not work as first built, with the cause and the fix. Figures are from the
+schematic, at the corner named.
+
+Bit cell
+--------
+
+Stored-1 lobe lost with lv fast and hv slow
+   With sg13_lv at ff and sg13_hv at ss, 1.14 V and 85 C, the stored-1 read SNM of the first-cut cell was
+   17.8 mV nominal and -10 mV at mean minus 3 sigma over 30 samples. The A-side inverter tripped near
+   0.28 V while the fast lv PG_B lifted node B to 0.18 V, and in weak inversion the PD_A to PU_A ratio moves
+   the trip point only logarithmically. PD_A was taken to minimum length (0.20/0.13), whose halo threshold
+   lifts the trip point, and PG_B was made long and narrow (0.20/0.50). The case now gives 95 mV at mean
+   minus 3 sigma, and it is kept as the rows ``read_snm_*_lvfast`` and ``read_snm_*_lvslow``.
+
+A longer PD_A lowered the trip point
+   The plan lengthened PD_A to raise the A-side trip point. In the kit's models the threshold falls as the
+   length grows (reverse short-channel effect), so 0.20/0.50 gave 27.7 mV against 75.6 mV for 0.20/0.13 at
+   the skewed corner. PD_A is at minimum length.
+
+Minimum-width PG_B read worse than 0.20 um
+   A 0.15 um PG_B gave a smaller stored-1 lobe than 0.20 um (37.6 against 40.7 mV), from narrow-width
+   effects. PG_B is weakened by length instead.
+
+Weak PG_B slowed the write of 1
+   After the resize, a write of 1 took 1032 ps with lv fast and hv slow at 85 C, because node B is pulled
+   down through the weak PG_B and node A then rises through the hv PU_A into the PD_B gate. PU_B has no
+   effect on the stored-1 lobe, so it was made weak (0.15/0.20), PD_B went from 4.0 to 2.5 um and PU_A
+   from 0.60 to 0.90 um. The worst write of 1 is now 553 ps.
+
+A vanished lobe read as 0 mV
+   The SNM measurement first reported a vanished lobe as about 0 mV, because both curves meet near the rail
+   corner. The lobes are now split at the metastable crossing, and a lobe that is not there reads as minus
+   its narrowest gap.
+
+Column
+------
+
+Bitline balance lost after the cell resize
+   The narrower PG_B put less drain junction on BLB, and C_BLB fell 3.7 % below C_BL at every corner. The
+   balance device at the column foot was widened from 10.0 to 13.4 um, which gives 0.17 % or less at all
+   five corners (``bitline_balance``).
+
+Offset followed the last value read
+   The SR latch loaded the two StrongARM outputs unequally, depending on the state it held, and the offset
+   stayed beyond -40 mV at tt. An inverter of equal size on each latch output now isolates the SR latch.
+
+Offset sigma of 17.7 mV
+   With a 4.0/0.5 input pair and a 4.0/0.13 tail the pair ran at a high overdrive, so the mismatch of the
+   1.0/0.13 latch NMOS reached the bitlines almost unattenuated. An 8.0/0.25 pair, a 1.0/0.13 tail and
+   2.0/0.4 latch NMOS gave 6.9 mV at tt.
+
+Long latch PMOS gave a false offset
+   With 1.0/0.4 latch PMOS both outputs hung near 0.5 V for hundreds of picoseconds, both SR inputs fell,
+   and the latch read that as a 0 (5.5 mV of systematic offset). The latch PMOS are 1.5/0.13.
+
+Read data changed the bitline load
+   The first write driver gated its pull-downs from D alone, so during reads one bitline saw the floating
+   footer node through an on NMOS. The pull-down gates are now WDEN and D, and WDEN and not D, from NOR
+   gates, and both are low while WDEN is low.
+
+Decoder and drivers
+-------------------
+
+CLK to WL of 0.80 ns at ss_cold
+   The replica NAND's 1.0 um PMOS took 157 ps to pull up its 28 fF, and the extra inverter took 160 ps into
+   60 fF of NOR inputs. The predecoder NANDs and their replica copies went to N 2.0 and P 3.0, the address
+   buffers to 2/4, the extra inverter to N 6.0 and the wordline driver's output PMOS to 7.2 um, which gives
+   0.554 ns.
+
+Reads with falling address bits were slower
+   The selected line's series NMOS pull-down finished close to the WLEN_B fall, and the replica copies only
+   the pull-up edge. Widening the NAND NMOS from 1.5 to 2.0 um brought every read within 8 ps.
+
+ISO came 335 ps after SAE at ss_cold
+   The SAE line took 160 ps from 20 to 80 %, and the NAND that gates ISO needs SAE well above half. The SAE
+   driver went to P 14 um behind a 2/3 input inverter, which gives ISO_B 176 ps and ISO 241 ps after SAE.
+
+Sequencer
+---------
+
+Capture registers unknown after a power-up reset
+   The capture registers are clocked through a clock gate, so they reset only on an RST_N edge. Icarus left
+   20 outputs unknown when RST_N started low. Both clock gates are open while RST_N is low.
+
+d_cosim added 1 ns to every sequencer output
+   Without a ``delay`` parameter the d_cosim model delays its outputs by 1 ns, which would have added a
+   nanosecond to the access time. The macro benches set it to 1 ps and give the bridges 50 ps edges and delays.

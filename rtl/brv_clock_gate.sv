@@ -1,0 +1,14 @@
+module brv_clock_gate (
+  input  logic CLK,
+  input  logic EN,
+  output logic GCLK
+);
+  logic enable_latched;
+
+  // transparent while CLK is low, so EN is held through the high phase
+  always_latch begin
+    if (!CLK) enable_latched = EN;
+  end
+
+  assign GCLK = CLK & enable_latched;
+endmodule

@@ -1,0 +1,38 @@
+.subckt brv_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N ISO ISO_B SAE WDEN D DOUT VDD VSS
+
+* array, row 0 nearest the periphery
+XCELL0 BL BLB WL0 VDD VSS brv_bitcell
+XCELL1 BL BLB WL1 VDD VSS brv_bitcell
+XCELL2 BL BLB WL2 VDD VSS brv_bitcell
+XCELL3 BL BLB WL3 VDD VSS brv_bitcell
+XCELL4 BL BLB WL4 VDD VSS brv_bitcell
+XCELL5 BL BLB WL5 VDD VSS brv_bitcell
+XCELL6 BL BLB WL6 VDD VSS brv_bitcell
+XCELL7 BL BLB WL7 VDD VSS brv_bitcell
+XCELL8 BL BLB WL8 VDD VSS brv_bitcell
+XCELL9 BL BLB WL9 VDD VSS brv_bitcell
+XCELL10 BL BLB WL10 VDD VSS brv_bitcell
+XCELL11 BL BLB WL11 VDD VSS brv_bitcell
+XCELL12 BL BLB WL12 VDD VSS brv_bitcell
+XCELL13 BL BLB WL13 VDD VSS brv_bitcell
+XCELL14 BL BLB WL14 VDD VSS brv_bitcell
+XCELL15 BL BLB WL15 VDD VSS brv_bitcell
+
+* bitline wire: metal2 at 0.2 um, about 73 aF/um to substrate (the kit's Magic extraction rules: 18.2 aF/um2
+* area, 34.8 aF/um fringe) and about 50 aF/um to each neighbour, so 0.17 fF/um over 16 cell
+* pitches of 2.5 um and 20 um through the periphery
+XCW_BL BL VSS cparasitic c=6.8f
+XCW_BLB BLB VSS cparasitic c=6.8f
+XCP_BL BL VSS cparasitic c=3.4f
+XCP_BLB BLB VSS cparasitic c=3.4f
+
+* balance: 16 hv pg_a drains on bl against 16 lv pg_b drains on blb, sized with the column_balance bench at tt
+* to bring c_blb within 0.2 % of c_bl with the bitlines at vdd; gate and source at vss keep it off
+XMN_BAL BLB VSS VSS VSS sg13_hv_nmos w=13.4u l=0.45u ng=8
+
+* periphery
+XPRE PRE_N BL BLB VDD brv_precharge
+XWD WDEN D BL BLB VDD VSS brv_write_driver
+XISO ISO ISO_B BL BLB SA_P SA_N VDD VSS brv_isolation
+XSA SAE SA_P SA_N DOUT VDD VSS brv_sense_amp
+.ends

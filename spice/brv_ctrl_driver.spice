@@ -1,0 +1,161 @@
+.subckt brv_ctrl_driver PRE_N_IN WLEN_IN ISO_IN SAE_IN WDEN_IN A0_IN A1_IN A2_IN A3_IN
++ D0_IN D1_IN D2_IN D3_IN D4_IN D5_IN D6_IN D7_IN D8_IN D9_IN D10_IN D11_IN D12_IN D13_IN D14_IN D15_IN
++ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN_B
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
+
+* precharge line, 48 pmos gates across 16 columns
+XMN_PI PRE_N_X PRE_N_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter, fan-out 5 into the line driver
+XMP_PI PRE_N_X PRE_N_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_PO PRE_N PRE_N_X VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 80 fF line, precharge turns on within 0.1 ns
+XMP_PO PRE_N PRE_N_X VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
+
+* sense enable line, 16 strongarm tails
+XMN_SI SAE_X SAE_IN VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ input inverter, fan-out 5 into the line driver
+XMP_SI SAE_X SAE_IN VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 150 fF of tails and wire
+XMP_SO SAE SAE_X VDD VDD sg13_lv_pmos w=14.0u l=0.13u ng=7 $ sharp rising edge, the tails switch together
+
+* isolation pair. ISO is gated by SAE at the line, so the pair opens only after every
+* tail has started to conduct, whatever the skew between the two bridge outputs.
+XMN_II ISO_X ISO_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter
+XMP_II ISO_X ISO_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_IT ISO_T ISO_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_IT ISO_T ISO_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_IGA ISO_G ISO_T ISO_GS VSS sg13_lv_nmos w=3.0u l=0.13u $ gate of ISO and SAE, falls fast
+XMN_IGB ISO_GS SAE VSS VSS sg13_lv_nmos w=3.0u l=0.13u $ about 5 fF on the sae line
+XMP_IGA ISO_G ISO_T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMP_IGB ISO_G SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_IB1 ISO_B1 ISO_G VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ iso_b branch, two stages
+XMP_IB1 ISO_B1 ISO_G VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMN_IB2 ISO_B ISO_B1 VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 32 nmos pass gates and wire
+XMP_IB2 ISO_B ISO_B1 VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
+XMN_IS1 ISO_S1 ISO_G VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ iso branch, three lighter stages to track iso_b
+XMP_IS1 ISO_S1 ISO_G VDD VDD sg13_lv_pmos w=1.4u l=0.13u
+XMN_IS2 ISO_S2 ISO_S1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XMP_IS2 ISO_S2 ISO_S1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_IS3 ISO ISO_S2 VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 32 pmos pass gates and wire
+XMP_IS3 ISO ISO_S2 VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4
+
+* write enable line, 16 write drivers
+XMN_WI WDEN_X WDEN_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter
+XMP_WI WDEN_X WDEN_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_WO WDEN WDEN_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ 85 fF line
+XMP_WO WDEN WDEN_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+
+* address lines, each into one inverter and two nand inputs of the predecoder
+XMN_A0I A0_X A0_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter, copied in the wlen replica
+XMP_A0I A0_X A0_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_A0O A0 A0_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ address buffer, fan-out 2 into the predecoder, copied in the wlen replica
+XMP_A0O A0 A0_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_A1I A1_X A1_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XMP_A1I A1_X A1_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_A1O A1 A1_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMP_A1O A1 A1_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_A2I A2_X A2_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XMP_A2I A2_X A2_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_A2O A2 A2_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMP_A2O A2 A2_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_A3I A3_X A3_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XMP_A3I A3_X A3_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_A3O A3 A3_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMP_A3O A3 A3_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+
+* wlen replica: input inverter and address buffer, then the decoder's complement
+* inverter and predecoder nand with their loads
+XMN_RI REP_X WLEN_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XMP_RI REP_X WLEN_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_RA REP_A REP_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
+XMP_RA REP_A REP_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_RC REP_C REP_A VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XMP_RC REP_C REP_A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_RL1 VSS REP_A VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ dummy nand inputs on the address line
+XMP_RL1 VDD REP_A VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMN_RL2 VSS REP_A VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XMP_RL2 VDD REP_A VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMN_RL3 VSS REP_C VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ dummy nand input on the complement line
+XMP_RL3 VDD REP_C VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMN_RNA REP_P VDD REP_S VSS sg13_lv_nmos w=2.0u l=0.13u $ predecoder nand copy, late input at the bottom
+XMN_RNB REP_S REP_C VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XMP_RNA REP_P VDD VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMP_RNB REP_P REP_C VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XC_RP REP_P VSS cparasitic c=4f $ same wire as a predecoded line
+XMN_RR1 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ four dummy row nor inputs, as on a predecoded line
+XMP_RR1 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_RR2 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMP_RR2 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_RR3 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMP_RR3 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMN_RR4 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMP_RR4 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+
+* the extra inverter, which also drives the 16 row nor inputs
+XMN_RO WLEN_B REP_P VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3 $ 60 fF of row gates and wire, falls to enable
+XMP_RO WLEN_B REP_P VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ rises at the end of the pulse, not timing critical
+
+* write data, one write driver each
+XMN_D0I D0_X D0_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter of every data bit
+XMP_D0I D0_X D0_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D0O D0 D0_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ data buffer, one write driver input
+XMP_D0O D0 D0_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D1I D1_X D1_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D1I D1_X D1_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D1O D1 D1_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D1O D1 D1_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D2I D2_X D2_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D2I D2_X D2_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D2O D2 D2_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D2O D2 D2_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D3I D3_X D3_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D3I D3_X D3_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D3O D3 D3_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D3O D3 D3_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D4I D4_X D4_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D4I D4_X D4_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D4O D4 D4_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D4O D4 D4_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D5I D5_X D5_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D5I D5_X D5_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D5O D5 D5_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D5O D5 D5_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D6I D6_X D6_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D6I D6_X D6_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D6O D6 D6_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D6O D6 D6_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D7I D7_X D7_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D7I D7_X D7_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D7O D7 D7_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D7O D7 D7_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D8I D8_X D8_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D8I D8_X D8_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D8O D8 D8_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D8O D8 D8_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D9I D9_X D9_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D9I D9_X D9_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D9O D9 D9_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D9O D9 D9_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D10I D10_X D10_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D10I D10_X D10_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D10O D10 D10_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D10O D10 D10_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D11I D11_X D11_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D11I D11_X D11_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D11O D11 D11_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D11O D11 D11_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D12I D12_X D12_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D12I D12_X D12_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D12O D12 D12_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D12O D12 D12_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D13I D13_X D13_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D13I D13_X D13_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D13O D13 D13_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D13O D13 D13_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D14I D14_X D14_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D14I D14_X D14_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D14O D14 D14_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D14O D14 D14_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D15I D15_X D15_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D15I D15_X D15_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_D15O D15 D15_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMP_D15O D15 D15_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+
+.ends brv_ctrl_driver

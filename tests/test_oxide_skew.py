@@ -1,0 +1,53 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "oxide_skew.py"
+spec = importlib.util.spec_from_file_location("oxide_skew", SCRIPT)
+oxide_skew = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(oxide_skew)
+
+HEADER = """* fs_hot sample 3
+.lib /kit/models/cornerMOSlv.lib mos_fs{suffix}
+.lib /kit/models/cornerMOShv.lib mos_fs{suffix}
+.lib /kit/models/cornerRES.lib res_typ{suffix}
+.option seed=3
+.temp 85
+"""
+
+
+@pytest.mark.parametrize("suffix", ["", "_mismatch"])
+def test_header_sets_each_oxide(suffix):
+    text = oxide_skew.skewed_header(HEADER.format(suffix=suffix), "ff", "ss")
+    assert f"cornerMOSlv.lib mos_ff{suffix}\n" in text
+    assert f"cornerMOShv.lib mos_ss{suffix}\n" in text
+    assert f"cornerRES.lib res_typ{suffix}\n" in text
+    assert ".temp 85" in text
+
+    text = oxide_skew.skewed_header(HEADER.format(suffix=suffix), "ss", "ff")
+    assert f"cornerMOSlv.lib mos_ss{suffix}\n" in text
+    assert f"cornerMOShv.lib mos_ff{suffix}\n" in text
+
+
+def test_header_without_hv_fails():
+    header = "\n".join(line for line in HEADER.format(suffix="").splitlines() if "MOShv" not in line)
+    with pytest.raises(oxide_skew.SkewError):
+        oxide_skew.skewed_header(header, "ff", "ss")
+
+
+def test_skew_goes_before_unit():
+    assert oxide_skew.tagged("read_snm1_mv", "lvfast") == "read_snm1_lvfast_mv"
+    assert oxide_skew.tagged("write0_ps", "lvslow") == "write0_lvslow_ps"
+
+
+def test_figures_skip_flags():
+    text = "write0_ps = 212.5\nerror: write 1 did not flip the cell\nwrite1_ps = failed\n"
+    assert oxide_skew.figures(text) == [("write0_ps", "212.5")]
+
+
+def test_missing_environment_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert oxide_skew.main(["benches/snm.sp"]) != 0
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
