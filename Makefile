@@ -28,6 +28,8 @@ size:
 
 # regenerates the committed macro decks; a check in test compares them
 benches:
+	$(PYTHON) tools/macro_netlist.py spice/brv_macro.spice
+	$(PYTHON) tools/leakage_array.py tests/cases/zeros87.txt benches/leakage.sp
 	$(PYTHON) tools/macro_bench.py pattern tests/cases/zeros87.txt benches/macro_pattern.sp
 	$(PYTHON) tools/macro_bench.py access benches/macro_access.sp
 

@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan of the macro was reviewed before design work started. Each finding below was worked through a
-concrete case, and the plan was changed before any block was sized. The last column names the bench, row
+concrete case, and the plan was changed before any block was sized. Findings R1 to R9 come from that
+review. S1 to S3 come from a second reading of the plan, which simulated nothing, and each was then run on
+the blocks at the shortest bench that shows it. The last column names the bench, row
 or test of this project that now covers the finding. A finding whose covering run is not built yet says so,
 and its part stands in ``signoff/pending``.
 
@@ -76,3 +78,34 @@ and its part stands in ``signoff/pending``.
      - low
      - WLEN falls at SAE, and the budget counts swings up to 0.9 V on 30 fF.
      - ``read_power``.
+   * - S1
+     - macro_pattern started from reset, which does not set the cells. The cell favours 0 at power-up, so
+       the 87 % of bits written to 0 would already hold 0, and a pass gate too weak to overwrite a 1 with a
+       0 at sf_cold would never show as a bit error.
+     - high
+     - Every cell starts at the complement of its data by initial conditions, at every corner, so every
+       write of macro_pattern flips its cell at no extra simulated time. macro_access writes both values
+       over the opposite value in every column.
+     - ``full_pattern`` and ``macro_typical`` (macro_pattern), ``macro_access``, and ``cell_write_0`` and
+       ``cell_write_1`` at every corner.
+   * - S2
+     - The corners move sg13_lv and sg13_hv together, but the two oxides vary apart. With sg13_lv at ff
+       and sg13_hv at ss, 1.14 V and 85 C, the stored-1 read SNM of the first-cut cell was 17.8 mV
+       nominal and -10 mV at mean minus 3 sigma (snm bench with the oxide corners set apart, 30 samples).
+     - high
+     - The cell was resized (PD_A 0.20/0.13, PU_A 0.90/0.40, PD_B 2.5/0.45, PU_B 0.15/0.20, PG_B
+       0.20/0.50), which gives 95 mV at mean minus 3 sigma there. The macro at skewed oxides is not run
+       yet (pending ``macro_pattern_oxide_skew``).
+     - ``read_snm_0_lvfast``, ``read_snm_1_lvfast``, ``read_snm_0_lvslow``, ``read_snm_1_lvslow`` and the
+       ``cell_write_*_skew_*`` rows, at 1.14 V and both ends of the temperature range. The planted fault
+       ``short_pass_gate`` fails ``read_snm_1_lvfast``.
+   * - S3
+     - In the routed sequencer ADDR_Q leaves from registers behind an extra clock gate, so it may lag
+       WLEN. d_cosim gives both outputs at once, so no bench sees the skew. With 150 ps of lag a write
+       could pulse the previous row's wordline.
+     - medium
+     - The replica delay tolerates about 180 ps of ADDR_Q lag at ss_cold before an unselected wordline
+       rises above 0.3 V (sequencer_cosim with ADDR_Q delayed in a copy of the deck). The flow must
+       constrain ADDR_Q to leave no later than WLEN, and macro_access must then take the routed output
+       delays.
+     - Not covered yet: the flow is not built (pending ``sequencer_flow``).

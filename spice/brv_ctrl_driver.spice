@@ -12,7 +12,7 @@ XMP_PO PRE_N PRE_N_X VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
 * sense enable line, 16 strongarm tails
 XMN_SI SAE_X SAE_IN VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ input inverter, fan-out 5 into the line driver
 XMP_SI SAE_X SAE_IN VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 150 fF of tails and wire
+XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 158 fF of tails and wire (make size)
 XMP_SO SAE SAE_X VDD VDD sg13_lv_pmos w=14.0u l=0.13u ng=7 $ sharp rising edge, the tails switch together
 
 * isolation pair. ISO is gated by SAE at the line, so the pair opens only after every

@@ -4,7 +4,8 @@
 * for longer before the latch takes over, which cuts the referred latch mismatch by a third
 XMN_TAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 
-* input pair: 2 um2 a device for about 2.8 mV of threshold sigma, short and wide for gm/id,
+* input pair: A_VT 3.8 mV um (make tables) asks 1.0 um2 a device for 7 mV at the bitlines; 2 um2 gives
+* about 2.8 mV of threshold sigma. short and wide for gm/id,
 * two fingers each for the abba row
 XMN_INP DI_P SA_P TAIL VSS sg13_lv_nmos w=8.0u l=0.25u ng=2
 XMN_INN DI_N SA_N TAIL VSS sg13_lv_nmos w=8.0u l=0.25u ng=2

@@ -22,11 +22,11 @@ WORDLINE_WIRE_FF = 20.0
 CONTROL_WIRE_FF = 30.0
 COLUMNS = 16
 
-# first-cut cell and periphery, W/L in um
-CELL = {"pd_a": (0.40, 0.30), "pu_a": (0.60, 0.40), "pg_a": (0.80, 0.45),
-        "pd_b": (4.0, 0.45), "pu_b": (0.30, 0.13), "pg_b": (0.30, 0.13)}
+# cell and periphery as drawn in spice/, W/L in um
+CELL = {"pd_a": (0.20, 0.13), "pu_a": (0.90, 0.40), "pg_a": (0.80, 0.45),
+        "pd_b": (2.5, 0.45), "pu_b": (0.15, 0.20), "pg_b": (0.20, 0.50)}
 PRECHARGE_W = 1.0
-INPUT_PAIR = (4.0, 0.5)
+INPUT_PAIR = (8.0, 0.25)
 TAIL_FF = 8.0
 UNIT_INVERTER = (0.5, 1.0)
 
