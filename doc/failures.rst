@@ -52,6 +52,15 @@ Offset sigma of 17.7 mV
    1.0/0.13 latch NMOS reached the bitlines almost unattenuated. An 8.0/0.25 pair, a 1.0/0.13 tail and
    2.0/0.4 latch NMOS gave 6.9 mV at tt.
 
+Latch mismatch reached the bitlines undivided at ff_hot
+   With the control driver's SAE and ISO order the offset sigma was 15.9 mV at ff_hot and 10.6 mV at
+   fs_hot. The inner nodes of the StrongARM fell to about 0.1 V within 100 ps of SAE while the outputs
+   had split by only 16 mV, so the pair was in deep triode and the latch devices decided (latch PMOS
+   9.4 mV and latch NMOS 6.8 mV of the total, one group of devices with mismatch at a time). Latch
+   NMOS of 5.0/0.3 and latch PMOS of 4.0/0.2 give 9.4 mV at ff_hot. The tail went from 1.0 to 1.4 um
+   to win back the 45 ps that the larger latch cost at ss_cold. The common-mode kickback of the tail,
+   which pulls the inputs down by about 0.5 V, is not fixed and keeps the gain before the latch low.
+
 Long latch PMOS gave a false offset
    With 1.0/0.4 latch PMOS both outputs hung near 0.5 V for hundreds of picoseconds, both SR inputs fell,
    and the latch read that as a 0 (5.5 mV of systematic offset). The latch PMOS are 1.5/0.13.
