@@ -16,7 +16,7 @@ Stored-1 lobe lost with lv fast and hv slow
    minus 3 sigma, and it is kept as the rows ``read_snm_*_lvfast`` and ``read_snm_*_lvslow``.
 
 A longer PD_A lowered the trip point
-   The plan lengthened PD_A to raise the A-side trip point. In the kit's models the threshold falls as the
+   The first-cut cell lengthened PD_A to raise the A-side trip point. In the kit's models the threshold falls as the
    length grows (reverse short-channel effect), so 0.20/0.50 gave 27.7 mV against 75.6 mV for 0.20/0.13 at
    the skewed corner. PD_A is at minimum length.
 

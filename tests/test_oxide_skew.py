@@ -51,3 +51,10 @@ def test_missing_environment_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert oxide_skew.main(["benches/snm.sp"]) != 0
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_deck_body_takes_root(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/spice/brv_macro.spice\n.model m d_cosim(simulation=\"${ROOT}/lib.so\")\n.end\n")
+    body = oxide_skew.deck_body(deck, Path("/project"))
+    assert body == [".include /project/spice/brv_macro.spice", ".model m d_cosim(simulation=\"/project/lib.so\")"]

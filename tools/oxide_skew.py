@@ -44,9 +44,9 @@ def skewed_header(text, lv, hv):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(path):
-    """Deck lines after the title, without the closing .end."""
-    lines = Path(path).read_text().splitlines()
+def deck_body(path, root):
+    """Deck lines after the title, without the closing .end, with $ROOT as the sign-off tool reads it."""
+    lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), Path(path).read_text()).splitlines()
     if not lines:
         raise SkewError(f"{path}: empty deck")
     body = lines[1:]
@@ -82,7 +82,7 @@ def run_skew(skew, deck, post, environment):
     header = skewed_header(Path(environment["SIGNOFF_HEADER"]).read_text(), lv, hv)
     netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
     lines = [f"{Path(deck).name} at lv {lv}, hv {hv}", header.rstrip("\n"), f".include {netlist}"]
-    lines += deck_body(deck)
+    lines += deck_body(deck, Path.cwd())
     lines += [f".param vdd={environment['SIGNOFF_VDD']}", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
