@@ -20,11 +20,11 @@ WORDS, BITS = 16, 16
 INPUTS = ["clk", "rst_n", "cen", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)] + ["margin"]
 OUTPUTS = ["pre_n_q", "wlen_q", "iso_q", "sae_q", "wden_q"] + [f"a{bit}_q" for bit in range(4)] + [f"d{bit}_q" for bit in range(BITS)]
 
-# macro_access: word 15 read after reset, then address steps 0 <-> 15 and 5 <-> 10 in reads and writes
-ACCESS_START = {0: 0xAAAA, 5: 0xAAAA, 10: 0x5555, 15: 0xAAAA}
-ACCESS_SEQUENCE = [("r", 15, None), ("w", 0, 0x5555), ("w", 15, 0x5555), ("r", 0, None), ("w", 15, 0xAAAA),
-                   ("r", 15, None), ("r", 0, None), ("r", 15, None), ("w", 5, 0x5555), ("w", 10, 0xAAAA),
-                   ("r", 5, None), ("r", 10, None), ("w", 5, 0xAAAA), ("r", 5, None)]
+# macro_access: word 15 read after reset, then address steps 0 <-> 15 and 5 <-> 10 in reads and writes.
+# Every write flips its word, and each DOUT bit both rises and falls at least once.
+ACCESS_START = {0: 0xAAAA, 5: 0x5555, 10: 0xAAAA, 15: 0x5555}
+ACCESS_SEQUENCE = [("r", 15, None), ("w", 0, 0x5555), ("w", 15, 0xAAAA), ("r", 0, None), ("r", 15, None),
+                   ("w", 5, 0xAAAA), ("w", 10, 0x5555), ("r", 5, None), ("r", 10, None), ("w", 5, 0x5555)]
 
 
 def read_pattern(path):
