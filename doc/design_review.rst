@@ -94,8 +94,10 @@ and its part stands in ``signoff/pending``.
        nominal and -10 mV at mean minus 3 sigma (snm bench with the oxide corners set apart, 30 samples).
      - high
      - The cell was resized (PD_A 0.20/0.13, PU_A 0.90/0.40, PD_B 2.5/0.45, PU_B 0.15/0.20, PG_B
-       0.20/0.50), which gives 95 mV at mean minus 3 sigma there. The macro at skewed oxides is not run
-       yet (pending ``macro_pattern_oxide_skew``).
+       0.20/0.50), which gives 95 mV at mean minus 3 sigma there. The whole macro with the oxides apart
+       (``macro_pattern_skew`` at sf_cold and fs_hot, each with sg13_lv ff and sg13_hv ss and the other way
+       round, every write flipping its cell) read back all 256 bits in all four runs at commit 4cd0de9.
+       It runs only by hand for its CPU time (pending ``macro_pattern_oxide_skew``).
      - ``read_snm_0_lvfast``, ``read_snm_1_lvfast``, ``read_snm_0_lvslow``, ``read_snm_1_lvslow`` and the
        ``cell_write_*_skew_*`` rows, at 1.14 V and both ends of the temperature range. The planted fault
        ``short_pass_gate`` fails ``read_snm_1_lvfast``.
