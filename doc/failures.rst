@@ -97,3 +97,16 @@ Capture registers unknown after a power-up reset
 d_cosim added 1 ns to every sequencer output
    Without a ``delay`` parameter the d_cosim model delays its outputs by 1 ns, which would have added a
    nanosecond to the access time. The macro benches set it to 1 ps and give the bridges 50 ps edges and delays.
+
+Benches
+-------
+
+macro_access at three times its CPU line
+   The first macro_access ran 14 accesses and took 10 CPU minutes a corner against the plan's 3. Ten
+   accesses still give every address step in reads and in writes, each write flipping its word, and
+   took 5.65 CPU minutes at tt (CI run of commit ecef713). The rest came from the solver: ngspice lowers
+   trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and the d_cosim sequencer is
+   one. ``set xtrtol=7`` keeps the analog default and took a third off (332 against 223 s at tt, with
+   access_ns 1.837 against 1.857 ns and split_mv 529.5 against 522.6 mV). A larger time step gained only
+   5 % (tran step 200 against 50 ps) and was not taken. The same option brought macro_pattern at tt
+   to 10.1 CPU minutes, run alone (read_power 343.6 against 342.3 uW, no bit errors).

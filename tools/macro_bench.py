@@ -107,7 +107,10 @@ def deck(title, accesses, start_words, control, stop, saved):
               f"xmacro {' '.join(OUTPUTS)} {' '.join(f'dout{bit}' for bit in range(BITS))} vdd 0 brv_macro"]
     lines += [f"x_load{bit} load{bit} dout{bit} vbench 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["", "* every written cell starts at the complement of its data"] + initial_conditions(start_words)
-    lines += ["", f".save {' '.join(f'v({name})' for name in saved)} i(vdd)", f".tran 50p {stop:.3f}n", "", ".control", "run"] + control(opens) + [".endc", ".end"]
+    lines += ["", f".save {' '.join(f'v({name})' for name in saved)} i(vdd)", f".tran 50p {stop:.3f}n", "", ".control",
+              "* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device; the",
+              "* sequencer is one, so keep the analog default (a third less CPU; +20 ps access, -7 mV split at tt)",
+              "set xtrtol=7", "run"] + control(opens) + [".endc", ".end"]
     return "\n".join(lines) + "\n", opens
 
 
