@@ -31,7 +31,61 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: no layout is drawn yet, and the limits that name the extracted column
+are judged on the schematic until it is (pending `drawn_column`). Each comes from `signoff run
+signoff/brevane.toml` in the CI run of commit b1babbf on a clean clone (8 cores), at the corner named,
+unless the row says otherwise. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot; mismatch rows take
+30 samples at each corner.
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | met |
+| full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | met |
+| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 1.968 ns | ss_cold | met (1.857 ns at tt) |
+| access_time_stretch | at most 2.5 ns | 1.968 ns | ss_cold | met |
+| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 401.8 mV | ss_cold | met |
+| sense_offset_sigma, untrimmed | at most 10 mV | 9.437 mV | ff_hot | met (7.02 mV at tt) |
+| read_snm_0, mean minus 3 sigma | at least 50 mV | 294.2 mV | fs_hot | met (330.4 mV at tt) |
+| read_snm_1, mean minus 3 sigma | at least 50 mV | 181.5 mV | fs_hot | met (230.2 mV at tt) |
+| leakage_cut: per-bit standby leakage of zeros87 below an all-sg13_lv cell, 1.26 V, 85 C | at least 40 % | 97.95 % | ff_hot | met |
+| leakage_cut_stretch | at least 60 % | 97.95 % | ff_hot | met |
+| read_power: continuous reads at 100 MHz, the sequencer not counted | at most 500 uW | 343.6 uW | tt | met |
+| model_agreement | at most 10 % | - | - | not built (pending) |
+| sequencer_bench, sequencer_reset | 0 | - | - | not built (pending) |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | - | - | not built (pending) |
+
+The project's own rows, run in the same sign-off:
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| bitline_balance: C_BL against C_BLB in the read state | at most 2 % | 0.169 % | ss_cold |
+| read_snm_0_lvfast, read_snm_1_lvfast: sg13_lv ff, sg13_hv ss | at least 50 mV | 424.3, 95.4 mV | fs_hot |
+| read_snm_0_lvslow, read_snm_1_lvslow: sg13_lv ss, sg13_hv ff | at least 50 mV | 207.4, 301.8 mV | fs_hot |
+| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 241.9, 535.9 ps | ss_cold |
+| cell_write_0_skew_*, cell_write_1_skew_*: the same with the oxides apart | at most 1000 ps | 302.4, 552.6 ps | fs_hot, lv ff and hv ss |
+
+read_power counts the macro's transistors; the sequencer's share comes from the flow's power report, which
+is not built yet (pending `sequencer_flow`). At tt the leakage cut is 98.80 % (`signoff sim
+signoff/brevane.toml leakage --corner tt` at commit ecef713). The whole macro with the oxides at opposite
+corners (bench macro_pattern_skew, run by hand for its CPU time) read back all 256 bits at sf_cold and
+fs_hot, each with sg13_lv ff and sg13_hv ss and the other way round, with read power 298.9 to 310.8 uW
+(commit 4cd0de9).
+
+### CPU time
+
+CPU minutes of one CI run on 8 cores, against the plan's table. A run's time is read from its files'
+times in the sign-off folder, with every core busy.
+
+| Runs | Plan, each | Plan, all | This run, tt | This run, all |
+|---|---|---|---|---|
+| macro_pattern, 5 corners | 15 | 75 | 10.7 | 52.7 |
+| macro_access, 5 corners | 3 | 15 | 3.4 | 17.3 |
+| model, 5 corners | 4 | 20 | not built | - |
+| snm, 150 samples, and snm_skew, 60 samples | 0.05 | 8 | 0.006 a sample | 1.7 |
+| sense_offset, 150 samples | 0.2 | 30 | 0.17 a sample | 24.8 |
+| leakage (ff_hot), cell_write, cell_write_skew, column_balance; sequencer and flow not built | | 15 | | 0.4 |
+| planted faults (short_pass_gate only so far) | | 20 | | 0.1 |
+| Total | | 183, about 25 minutes wall | | 96.9 (the signoff run 96.6), 12.5 minutes wall for the whole .ci/run |
 
 ## Ports
 
@@ -118,6 +172,12 @@ below at the corners and mismatch samples of each row.
 | column_balance | benches/column_balance.sp | c_bl_ff, c_blb_ff, bitline_imbalance_pct |
 | snm_skew | tools/oxide_skew.py on benches/snm.sp | read SNM with the oxides at opposite corners |
 | cell_write, cell_write_skew | benches/cell_write.sp | write0_ps, write1_ps |
+
+Three more benches hold no row, so `signoff run` does not run them; they run by hand with `signoff sim
+signoff/brevane.toml NAME`: column_rw (one column written and read, for design work), sequencer_cosim (the
+sequencer by d_cosim driving the decoder and wordline drivers, for the ADDR_Q lag that the replica
+tolerates) and macro_pattern_skew (the whole macro with the oxides at opposite corners, skipped in CI for
+its CPU time and listed in `signoff/pending`).
 
 The design review's findings and the runs that cover them are in doc/design_review.rst, and the design
 failures met on the way in doc/failures.rst.
