@@ -106,7 +106,8 @@ macro_access at three times its CPU line
    accesses still give every address step in reads and in writes, each write flipping its word, and
    took 5.65 CPU minutes at tt (CI run of commit ecef713). The rest came from the solver: ngspice lowers
    trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and the d_cosim sequencer is
-   one. ``set xtrtol=7`` keeps the analog default and took a third off (332 against 223 s at tt, with
-   access_ns 1.837 against 1.857 ns and split_mv 529.5 against 522.6 mV). A larger time step gained only
-   5 % (tran step 200 against 50 ps) and was not taken. The same option brought macro_pattern at tt
+   one. ``set xtrtol=7`` keeps the analog default and took a third off. The deck of commit ecef713 run by
+   hand at tt with trtol 1 and then 7 took 332 and 223 CPU seconds, gave access_ns 1.837 and 1.857 ns,
+   and split_mv 529.5 and 522.6 mV. A tran step of 200 ps in place of 50 ps gained only 5 % and was not
+   taken. The same option brought macro_pattern at tt
    to 10.1 CPU minutes, run alone (read_power 343.6 against 342.3 uW, no bit errors).
