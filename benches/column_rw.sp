@@ -25,7 +25,7 @@ XBISO1 iso_d sae_in vdd vss sg13g2_buf_2
 XBISO2 iso iso_d vdd vss sg13g2_buf_2
 XIISO iso_b iso_d vdd vss sg13g2_inv_2
 
-XCOL vss vss vss wl3 vss vss vss vss vss wl9 vss vss vss vss vss vss pre_n iso iso_b sae wden d dout vdd vss brv_column
+XCOL vss vss vss wl3 vss vss vss vss vss wl9 vss vss vss vss vss vss pre_n iso iso_b sae wden d dout vdd vdd vdd vss brv_column
 XLOAD dout_load dout vdd vss sg13g2_buf_1
 
 * ac probes for the bitline balance, open circuits in the transient

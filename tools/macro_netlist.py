@@ -28,7 +28,7 @@ def netlist():
         lines += [f"XWLD{row} SEL{row} WL{row} VDD VSS brv_wl_driver", f"XC_WL{row} WL{row} VSS cparasitic c=20f"]
     lines += ["", "* columns, bit j in column j, with the data wire from the control driver"]
     for bit in range(BITS):
-        lines += [f"XCOL{bit} {wordlines} PRE_N ISO ISO_B SAE WDEN D{bit} DOUT{bit} VDD VSS brv_column",
+        lines += [f"XCOL{bit} {wordlines} PRE_N ISO ISO_B SAE WDEN D{bit} DOUT{bit} VDD VDD VDD VSS brv_column",
                   f"XC_D{bit} D{bit} VSS cparasitic c=4f"]
     lines.append(".ends brv_macro")
     return "\n".join(lines) + "\n"
