@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out benches/leakage.sp: 16x16 arrays of brv_bitcell and brv_bitcell_lv in standby.
+"""Type out benches/leakage.sp: 16x16 arrays of brv_bitcell and of its two references in standby.
 
 Usage: leakage_array.py [PATTERN_FILE] [OUT_DECK]
 """
@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-ARRAYS = [("asym", "brv_bitcell"), ("lv", "brv_bitcell_lv")]
+ARRAYS = [("asym", "brv_bitcell"), ("lv", "brv_bitcell_lv"), ("plain", "brv_bitcell_plain")]
 WINDOW = ("20n", "40n")
 
 
@@ -80,7 +80,9 @@ def deck(words, pattern_name):
     lines += [
         "let leak_asym_pa = leak_asym / 256 * 1e12",
         "let leak_lv_pa = leak_lv / 256 * 1e12",
+        "let leak_plain_pa = leak_plain / 256 * 1e12",
         "let cut_pct = 100 * (1 - leak_asym_pa / leak_lv_pa)",
+        "let cut_plain_pct = 100 * (1 - leak_asym_pa / leak_plain_pa)",
         "",
         "* every high node stays high and every low node low through the window",
         "let high_min = 1e3",
@@ -107,7 +109,9 @@ def deck(words, pattern_name):
         "if high_min > 0.9 * supply and low_max < 0.1 * supply",
         "  echo leak_asym_pa = $&leak_asym_pa",
         "  echo leak_lv_pa = $&leak_lv_pa",
+        "  echo leak_plain_pa = $&leak_plain_pa",
         "  echo cut_pct = $&cut_pct",
+        "  echo cut_plain_pct = $&cut_plain_pct",
         "else",
         "  echo error: a cell lost its state in the window",
         "end",
