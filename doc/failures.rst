@@ -30,6 +30,16 @@ Weak PG_B slowed the write of 1
    effect on the stored-1 lobe, so it was made weak (0.15/0.20), PD_B went from 4.0 to 2.5 um and PU_A
    from 0.60 to 0.90 um. The worst write of 1 is now 553 ps.
 
+A stored 1 leaked through the long PG_B
+   Against a plain minimum-size sg13_lv 6T cell the zeros87 pattern leaked only 52.4 % less at ff_hot
+   (833 against 1751 pA a bit), because a stored 1 leaked 5.9 nA. The long PG_B (0.20/0.50) carried most of
+   it: an off sg13_lv NMOS of 0.20/0.50 leaks 5.1 nA at 1.26 V and 85 C, against 0.41 nA at 0.20/0.13. PG_B
+   went back to 0.20/0.13 and PU_B to 0.15/0.30. With PD_B unchanged, the stored-1 lobe with lv ff and hv ss
+   fell from 125.8 to 65.3 mV nominal at fs_hot. PD_B at 4.0 um with PG_B at 0.20/0.16 gave 106.5 mV
+   and a cut of 85.0 %, and PD_B at 5.0 um gave 124.5 mV and 87.2 %. The cell keeps PD_B at 5.0/0.45 in two
+   fingers, which gives a cut of 86.6 % (``leakage_cut_plain_6t``), 98.5 mV at mean minus 3 sigma for
+   ``read_snm_1_lvfast``, and 576 ps for the slowest write.
+
 A vanished lobe read as 0 mV
    The SNM measurement first reported a vanished lobe as about 0 mV, because both curves meet near the rail
    corner. The lobes are now split at the metastable crossing, and a lobe that is not there reads as minus
