@@ -18,14 +18,6 @@ XCELL13 BL BLB WL13 VDD VSS brv_bitcell
 XCELL14 BL BLB WL14 VDD VSS brv_bitcell
 XCELL15 BL BLB WL15 VDD VSS brv_bitcell
 
-* bitline wire: metal2 at 0.2 um, about 73 aF/um to substrate (the kit's Magic extraction rules: 18.2 aF/um2
-* area, 34.8 aF/um fringe) and about 50 aF/um to each neighbour, so 0.17 fF/um over 16 cell
-* pitches of 2.5 um and 20 um through the periphery
-XCW_BL BL VSS cparasitic c=6.8f
-XCW_BLB BLB VSS cparasitic c=6.8f
-XCP_BL BL VSS cparasitic c=3.4f
-XCP_BLB BLB VSS cparasitic c=3.4f
-
 * balance: 16 hv pg_a drains on bl against 16 lv pg_b drains on blb, sized with the column_balance bench at tt
 * to bring c_blb within 0.2 % of c_bl with the bitlines at vdd; gate and source at vss keep it off
 XMN_BAL BLB VSS VSS VSS sg13_hv_nmos w=13.4u l=0.45u ng=8
