@@ -18,9 +18,9 @@ XCELL13 BL BLB WL13 VDD VSS brv_bitcell
 XCELL14 BL BLB WL14 VDD VSS brv_bitcell
 XCELL15 BL BLB WL15 VDD VSS brv_bitcell
 
-* balance: 16 hv pg_a drains on bl against 16 lv pg_b drains on blb, sized with the column_balance bench at tt
-* to bring c_blb within 0.2 % of c_bl with the bitlines at vdd; gate and source at vss keep it off
-XMN_BAL BLB VSS VSS VSS sg13_hv_nmos w=13.4u l=0.45u ng=8
+* balance: 16 hv pg_a drains on bl against 16 lv pg_b drains on blb. gate and source at vss keep it off.
+* sized on the extracted column with the column_balance bench, which reads within 0.4 % at all five corners
+XMN_BAL BLB VSS VSS VSS sg13_hv_nmos w=6.7u l=0.45u ng=4 $ hv junction to track pg_a over corners
 
 * periphery. precharge and sense amplifier have supplies of their own, so a read's energy splits by block
 XPRE PRE_N BL BLB VDD_PRE brv_precharge

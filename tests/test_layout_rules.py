@@ -68,10 +68,13 @@ def wide_and_neighbour(metal, width, run_length, space, side):
         other = (METAL[metal], (1, width + space, 1 + run_length, width + space + 0.2))
     elif side == "below":
         other = (METAL[metal], (1, -space - 0.2, 1 + run_length, -space))
+    elif side == "left":
+        wide = (METAL[metal], (0, 0, width, run_length + 2))
+        other = (METAL[metal], (-space - 0.2, 1, -space, 1 + run_length))
     else:
         wide = (METAL[metal], (0, 0, width, run_length + 2))
         other = (METAL[metal], (width + space, 1, width + space + 0.2, 1 + run_length))
-    return [wide, other] if side != "below" else [other, wide]
+    return [other, wide] if side in ("below", "left") else [wide, other]
 
 
 CASES = [
@@ -82,12 +85,15 @@ CASES = [
     ("M4.e", "M4", 0.5, 2.0, 0.22, 0.25),
     ("M5.e", "M5", 0.5, 2.0, 0.22, 0.25),
     ("M1.f", "M1", 11.0, 12.0, 0.5, 0.62),
+    ("M2.f", "M2", 11.0, 12.0, 0.5, 0.62),
     ("M3.f", "M3", 11.0, 12.0, 0.5, 0.62),
+    ("M4.f", "M4", 11.0, 12.0, 0.5, 0.62),
+    ("M5.f", "M5", 11.0, 12.0, 0.5, 0.62),
     ("TM2.bR", "TM2", 6.0, 60.0, 4.0, 5.1),
 ]
 
 
-@pytest.mark.parametrize("side", ["above", "below", "right"])
+@pytest.mark.parametrize("side", ["above", "below", "left", "right"])
 @pytest.mark.parametrize("rule, metal, width, run_length, bad, good", CASES)
 def test_wide_line_space(tmp_path, rule, metal, width, run_length, bad, good, side):
     failing = run(write(tmp_path / "bad.gds", wide_and_neighbour(metal, width, run_length, bad, side)))
@@ -108,6 +114,25 @@ def test_wide_line_space(tmp_path, rule, metal, width, run_length, bad, good, si
 def test_narrow_or_short_lines_pass(tmp_path, metal, width, run_length, space):
     result = run(write(tmp_path / "ok.gds", wide_and_neighbour(metal, width, run_length, space, "above")))
     assert result.returncode == 0, result.stdout
+
+
+def test_mirrored_references_are_measured(tmp_path):
+    library = gdstk.Library()
+    child = library.new_cell("CHILD")
+    shapes = [(ACTIV, (0, 5, 1, 6)), (PSD, (-0.1, 4.9, 1.1, 6.1)), *wide_and_neighbour("M2", 0.5, 3.0, 0.22, "above")]
+    for layer, (x1, y1, x2, y2) in shapes:
+        child.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
+    top = library.new_cell("TOP")
+    top.add(gdstk.Reference(child, (0, 30), x_reflection=True))
+    top.add(gdstk.Reference(child, (20, 0)))
+    # the mirrored tie lies at y 24 to 25, so this piece is 22 um away; unmirrored it would be 11 um away
+    top.add(gdstk.rectangle((0, 47), (1, 48), layer=ACTIV[0], datatype=ACTIV[1]))
+    library.write_gds(str(tmp_path / "tree.gds"))
+    result = run(tmp_path / "tree.gds")
+    found = counts(result.stdout)
+    assert found["M2.e"] == 2
+    assert found["LU.b"] == 1
+    assert result.returncode == 1
 
 
 def test_clean_layout_passes(tmp_path):

@@ -10,10 +10,13 @@ sits where, and which net each strip carries, is fixed below.
 """
 
 import re
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import gdstk
+import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
@@ -157,14 +160,15 @@ def chain(sizes, *entries):
     return pieces
 
 
-def common_centroid(sizes, first, second, tail, dummy_net):
-    """ABBA row of two devices that share a source, each in an even number of fingers: AB diffusions
-    then BA diffusions, so that each drain has the same end strips, between dummy fingers in diffusions
-    of their own. Each entry is (instance, drain, gate)."""
-    (name_a, drain_a, gate_a), (name_b, drain_b, gate_b) = first, second
+def common_centroid(sizes, first, second, dummy_net):
+    """ABBA row of two equal devices between dummy fingers, each entry (instance, drain, gate, source).
+    A device of one finger is drawn as two of half the width. The A and B fingers of each half share
+    one diffusion where their sources are the same net."""
+    (name_a, drain_a, gate_a, source_a), (name_b, drain_b, gate_b, source_b) = first, second
     model, width, length, count = sizes[name_a]
-    if sizes[name_b] != sizes[name_a] or count % 2:
-        raise SystemExit(f"{name_a} and {name_b} must be equal and have an even finger count")
+    if sizes[name_b] != sizes[name_a]:
+        raise SystemExit(f"{name_a} and {name_b} must be equal for their common-centroid row")
+    count = count if count % 2 == 0 else 2 * count
     kind = "p" if "pmos" in model else "n"
     oxide = "hv" if "_hv_" in model else "lv"
     finger_width = width / count
@@ -177,12 +181,17 @@ def common_centroid(sizes, first, second, tail, dummy_net):
         item.dummy = True
         return item
 
+    def half(lower, upper):
+        if lower.above == upper.below:
+            return [Diffusion([lower, upper])]
+        return [Diffusion([lower]), Diffusion([upper])]
+
     # a dummy between the halves too, so that every drain strip faces a dummy's strip
     row = [dummy()]
     for _ in range(count // 2):
-        row += [Diffusion([finger(name_a, drain_a, gate_a, tail), finger(name_b, tail, gate_b, drain_b)]), dummy()]
+        row += [*half(finger(name_a, drain_a, gate_a, source_a), finger(name_b, source_b, gate_b, drain_b)), dummy()]
     for _ in range(count // 2):
-        row += [Diffusion([finger(name_b, drain_b, gate_b, tail), finger(name_a, tail, gate_a, drain_a)]), dummy()]
+        row += [*half(finger(name_b, drain_b, gate_b, source_b), finger(name_a, source_a, gate_a, drain_a)), dummy()]
     return row
 
 
@@ -263,8 +272,10 @@ def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, acro
 class Leaf:
     """A stack of diffusions with its Metal2 tracks, and a strip of Metal3 lines for its ports below."""
 
-    def __init__(self, name, items, lines=(), up=(), down=(), through=(), slots=None, shields=None, pairs=()):
+    def __init__(self, name, items, lines=(), up=(), down=(), through=(), slots=None, shields=None, pairs=(),
+                 across=None):
         self.name, self.items, self.lines = name, [each for item in items for each in item], list(lines)
+        self.across = across
         self.fixed, self.shields = dict(slots or {}), dict(shields or {})
         self.pairs = list(pairs)
         self.up, self.down, self.through = set(up), set(down), set(through)
@@ -345,6 +356,10 @@ class Leaf:
                 continue
             shield_x.setdefault(net, []).append(track_start + slot * TRACK_PITCH)
         reach = {net: max(slot_x[other] for other in pair) for pair in self.pairs for net in pair}
+        if self.across:
+            # every strip and stub runs on past the far bitline, so that both bitlines cross the same nets
+            far = slot_x[self.across]
+            reach = {net: max(reach.get(net, far), far) for net in slot_x}
         for item, bottom, top, strips, gates in self.placed:
             draw_item(cell, item, X0, strips, gates, bottom, top, slot_x, shield_x, set(), width, reach=reach)
 
@@ -397,8 +412,8 @@ class Bitcell:
     """The cell in two stacks side by side: its thick-oxide devices on the left, inside a ThickGateOx band
     that runs the length of the array, and its thin-oxide devices on the right. The substrate tie and the
     well tie lie on the cell's edges, each shared with the mirrored neighbour. BL and BLB each have an
-    empty slot on both sides, a supply track beyond one and a column of gate contacts beyond the other,
-    so that the two see nearly the same load."""
+    empty slot on both sides, a VSS track beyond the right one and a column of gate contacts beyond the
+    left one, so that the two see nearly the same load and the same supply."""
 
     name = "brv_bitcell"
 
@@ -419,9 +434,9 @@ class Bitcell:
         first = next(k for k in range(6, 64) if slot(k) - TRACK / 2 >= self.x_right - 0.05 + 0.21)
         self.bitline_slots = {"BL": 1, "BLB": first + 1}
         self.left_slots = {"BL": 1, "VSS": 3, "A": 4, "B": 5}
-        self.right_slots = {"BLB": first + 1, "VDD": first + 3, "A": first + 4, "B": first + 5}
+        self.right_slots = {"BLB": first + 1, "VSS": first + 3, "VDD": first + 4, "A": first + 5, "B": first + 6}
         self.shields = {0: None, 2: None, first: None, first + 2: None}
-        self.count = first + 6
+        self.count = first + 7
 
         def stack(items, y):
             placed = []
@@ -509,11 +524,12 @@ class Bitcell:
                 item = Diffusion(tie=kind, net=net, width=tie_width)
                 draw_item(cell, item, x0, [(y, net)], [], y - MIN_CONTACTED / 2, y + MIN_CONTACTED / 2, {}, {}, set(),
                           width, rail=True)
-            square(cell, VIA[1], self.slot_x[net], y, VIA_SIZE)
+            for x in [side[net] for side in (left_x, right_x) if net in side]:
+                square(cell, VIA[1], x, y, VIA_SIZE)
 
         # tracks
-        for net in ("BL", "VSS", "BLB", "VDD"):
-            x = self.slot_x[net]
+        for net, x in (("BL", left_x["BL"]), ("VSS", left_x["VSS"]), ("BLB", right_x["BLB"]), ("VSS", right_x["VSS"]),
+                       ("VDD", right_x["VDD"])):
             box(cell, METAL[2], x - TRACK / 2, -0.15, x + TRACK / 2, height + 0.15)
             label(cell, 2, net, x, 0.5)
         for (side, net), (low, high) in self.spans.items():
@@ -552,19 +568,23 @@ def leaves():
     bitlines = cell.bitline_slots
     near = {slot + step: None for slot in bitlines.values() for step in (-1, 1)}
 
+    # both bitlines get a supply track two slots to their right and nothing for two slots to their left,
+    # as in the cell, where BL has the column edge on its left
     def beside_bitlines(supply):
-        return {**near, bitlines["BL"] + 2: supply, bitlines["BLB"] + 2: supply}
+        return {**near, bitlines["BLB"] - 3: None, bitlines["BLB"] - 2: None,
+                bitlines["BL"] + 2: supply, bitlines["BLB"] + 2: supply}
 
     bal = Leaf("brv_balance", [
         tie("ptap", "VSS", 1.0, "hv"),
         chain(balance, ("XMN_BAL", "VSS", "VSS", "BLB")),
-    ], lines=["VSS"], through=["BL", "BLB"], slots=bitlines, shields=beside_bitlines("VSS"))
+    ], lines=["VSS"], through=["BL", "BLB"], slots=bitlines, shields=beside_bitlines("VSS"), across="BLB")
 
     pre = Leaf("brv_precharge", [
         chain(precharge, ("XMP_BL", "VDD", "PRE_N", "BL"), ("XMP_EQ", "BL", "PRE_N", "BLB"),
               ("XMP_BLB", "BLB", "PRE_N", "VDD")),
         tie("ntap", "VDD"),
-    ], lines=["PRE_N", "VDD"], through=["BL", "BLB"], slots=bitlines, shields=beside_bitlines("VDD"))
+    ], lines=["PRE_N", "VDD"], through=["BL", "BLB"], slots=bitlines, shields=beside_bitlines("VDD"),
+        across="BLB")
 
     # the gating logic in the middle, next to its other half across the well edge
     wd = Leaf("brv_write_driver", [
@@ -583,7 +603,7 @@ def leaves():
         chain(write, ("XMN_BL", "BL", "BLB", "FOOT"), ("XMN_BLB", "FOOT", "BL", "BLB")),
         tie("ptap", "VSS"),
     ], lines=["WDEN", "D", "VDD", "VSS"], through=["BL", "BLB"], slots=bitlines,
-        shields=beside_bitlines("VSS"))
+        shields=beside_bitlines("VSS"), across="BLB")
 
     iso = Leaf("brv_isolation", [
         tie("ptap", "VSS"),
@@ -610,9 +630,8 @@ def leaves():
         chain(sense, ("XMN_OUT", "DOUT", "QB", "VSS")),
         tie("ptap", "VSS"),
         chain(sense, ("XMN_TAIL", "VSS", "SAE", "TAIL")),
-        common_centroid(sense, ("XMN_INP", "DI_P", "SA_P"), ("XMN_INN", "DI_N", "SA_N"), "TAIL", "VSS"),
-        chain(sense, ("XMN_LP", "DI_P", "OUT_P", "OUT_N")),
-        chain(sense, ("XMN_LN", "OUT_P", "OUT_N", "DI_N")),
+        common_centroid(sense, ("XMN_INP", "DI_P", "SA_P", "TAIL"), ("XMN_INN", "DI_N", "SA_N", "TAIL"), "VSS"),
+        common_centroid(sense, ("XMN_LP", "OUT_N", "OUT_P", "DI_P"), ("XMN_LN", "OUT_P", "OUT_N", "DI_N"), "VSS"),
         tie("ptap", "VSS", sense["XMN_LN"][1]),
         chain(sense, ("XMN_SN", "VSS", "OUT_P_B", "RESET_N")),
         chain(sense, ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
@@ -623,8 +642,7 @@ def leaves():
         chain(sense, ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
         chain(sense, ("XMP_RDP", "VDD", "SAE", "DI_P")),
         chain(sense, ("XMP_ROP", "VDD", "SAE", "OUT_N")),
-        chain(sense, ("XMP_LP", "VDD", "OUT_P", "OUT_N")),
-        chain(sense, ("XMP_LN", "OUT_P", "OUT_N", "VDD")),
+        common_centroid(sense, ("XMP_LP", "OUT_N", "OUT_P", "VDD"), ("XMP_LN", "OUT_P", "OUT_N", "VDD"), "VDD"),
         chain(sense, ("XMP_RON", "OUT_P", "SAE", "VDD")),
         chain(sense, ("XMP_RDN", "DI_N", "SAE", "VDD")),
         chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD")),
@@ -637,29 +655,55 @@ def leaves():
     return cell, bal, pre, wd, iso, sa
 
 
-def picture(cell, path, split):
-    """The column lying on its side in two panels, the periphery above and the array below, with the
-    layers that show its plan."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
+PICTURE_LAYERS = [(NWELL, (232, 217, 160), 1.0), (THICKOX, (150, 150, 150), 0.35), (ACTIV, (63, 163, 77), 0.9),
+                  (PSD, (240, 160, 160), 0.3), (GATPOLY, (214, 39, 40), 0.9), (METAL[1], (31, 119, 180), 0.45),
+                  (METAL[2], (148, 103, 189), 0.5), (METAL[3], (23, 190, 207), 0.35), (METAL[4], (90, 90, 90), 0.35)]
 
-    layers = [(NWELL, "#e8d9a0", 1.0), (THICKOX, "#c9c9c9", 0.5), (ACTIV, "#3fa34d", 0.9), (PSD, "#f0a0a0", 0.25),
-              (GATPOLY, "#d62728", 0.9), (METAL[1], "#1f77b4", 0.45), (METAL[2], "#9467bd", 0.5),
-              (METAL[3], "#17becf", 0.35), (METAL[4], "#7f7f7f", 0.35)]
+
+def raster(cell, scale, rotate=False):
+    """RGB image of a cell at scale pixels per um, drawn rectangle by rectangle; rotate lays it on its side."""
     (x1, y1), (x2, y2) = cell.bounding_box()
-    figure, panels = plt.subplots(2, 1, figsize=(11, 2.2), dpi=110)
-    for axes, (low, high) in zip(panels, ((y1, split), (split, y2))):
-        for layer, colour, alpha in layers:
-            shapes = [polygon.points[:, ::-1] * (1, -1) for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-        axes.set_xlim(low, high)
-        axes.set_ylim(-x2, -x1)
-        axes.set_aspect("equal", anchor="W")
-        axes.axis("off")
-    figure.subplots_adjust(0.005, 0.02, 0.995, 0.98, hspace=0.1)
-    figure.savefig(path, dpi=110)
+    columns, rows = int(round((x2 - x1) * scale)), int(round((y2 - y1) * scale))
+    image = numpy.full((rows, columns, 3), 255.0)
+    for layer, colour, alpha in PICTURE_LAYERS:
+        mask = numpy.zeros((rows, columns), bool)
+        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+            (a, b), (c, d) = polygon.bounding_box()
+            # every shape drawn here is a rectangle, so its bounding box is the shape
+            left, right = int(round((a - x1) * scale)), int(round((c - x1) * scale))
+            bottom, top = int(round((b - y1) * scale)), int(round((d - y1) * scale))
+            mask[rows - max(top, bottom + 1):rows - bottom, left:max(right, left + 1)] = True
+        image[mask] = (1 - alpha) * image[mask] + alpha * numpy.array(colour)
+    image = image.astype(numpy.uint8)
+    return numpy.rot90(image) if rotate else image
+
+
+def write_png(path, image):
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF)
+
+    rows, columns, _ = image.shape
+    raw = b"".join(b"\x00" + image[row].tobytes() for row in range(rows))
+    header = struct.pack(">IIBBBBB", columns, rows, 8, 2, 0, 0, 0)
+    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9))
+                           + chunk(b"IEND", b""))
+
+
+def picture(top, bitcell, sense, path):
+    """The column on its side across the top, the sense amplifier on its side and one cell below it."""
+    column = raster(top, 6, rotate=True)
+    amplifier = raster(sense, 24, rotate=True)
+    cell = raster(bitcell, 30)
+    gap = 12
+    lower = max(amplifier.shape[0], cell.shape[0])
+    width = max(column.shape[1], amplifier.shape[1] + gap + cell.shape[1]) + 2 * gap
+    canvas = numpy.full((3 * gap + column.shape[0] + lower, width, 3), 255, numpy.uint8)
+    canvas[gap:gap + column.shape[0], gap:gap + column.shape[1]] = column
+    y = 2 * gap + column.shape[0]
+    canvas[y:y + amplifier.shape[0], gap:gap + amplifier.shape[1]] = amplifier
+    x = 2 * gap + amplifier.shape[1]
+    canvas[y:y + cell.shape[0], x:x + cell.shape[1]] = cell
+    write_png(path, canvas)
 
 
 def main():
@@ -712,7 +756,6 @@ def main():
         x = cell.slot_x[net]
         box(top, METAL[2], x - TRACK / 2, y, x + TRACK / 2, y + strip)
     y += strip
-    array_start = y
 
     for row in range(16):
         if row % 2 == 0:
@@ -734,7 +777,7 @@ def main():
     library.write_gds(out)
     print(f"{out}: column {width:.3f} x {height:.3f} um, cell {width:.3f} x {cell.height:.3f} um, {slots} track slots")
     if png:
-        picture(top, png, array_start)
+        picture(top, cell.cell, sa.cell, png)
 
 
 if __name__ == "__main__":
