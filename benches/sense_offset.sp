@@ -1,17 +1,17 @@
 sense path input offset by bisection
 
 .param vdd=1.2
-.param dv=0
 .param vcm={vdd-0.05}
 .csparam vdd_level={vdd}
 
 VDD vdd 0 {vdd}
+VDD_SA vdd_sa 0 {vdd}
 VSS vss 0 0
 
 * control lines from brv_ctrl_driver: the sequencer raises SAE and ISO on one edge, and the
 * driver lets ISO open only after SAE has risen at the columns
-VSAE_SRC sae_src 0 pwl(0 0 1.2n 0 1.25n {vdd})
-VISO_SRC iso_src 0 pwl(0 0 1.2n 0 1.25n {vdd})
+VSAE_SRC sae_src 0 pwl(0 0 0.8n 0 0.85n {vdd})
+VISO_SRC iso_src 0 pwl(0 0 0.8n 0 0.85n {vdd})
 VPRE_SRC pre_src 0 {vdd}
 VLOW_SRC low_src 0 0
 XBSAE sae_in sae_src vdd vss sg13g2_buf_2
@@ -20,7 +20,7 @@ XBPRE pre_in pre_src vdd vss sg13g2_buf_2
 XBLOW low_in low_src vdd vss sg13g2_buf_2
 XCTRL pre_in low_in iso_in sae_in low_in low_in low_in low_in low_in
 + low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in
-+ pre_n iso iso_b sae wden a0 a1 a2 a3 wlen_b
++ pre_n iso iso_b sae wden a0 a1 a2 a3 wlen
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss brv_ctrl_driver
 
 * the other 15 columns on the control lines: their gates and the wire
@@ -37,68 +37,125 @@ XCISO_B iso_b vss cparasitic c=12f
 XCPRE pre_n vss cparasitic c=12f
 XCWDEN wden vss cparasitic c=12f
 
-* precharge and write driver held off as real bitline loads
-XPRE pre_n bl blb vdd brv_precharge
-XWD wden d0 bl blb vdd vss brv_write_driver
-
-* rest of the column load: 16 cells, the balance device and the wire (c_bl 35.7 fF at tt in
-* column_balance, of which the blocks above and the sense path bring 14.5 fF)
-XCBL bl vss cparasitic c=21.2f
-XCBLB blb vss cparasitic c=21.2f
-
-* bitline split: both lines start at vdd and fall to vcm +- dv/2 through bench switches,
-* which open before sae so the lines float as in a read
-VSET_BL set_bl 0 pwl(0 {vdd} 0.2n {vdd} 0.8n {vcm+dv/2})
-VSET_BLB set_blb 0 pwl(0 {vdd} 0.2n {vdd} 0.8n {vcm-dv/2})
-VSET_IN set_in 0 pwl(0 0 1.05n 0 1.1n {vdd})
+* bitline split: both lines start at vdd and fall to vcm plus and minus half the split
+* through bench switches, which open before sae so the lines float as in a read
+VSET_BL set_bl 0 pwl(0 {vdd} 0.1n {vdd} 0.4n {vcm})
+VSET_BLB set_blb 0 pwl(0 {vdd} 0.1n {vdd} 0.4n {vcm})
+VSET_IN set_in 0 pwl(0 0 0.65n 0 0.7n {vdd})
 XBSET set_n set_in vdd vss sg13g2_buf_2
-XMSET_BL bl set_n set_bl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMSET_BLB blb set_n set_blb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMSET_BL xcol.bl set_n set_bl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMSET_BLB xcol.blb set_n set_blb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* sense path
-XISO iso iso_b bl blb sa_p sa_n vdd vss brv_isolation
-XSA sae sa_p sa_n dout vdd vss brv_sense_amp
+* the column with every wordline low, the sense amplifier on a supply of its own for its energy
+XCOL vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n iso iso_b sae wden d0 dout
++ vdd vdd vdd_sa vss brv_column
 XLOAD dout_load dout vdd vss sg13g2_buf_1
 
-.options method=gear reltol=1e-4
-.save v(bl) v(blb) v(sae) v(dout)
+* start from a stored 0, so a high decision takes the slower path through both nand gates
+.ic v(xcol.xsa.q)=0 v(xcol.xsa.qb)={vdd}
+
+* every operating point here falls back to gmin stepping, so noopiter starts there and saves 7 %
+.options method=gear reltol=1e-4 noopiter
+.save v(xcol.bl) v(xcol.blb) v(sae) v(dout) v(xcol.xsa.out_p) v(xcol.xsa.out_n) i(vdd_sa)
 
 .control
 setplot new
 set search = $curplot
 let vhalf = vdd_level / 2
+let swing = 0.25 * vdd_level
+let stop_level = 0.2 * vdd_level
+let common = vdd_level - 0.05
 set vh = "$&vhalf"
-let lo = -0.04
-let hi = 0.04
-let k = 0
+set stop_at = "$&stop_level"
+set supply = "$&vdd_level"
 
-* eight halvings of +-40 mV leave the threshold within 0.3 mV
-while k < 8
+* one read of a 100 mV split and its reset, for the delay and the energy
+let line = common + 0.05
+set at_bl = "$&line"
+let line = common - 0.05
+set at_blb = "$&line"
+alter @vset_bl[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_bl ]
+alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_blb ]
+alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 ]
+alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 ]
+tran 20p 2.6n
+set run = $curplot
+meas tran t_sae when v(sae)=$vh rise=1
+meas tran t_dout when v(dout)=$vh rise=1
+meas tran sa_charge integ i(vdd_sa) from=0.6n to=2.6n
+set delay = "$&t_dout"
+set start = "$&t_sae"
+set charge = "$&sa_charge"
+setplot $search
+destroy $run
+let sae_dout_ps = 1e12 * ($delay - $start)
+let sa_energy_fj = -1e15 * vdd_level * $charge
+echo sae_dout_ps = $&sae_dout_ps
+echo sa_energy_fj = $&sa_energy_fj
+alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
+alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
+
+* bisection over +-200 mV. eleven halvings leave an interval of 0.2 mV, and the figure is
+* the mean of the splits at its two ends, which both ran unless an end is still a bound.
+* each run stops once a latch output has fallen.
+let lo = -0.2
+let hi = 0.2
+let lo_ran = 0
+let hi_ran = 0
+let split_lo = 0
+let split_hi = 0
+let undecided = 0
+let k = 0
+while k < 11
   let mid = (lo + hi) / 2
-  alterparam dv = $&mid
-  reset
-  tran 20p 3.6n
+  let line = common + mid / 2
+  set at_bl = "$&line"
+  let line = common - mid / 2
+  set at_blb = "$&line"
+  alter @vset_bl[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_bl ]
+  alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_blb ]
+  stop when v(xcol.xsa.out_n) < $stop_at
+  stop when v(xcol.xsa.out_p) < $stop_at
+  tran 20p 2.7n
   set run = $curplot
   meas tran tsae when v(sae)=$vh rise=1
-  let split = v(bl) - v(blb)
+  let split = v(xcol.bl) - v(xcol.blb)
   meas tran split_at_sae find split at=tsae
-  let dout_end = v(dout)[length(v(dout)) - 1]
-  let high = dout_end gt $vh
-  set last = "$&split_at_sae"
-  set decided_high = "$&high"
+  let last = length(v(sae)) - 1
+  let margin = v(xcol.xsa.out_p)[last] - v(xcol.xsa.out_n)[last]
+  set split_run = "$&split_at_sae"
+  set margin_run = "$&margin"
   setplot $search
-  let last_split = $last
-  if $decided_high
-    let hi = mid
-  else
-    let lo = mid
-  end
   destroy $run
+  delete all
+
+  * one output low and the other well above it, or the run decides nothing
+  if $margin_run gt swing
+    let hi = mid
+    let hi_ran = 1
+    let split_hi = $split_run
+  else
+    if $margin_run lt -swing
+      let lo = mid
+      let lo_ran = 1
+      let split_lo = $split_run
+    else
+      let undecided = undecided + 1
+    end
+  end
   let k = k + 1
 end
 
-let offset = 1000 * last_split
-echo offset_mv = $&offset
+if undecided > 0
+  echo error: the latch had not decided by 2.7 ns in $&undecided runs
+else
+  if lo_ran and hi_ran
+    let offset_mv = 500 * (split_lo + split_hi)
+    echo offset_mv = $&offset_mv
+  else
+    echo error: the offset lies beyond the +-200 mV search, between $&lo and $&hi V
+  end
+end
 .endc
 
 .end
