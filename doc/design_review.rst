@@ -111,3 +111,60 @@ and its part stands in ``signoff/pending``.
        constrain ADDR_Q to leave no later than WLEN, and macro_access must then take the routed output
        delays.
      - Not covered yet: the flow is not built (pending ``sequencer_flow``).
+
+Review of the first cut
+-----------------------
+
+The landed first cut (commit e231268) was read with its netlists and the waveforms of its CI run. Each
+finding below was shown by a simulation of the first cut at the corner named, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``read_power`` read 343.6 uW at tt because d_cosim draws no supply current. The sequencer clocked
+       13 registers at 400 MHz and loaded 22 capture registers on every access, about 210 uW more by the
+       kit's typical Liberty, so about 554 uW against 500 uW.
+     - high
+     - The sequencer is synthesized to the kit's cells (``make gates``) and runs as transistors in
+       macro_pattern on a supply of its own. DIN_Q loads on writes only, through a clock gate of its own,
+       and at most 8 registers run on the 400 MHz clock. Budget 425 uW at tt.
+     - ``read_power`` (macro_pattern, five corners), which prints the energy a read of the array, the
+       bitlines, the sense amplifiers, the control lines, the decoder and wordlines, and the sequencer.
+   * - D2
+     - The wordline fell about 0.9 ns after SAE at tt, so every read discharged the low bitline to about
+       0.05 V and the high bitline lost 0.27 V of kickback at SAE.
+     - high
+     - WLEN ends with the sense edge and is gated at the wordline driver's last stage, while the address
+       path and its replica still set the rising edge.
+     - ``macro_access`` prints the delay from SAE to the wordline's fall and the low bitline's minimum,
+       ``read_power``.
+   * - D3
+     - The offset bisection spanned plus and minus 40 mV, so a sample beyond it printed about 39.7 mV, and
+       with XMN_INN's gate tied to VDD ``sense_offset_sigma`` read met at 0.44 mV.
+     - high
+     - The search spans plus and minus 200 mV to 0.2 mV, and a run whose interval keeps a bound, or whose
+       latch decides nothing, prints an error line and is void. Rows on the mean plus and minus 3 sigma.
+     - ``sense_offset_high``, ``sense_offset_low``, ``sense_offset_nominal``, and the planted fault
+       ``tied_input_gate``, which fails ``sense_offset_nominal``.
+   * - D4
+     - ``sense_offset_sigma`` read 9.44 mV at ff_hot against 10 mV on the schematic, with no room for the
+       drawn pair's asymmetry.
+     - medium
+     - The input pair was widened, so that its gain divides the latch mismatch further, and the offset is
+       judged on the extracted column.
+     - ``sense_offset_sigma`` on the extracted column, at five corners.
+   * - D5
+     - Against a plain minimum-size sg13_lv 6T cell the zeros87 cut was 52 % at ff_hot, because a stored 1
+       leaked through the long PG_B, whose threshold falls as its length grows.
+     - medium
+     - PG_B 0.20/0.13, PD_B 5.0/0.45 in two fingers, PU_B 0.15/0.30, after three recorded attempts (Design
+       failures, Bit cell). The plain cell is a reference subcircuit beside the specification's, never
+       placed in the macro.
+     - ``leakage_cut_plain_6t`` (leakage at ff_hot, at least 75 %), with the snm, oxide-skew and write rows.

@@ -53,6 +53,15 @@ Bitline balance lost after the cell resize
    balance device at the column foot was widened from 10.0 to 13.4 um, which gives 0.17 % or less at all
    five corners (``bitline_balance``).
 
+Bitline balance lost in the drawn column
+   The first extraction of the drawn column gave C_BLB 9.9 % above C_BL at tt (64.96 against 71.39 fF).
+   Each cell put about the same capacitance on both bitlines. The excess of about 5 fF came from the
+   periphery, mostly the write driver, where the WDEN track ran two slots from BLB and the gate stubs on
+   BLB were long, and the balance device had been sized on the schematic. Strips and gate stubs now run
+   past both bitlines, the slots beside the two bitlines match, a VSS track sits beside BLB in the cell,
+   and the balance device went from 13.4 to 6.7 um on the extracted column, which gives 0.39 % or less at
+   all five corners (``column_balance``, one corner a run).
+
 Offset followed the last value read
    The SR latch loaded the two StrongARM outputs unequally, depending on the state it held, and the offset
    stayed beyond -40 mV at tt. An inverter of equal size on each latch output now isolates the SR latch.

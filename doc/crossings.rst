@@ -1,0 +1,91 @@
+Crossings
+=========
+
+The sign-off corners move the transistors, the supply, the temperature and the passives together. The
+specification's ranges also allow their crossings, so each block's shortest bench was run once, without
+mismatch, at three more corners (``benches/crossings.toml``, ``make crossings``). They run by hand, outside
+CI, and no row is judged at them that the sign-off run does not also judge at its own corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_hot_low
+     - ff
+     - 1.14 V
+     - 85 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.26 V
+     - -40 C
+     - wcs
+   * - ss_hot_bcs
+     - ss
+     - 1.14 V
+     - 85 C
+     - bcs
+
+Cell and column
+---------------
+
+Runs of ``signoff sim`` with ``--samples 0`` on the tree of commit d913fd1 (cell, drawn and extracted
+column). The oxide-skew benches set sg13_lv and sg13_hv apart themselves, so at ff_hot_low and ss_hot_bcs,
+which share the supply and temperature, they give the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - snm, stored 0 and 1 (mV)
+     - 286.1, 222.3
+     - 307.8, 314.0
+     - 347.1, 247.7
+   * - snm_skew, sg13_lv fast, stored 0 and 1 (mV)
+     - 426.5, 132.5
+     - 457.4, 221.6
+     - 426.5, 132.5
+   * - snm_skew, sg13_lv slow, stored 0 and 1 (mV)
+     - 214.0, 343.1
+     - 239.9, 423.5
+     - 214.0, 343.1
+   * - cell_write, write of 0 and of 1 (ps)
+     - 334.7, 318.7
+     - 195.2, 224.2
+     - 490.1, 534.3
+   * - cell_write_skew, sg13_lv fast (ps)
+     - 444.3, 495.2
+     - 257.1, 354.3
+     - 444.3, 495.2
+   * - cell_write_skew, sg13_lv slow (ps)
+     - 365.1, 364.4
+     - 210.6, 260.7
+     - 365.1, 364.4
+   * - leakage, cut against the specification's reference and a plain 6T cell (%)
+     - 99.68, 86.71
+     - 98.39, 59.84
+     - 99.85, 62.98
+   * - column_balance, extracted (%)
+     - 0.38
+     - 0.39
+     - 0.21
+   * - column_rw, bit errors of 4, extracted
+     - 0
+     - 0
+     - 0
+   * - column_rw, split reading 1 and 0 (mV)
+     - 853, 396
+     - 1072, 702
+     - 651, 241
+
+Every block worked at every crossing. The cut against a plain 6T cell falls below 75 % at ff_cold_wcs and
+ss_hot_bcs, where the zeros87 pattern leaks 10.2 and 5.9 pA a bit against 214 pA at ff_hot_low. The row
+``leakage_cut_plain_6t`` is judged at ff_hot, where the leakage is largest, so the lower cut at these two
+corners is listed here and judged by no row.
