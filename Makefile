@@ -4,12 +4,15 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG := signoff/brevane.toml
 COSIM := build/cosim/brv_sequencer_cosim.so
+GATES := build/gates/brv_sequencer_gates.spice
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LAYOUT := build/layout/brv_column.gds
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all cosim tables size benches macro test signoff layout sweeps clean
+.PHONY: all cosim gates tables size benches macro test signoff gds layout crossings sweeps clean
 
-all: cosim
+all: cosim gates gds
 
 cosim: $(COSIM)
 
@@ -19,6 +22,15 @@ $(COSIM): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv rtl/brv_sequencer_cosim.sv
 	ln -s ../../rtl/brv_sequencer_cosim.sv build/cosim/brv_sequencer_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module brv_sequencer_cosim -Wall ../../rtl/brv_clock_gate.sv ../../rtl/brv_sequencer.sv brv_sequencer_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f $@
+
+# the sequencer synthesized to kit cells, typed out as SPICE for the power run
+gates: $(GATES)
+
+$(GATES): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv tools/brv_sequencer.ys tools/gate_netlist.py
+	rm -rf build/gates && mkdir -p build/gates
+	ln -s $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/gates/stdcell_typ.lib
+	yosys -q -l build/gates/yosys.log -s tools/brv_sequencer.ys
+	$(PYTHON) tools/gate_netlist.py build/gates/brv_sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice brv_sequencer_gates $@
 
 tables:
 	$(PYTHON) tools/tables.py tables tt ss_cold ff_hot sf_cold fs_hot
@@ -33,18 +45,41 @@ benches:
 	$(PYTHON) tools/macro_bench.py pattern tests/cases/zeros87.txt benches/macro_pattern.sp
 	$(PYTHON) tools/macro_bench.py access benches/macro_access.sp
 
-macro: $(COSIM)
+macro: $(GATES) gds
 	mkdir -p build/benches
 	$(PYTHON) tools/macro_bench.py pattern tests/cases/$(PATTERN).txt build/benches/macro_pattern.sp
-	signoff sim $(CONFIG) macro_pattern --corner $(CORNER) -D stimulus=build/benches --out build/macro/$(PATTERN) -j $(JOBS)
+	@start=$$(date +%s); \
+	( trap 'kill $$tick 2>/dev/null; exit 0' TERM; \
+	  while :; do sleep 60 & tick=$$!; wait $$tick; echo "make macro: $$(( ($$(date +%s) - start) / 60 )) min"; done ) & ticker=$$!; \
+	echo "signoff sim $(CONFIG) macro_pattern --corner $(CORNER) -D stimulus=build/benches --out build/macro/$(PATTERN) -j $(JOBS)"; \
+	signoff sim $(CONFIG) macro_pattern --corner $(CORNER) -D stimulus=build/benches --out build/macro/$(PATTERN) -j $(JOBS); \
+	status=$$?; kill $$ticker; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
-layout sweeps:
+# draws the column and nothing else, so a planted layout fault can be rebuilt on its own
+gds:
+	$(PYTHON) tools/layout_column.py $(LAYOUT)
+
+layout: gds
+	signoff run signoff/brv_column.toml -j $(JOBS)
+	$(PYTHON) tools/layout_rules.py $(LAYOUT)
+
+# each block's shortest bench once at the crossings beyond the sign-off corners, by hand (doc/crossings.rst)
+CROSSINGS := ff_hot_low,ff_cold_wcs,ss_hot_bcs
+CROSSING_BENCHES := snm snm_skew cell_write cell_write_skew leakage column_rw column_balance sense_offset macro_access
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "make crossings: $$bench"; \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) || exit 1; \
+	done
+
+sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -55,7 +55,7 @@ AOUT [q_pre_n q_wlen q_iso q_sae q_wden q_a0 q_a1 q_a2 q_a3 q_d0 q_d1 q_d2 q_d3 
 * control driver
 XCTRL S_PRE_N S_WLEN S_ISO S_SAE S_WDEN S_A0 S_A1 S_A2 S_A3
 + S_D0 S_D1 S_D2 S_D3 S_D4 S_D5 S_D6 S_D7 S_D8 S_D9 S_D10 S_D11 S_D12 S_D13 S_D14 S_D15
-+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN_B
++ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS brv_ctrl_driver
 
 * column loads of the control lines, 16 columns each
@@ -103,73 +103,73 @@ XLD15 VSS D15 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XCD15 D15 VSS cparasitic c=2f
 
 * row decoder, wlen wire along the decoder
-XDEC A0 A1 A2 A3 WLEN_B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
+XDEC A0 A1 A2 A3 WLEN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
 + SEL12 SEL13 SEL14 SEL15 VDD VSS brv_row_decoder
-XCWLEN WLEN_B VSS cparasitic c=8f
+XCWLEN WLEN VSS cparasitic c=8f
 
 * wordline drivers and wordlines: 16 cells of pass gates (pg_a hv 0.80/0.45, pg_b lv
 * 0.30/0.13 as 16 fingers each) and the wire
-XW0 SEL0 WL0 VDD VSS brv_wl_driver
+XW0 SEL0 WLEN WL0 VDD VSS brv_wl_driver
 XCW0 WL0 VSS cparasitic c=20f
 XPA0 VSS WL0 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB0 VSS WL0 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW1 SEL1 WL1 VDD VSS brv_wl_driver
+XW1 SEL1 WLEN WL1 VDD VSS brv_wl_driver
 XCW1 WL1 VSS cparasitic c=20f
 XPA1 VSS WL1 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB1 VSS WL1 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW2 SEL2 WL2 VDD VSS brv_wl_driver
+XW2 SEL2 WLEN WL2 VDD VSS brv_wl_driver
 XCW2 WL2 VSS cparasitic c=20f
 XPA2 VSS WL2 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB2 VSS WL2 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW3 SEL3 WL3 VDD VSS brv_wl_driver
+XW3 SEL3 WLEN WL3 VDD VSS brv_wl_driver
 XCW3 WL3 VSS cparasitic c=20f
 XPA3 VSS WL3 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB3 VSS WL3 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW4 SEL4 WL4 VDD VSS brv_wl_driver
+XW4 SEL4 WLEN WL4 VDD VSS brv_wl_driver
 XCW4 WL4 VSS cparasitic c=20f
 XPA4 VSS WL4 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB4 VSS WL4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW5 SEL5 WL5 VDD VSS brv_wl_driver
+XW5 SEL5 WLEN WL5 VDD VSS brv_wl_driver
 XCW5 WL5 VSS cparasitic c=20f
 XPA5 VSS WL5 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB5 VSS WL5 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW6 SEL6 WL6 VDD VSS brv_wl_driver
+XW6 SEL6 WLEN WL6 VDD VSS brv_wl_driver
 XCW6 WL6 VSS cparasitic c=20f
 XPA6 VSS WL6 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB6 VSS WL6 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW7 SEL7 WL7 VDD VSS brv_wl_driver
+XW7 SEL7 WLEN WL7 VDD VSS brv_wl_driver
 XCW7 WL7 VSS cparasitic c=20f
 XPA7 VSS WL7 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB7 VSS WL7 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW8 SEL8 WL8 VDD VSS brv_wl_driver
+XW8 SEL8 WLEN WL8 VDD VSS brv_wl_driver
 XCW8 WL8 VSS cparasitic c=20f
 XPA8 VSS WL8 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB8 VSS WL8 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW9 SEL9 WL9 VDD VSS brv_wl_driver
+XW9 SEL9 WLEN WL9 VDD VSS brv_wl_driver
 XCW9 WL9 VSS cparasitic c=20f
 XPA9 VSS WL9 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB9 VSS WL9 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW10 SEL10 WL10 VDD VSS brv_wl_driver
+XW10 SEL10 WLEN WL10 VDD VSS brv_wl_driver
 XCW10 WL10 VSS cparasitic c=20f
 XPA10 VSS WL10 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB10 VSS WL10 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW11 SEL11 WL11 VDD VSS brv_wl_driver
+XW11 SEL11 WLEN WL11 VDD VSS brv_wl_driver
 XCW11 WL11 VSS cparasitic c=20f
 XPA11 VSS WL11 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB11 VSS WL11 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW12 SEL12 WL12 VDD VSS brv_wl_driver
+XW12 SEL12 WLEN WL12 VDD VSS brv_wl_driver
 XCW12 WL12 VSS cparasitic c=20f
 XPA12 VSS WL12 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB12 VSS WL12 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW13 SEL13 WL13 VDD VSS brv_wl_driver
+XW13 SEL13 WLEN WL13 VDD VSS brv_wl_driver
 XCW13 WL13 VSS cparasitic c=20f
 XPA13 VSS WL13 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB13 VSS WL13 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW14 SEL14 WL14 VDD VSS brv_wl_driver
+XW14 SEL14 WLEN WL14 VDD VSS brv_wl_driver
 XCW14 WL14 VSS cparasitic c=20f
 XPA14 VSS WL14 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB14 VSS WL14 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
-XW15 SEL15 WL15 VDD VSS brv_wl_driver
+XW15 SEL15 WLEN WL15 VDD VSS brv_wl_driver
 XCW15 WL15 VSS cparasitic c=20f
 XPA15 VSS WL15 VSS VSS sg13_hv_nmos w=12.8u l=0.45u ng=16
 XPB15 VSS WL15 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
@@ -178,7 +178,7 @@ XPB15 VSS WL15 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
 .tran 20p 182n
 
 .control
-save VDD CLK SAE ISO ISO_B PRE_N WDEN WLEN_B
+save VDD CLK SAE ISO ISO_B PRE_N WDEN WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 run
 rusage cputime
@@ -198,6 +198,9 @@ let clkf_sae = 0
 let iso_after_sae = 1
 let isob_after_sae = 1
 let wl_low = 2
+let wl_after_sae = -1
+let wl_after_sae_margin = -1
+let wl_write = 1
 let clk_sae_margin = 0
 let clkr_sae_margin = 0
 let iso_after_sae_margin = 1
@@ -213,6 +216,7 @@ while i < slots
     meas tran t_sae when v(SAE)=$&half rise=1 td=$&tslot
     meas tran t_iso when v(ISO)=$&half rise=1 td=$&tslot
     meas tran t_isob when v(ISO_B)=$&half fall=1 td=$&tslot
+    meas tran t_wlf when v(WL$&r)=$&half fall=1 td=$&tslot
     let tend = tslot + 4e-9
     meas tran wl_top max v(WL$&r) from=$&tslot to=$&tend
     if kind[i] = 0
@@ -223,11 +227,19 @@ while i < slots
       let iso_after_sae = min(iso_after_sae, t_iso - t_sae)
       let isob_after_sae = min(isob_after_sae, t_isob - t_sae)
       let wl_low = min(wl_low, wl_top)
+      let wl_after_sae = max(wl_after_sae, t_wlf - t_sae)
     else
       let clk_sae_margin = max(clk_sae_margin, t_sae - t_clk)
       let clkr_sae_margin = max(clkr_sae_margin, t_sae - t_clk - 2.5e-9)
       let iso_after_sae_margin = min(iso_after_sae_margin, t_iso - t_sae)
+      let wl_after_sae_margin = max(wl_after_sae_margin, t_wlf - t_sae)
     end
+  end
+  if kind[i] = 1
+    let r = rows[i]
+    meas tran t_clk when v(CLK)=$&half rise=1 td=$&tslot
+    meas tran t_wlf when v(WL$&r)=$&half fall=1 td=$&tslot
+    let wl_write = min(wl_write, t_wlf - t_clk)
   end
   let i = i + 1
 end
@@ -261,6 +273,9 @@ let clk_sae_margin_ns = clk_sae_margin * 1e9
 let clkr_sae_margin_ns = clkr_sae_margin * 1e9
 let iso_after_sae_margin_ps = iso_after_sae_margin * 1e12
 let wl_peak_max_mv = wl_peak * 1e3
+let wl_after_sae_ns = wl_after_sae * 1e9
+let wl_after_sae_margin_ns = wl_after_sae_margin * 1e9
+let wl_write_ns = wl_write * 1e9
 echo "clk_wl_ns = $&clk_wl_ns"
 echo "wl_before_sae_ns = $&wl_before_sae_ns"
 echo "clk_sae_ns = $&clk_sae_ns"
@@ -272,5 +287,8 @@ echo "clk_sae_margin_ns = $&clk_sae_margin_ns"
 echo "clkr_sae_margin_ns = $&clkr_sae_margin_ns"
 echo "iso_after_sae_margin_ps = $&iso_after_sae_margin_ps"
 echo "wl_peak_max_mv = $&wl_peak_max_mv"
+echo "wl_after_sae_ns = $&wl_after_sae_ns"
+echo "wl_after_sae_margin_ns = $&wl_after_sae_margin_ns"
+echo "wl_write_ns = $&wl_write_ns"
 .endc
 .end

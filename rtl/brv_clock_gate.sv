@@ -3,6 +3,13 @@ module brv_clock_gate (
   input  logic EN,
   output logic GCLK
 );
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (
+    .CLK  (CLK),
+    .GATE (EN),
+    .GCLK (GCLK)
+  );
+`else
   logic enable_latched;
 
   // transparent while CLK is low, so EN is held through the high phase
@@ -11,4 +18,5 @@ module brv_clock_gate (
   end
 
   assign GCLK = CLK & enable_latched;
+`endif
 endmodule

@@ -1,6 +1,6 @@
 .subckt brv_ctrl_driver PRE_N_IN WLEN_IN ISO_IN SAE_IN WDEN_IN A0_IN A1_IN A2_IN A3_IN
 + D0_IN D1_IN D2_IN D3_IN D4_IN D5_IN D6_IN D7_IN D8_IN D9_IN D10_IN D11_IN D12_IN D13_IN D14_IN D15_IN
-+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN_B
++ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * precharge line, 48 pmos gates across 16 columns
@@ -43,9 +43,9 @@ XMN_WO WDEN WDEN_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ 85 fF line
 XMP_WO WDEN WDEN_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
 
 * address lines, each into one inverter and two nand inputs of the predecoder
-XMN_A0I A0_X A0_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter, copied in the wlen replica
+XMN_A0I A0_X A0_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter
 XMP_A0I A0_X A0_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_A0O A0 A0_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ address buffer, fan-out 2 into the predecoder, copied in the wlen replica
+XMN_A0O A0 A0_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ address buffer, fan-out 2 into the predecoder
 XMP_A0O A0 A0_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
 XMN_A1I A1_X A1_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMP_A1I A1_X A1_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
@@ -60,37 +60,11 @@ XMP_A3I A3_X A3_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XMN_A3O A3 A3_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
 XMP_A3O A3 A3_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
 
-* wlen replica: input inverter and address buffer, then the decoder's complement
-* inverter and predecoder nand with their loads
-XMN_RI REP_X WLEN_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMP_RI REP_X WLEN_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_RA REP_A REP_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-XMP_RA REP_A REP_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
-XMN_RC REP_C REP_A VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMP_RC REP_C REP_A VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_RL1 VSS REP_A VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ dummy nand inputs on the address line
-XMP_RL1 VDD REP_A VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_RL2 VSS REP_A VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XMP_RL2 VDD REP_A VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_RL3 VSS REP_C VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ dummy nand input on the complement line
-XMP_RL3 VDD REP_C VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_RNA REP_P VDD REP_S VSS sg13_lv_nmos w=2.0u l=0.13u $ predecoder nand copy, late input at the bottom
-XMN_RNB REP_S REP_C VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XMP_RNA REP_P VDD VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMP_RNB REP_P REP_C VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XC_RP REP_P VSS cparasitic c=4f $ same wire as a predecoded line
-XMN_RR1 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ four dummy row nor inputs, as on a predecoded line
-XMP_RR1 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_RR2 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XMP_RR2 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_RR3 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XMP_RR3 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_RR4 VSS REP_P VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XMP_RR4 VDD REP_P VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-
-* the extra inverter, which also drives the 16 row nor inputs
-XMN_RO WLEN_B REP_P VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=3 $ 60 fF of row gates and wire, falls to enable
-XMP_RO WLEN_B REP_P VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ rises at the end of the pulse, not timing critical
+* wordline enable line, into the decoder's replica and the enable input of the 16 wordline drivers
+XMN_LI WLEN_X WLEN_IN VSS VSS sg13_lv_nmos w=3.0u l=0.13u $ input inverter, fan-out 3 into the line driver
+XMP_LI WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
+XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 $ 90 fF line at fan-out 4, so it trails the address lines and the replica stays behind them
+XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=16.0u l=0.13u ng=8
 
 * write data, one write driver each
 XMN_D0I D0_X D0_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter of every data bit

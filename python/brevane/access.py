@@ -1,4 +1,4 @@
-"""Access time, bitline split and unselected wordline peaks of the macro_access testbench.
+"""Access time, bitline split, low bitline level, wordline end and unselected wordline peaks of macro_access.
 
 Usage: python3 -m brevane.access RUN_FOLDER [SCHEDULE]
 """
@@ -56,6 +56,36 @@ def bitline_splits(waves, reads, half):
     return splits(time, waves["xmacro.sae"], pairs, 2 * half, stored)
 
 
+def bitline_lows(waves, reads):
+    """The lowest level of the bitline that each read discharges, per read and column, over the whole access."""
+    time = waves["time"] * 1e9
+    found = []
+    for read in reads:
+        window = (time >= read["open_ns"]) & (time < read["open_ns"] + ACCESS_NS)
+        if not np.any(window):
+            raise WaveError(f"read of word {read['address']} at {read['open_ns']} ns lies outside the run")
+        for column in range(BITS):
+            side = "blb" if read["value"] >> column & 1 else "bl"
+            found.append((float(np.min(waves[f"xmacro.xcol{column}.{side}"][window])), read["address"], column))
+    return found
+
+
+def wordline_ends(waves, reads, half):
+    """Time from SAE rising to the selected wordline falling, both at half the supply, per read."""
+    time = waves["time"] * 1e9
+    found = []
+    for read in reads:
+        start, stop = read["open_ns"], read["open_ns"] + ACCESS_NS
+        sense = crossings(time, waves["xmacro.sae"], half, rising=True, start=start, stop=stop)
+        if not sense:
+            raise WaveError(f"read of word {read['address']} at {start} ns: SAE never rises")
+        end = crossings(time, waves[f"xmacro.wl{read['address']}"], half, rising=False, start=start, stop=stop)
+        if not end:
+            raise WaveError(f"read of word {read['address']} at {start} ns: the wordline never falls")
+        found.append((end[0] - sense[0], read["address"]))
+    return found
+
+
 def wordline_peaks(waves, accesses):
     """The highest level each wordline reaches within the accesses that do not select it."""
     time = waves["time"] * 1e9
@@ -75,9 +105,13 @@ def measure(folder, schedule_path):
     times = access_times(waves, schedule["reads"], half)
     worst = max(times)
     split = min(bitline_splits(waves, schedule["reads"], half), key=lambda item: item[2])
+    low = min(bitline_lows(waves, schedule["reads"]))
+    late = max(wordline_ends(waves, schedule["reads"], half))
     peaks = wordline_peaks(waves, schedule["accesses"])
     lines = [f"access_ns = {worst[0]:.4f}", f"access_worst_word = {worst[1]}", f"access_worst_bit = {worst[2]}",
-             f"split_mv = {split[2] * 1e3:.2f}", f"split_worst_column = {split[1]}"]
+             f"split_mv = {split[2] * 1e3:.2f}", f"split_worst_column = {split[1]}",
+             f"bitline_low_mv = {low[0] * 1e3:.1f}", f"bitline_low_word = {low[1]}", f"bitline_low_column = {low[2]}",
+             f"wl_off_after_sae_ns = {late[0]:.4f}", f"wl_off_worst_word = {late[1]}"]
     lines += [f"wl_peak_row{row}_mv = {peak * 1e3:.1f}" for row, peak in enumerate(peaks)]
     lines.append(f"wl_peak_mv = {np.max(peaks) * 1e3:.1f}")
     return lines

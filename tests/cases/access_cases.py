@@ -22,11 +22,13 @@ def step(points):
     return sorted(points)
 
 
-def case(name, reads, slow=None, weak=None, bump=None, stuck=None, truncate=False):
+def case(name, reads, slow=None, weak=None, bump=None, stuck=None, deep=(), late=None, truncate=False):
     """Two reads of words 3 and 12 after a write of word 7.
 
     slow: (read, bit, extra ns) delays one DOUT edge; weak: (read, column, volts) sets one split;
-    bump: (access, row, volts) lifts an unselected wordline; stuck: (read, bit) leaves DOUT where it was.
+    bump: (access, row, volts) lifts an unselected wordline; stuck: (read, bit) leaves DOUT where it was;
+    deep: (read, column, volts) entries let a low bitline fall on after SAE to that level;
+    late: (read, extra ns) holds that read's wordline high for longer.
     """
     opens = [10.0, 20.0, 30.0]
     accesses = [("w", 7), ("r", 3), ("r", 12)]
@@ -38,7 +40,9 @@ def case(name, reads, slow=None, weak=None, bump=None, stuck=None, truncate=Fals
     previous = 0
     for number, (kind, address) in enumerate(accesses):
         start = opens[number]
-        waves[f"xmacro.wl{address}"] += [(start + 0.3, 0.0), (start + 0.5, VDD), (start + 1.3, VDD), (start + 1.4, 0.0)]
+        hold = late[1] if late and late[0] == number else 0.0
+        waves[f"xmacro.wl{address}"] += [(start + 0.3, 0.0), (start + 0.5, VDD), (start + 1.3 + hold, VDD),
+                                         (start + 1.4 + hold, 0.0)]
         if bump and bump[0] == number:
             row, volts = bump[1], bump[2]
             waves[f"xmacro.wl{row}"] += [(start + 0.3, 0.0), (start + 0.35, volts), (start + 0.4, 0.0)]
@@ -53,6 +57,9 @@ def case(name, reads, slow=None, weak=None, bump=None, stuck=None, truncate=Fals
                 split = weak[2]
             low = f"xmacro.xcol{column}.{'blb' if value >> column & 1 else 'bl'}"
             waves[low] += [(start + 0.5, VDD), (sense, VDD - split), (start + 2.5, VDD - split), (start + 2.6, VDD)]
+            for read, deep_column, volts in deep:
+                if read == number and deep_column == column:
+                    waves[low][-2:-1] = [(start + 2.4, volts), (start + 2.5, volts)]
             other = f"xmacro.xcol{column}.{'bl' if value >> column & 1 else 'blb'}"
             waves[other] += [(start, VDD)]
         for bit in range(BITS):
@@ -96,4 +103,9 @@ if __name__ == "__main__":
     case("access_weak_second", (0x5555, 0xAAAA), weak=(2, 9, 0.08))
     case("access_bump", (0xFFFF, 0x0000), bump=(1, 7, 0.04))
     case("access_stuck", (0xFFFF, 0x0000), stuck=(2, 4))
+    case("access_deep_first", (0x5555, 0xAAAA), deep=[(1, 4, 0.3), (2, 11, 0.5)])
+    case("access_deep_second", (0x5555, 0xAAAA), deep=[(1, 4, 0.5), (2, 11, 0.3)])
+    case("access_late_first", (0xFFFF, 0x0000), late=(1, 0.4))
+    case("access_late_second", (0xFFFF, 0x0000), late=(2, 0.4))
+    case("access_wordline_stuck", (0xFFFF, 0x0000), late=(2, 20.0))
     case("access_truncated", (0xFFFF, 0x0000), truncate=True)
