@@ -100,7 +100,7 @@ and its part stands in ``signoff/pending``.
        It runs only by hand for its CPU time (pending ``macro_pattern_oxide_skew``).
      - ``read_snm_0_lvfast``, ``read_snm_1_lvfast``, ``read_snm_0_lvslow``, ``read_snm_1_lvslow`` and the
        ``cell_write_*_skew_*`` rows, at 1.14 V and both ends of the temperature range. The planted fault
-       ``short_pass_gate`` fails ``read_snm_1_lvfast``.
+       ``one_finger_pull_down`` (PD_B with one of its two fingers) fails ``read_snm_1_lvfast``.
    * - S3
      - In the routed sequencer ADDR_Q leaves from registers behind an extra clock gate, so it may lag
        WLEN. d_cosim gives both outputs at once, so no bench sees the skew. With 150 ps of lag a write

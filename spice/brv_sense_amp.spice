@@ -16,7 +16,8 @@ XMN_INN DI_N SA_N TAIL VSS sg13_lv_nmos w=12.0u l=0.25u ng=2 $ widest pair in th
 
 * latch: out_n falls when sa_p is the higher input. the inner nodes collapse before the outputs
 * split, so the latch mismatch reaches the bitlines divided only by the pair's gain.
-* the drawn outputs must match closely. 0.69 fF more on out_n moved the offset by 5 mV at tt.
+* the drawn outputs must match closely. in an earlier drawing 0.69 fF more on out_n moved the offset by
+* 5 mV at tt, and out_p and out_n now differ by 0.1 fF.
 XMN_LP OUT_N OUT_P DI_P VSS sg13_lv_nmos w=5.0u l=0.3u ng=1 $ 1.5 um2 to match, w/l 17 to take over the pair current early
 XMN_LN OUT_P OUT_N DI_N VSS sg13_lv_nmos w=5.0u l=0.3u ng=1 $ 1.5 um2 to match, w/l 17 to take over the pair current early
 * the fixed 2 nm length mismatch costs 1.5 % of current at l=0.13, and at l=0.4 the outputs hang
@@ -31,9 +32,9 @@ XMP_RDP DI_P SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch 
 XMP_RDN DI_N SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch decides, no offset term
 
 * output inverters: equal loads on both latch outputs whatever the sr latch holds.
-* the drawn column puts 4 to 10 fF of wire on out_p_b and out_n_b and 14 to 18 fF on set_n and
-* reset_n. these widths, twice those of the first cut, took sae to dout at ss_cold from 1329 to
-* 1080 ps for 10 fJ more a read at tt (200 to 210 fJ). set and reset drivers three times as wide
+* an earlier drawing put 4 to 10 fF of wire on out_p_b and out_n_b and 14 to 18 fF on set_n and
+* reset_n (now about 8 and 9 fF). these widths, twice those of the first cut, took sae to dout at
+* ss_cold from 1329 to 1080 ps there, for 10 fJ more a read at tt (200 to 210 fJ). set and reset drivers three times as wide
 * and 0.9 um nand pulldowns gained 78 ps more for another 4 fJ.
 XMP_IP OUT_P_B OUT_P VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ drawn wire on out_p_b, against energy
 XMN_IP OUT_P_B OUT_P VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drawn wire on out_p_b, against energy

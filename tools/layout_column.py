@@ -36,6 +36,9 @@ FLARE_GAP = 0.07
 STRIP = 0.21  # metal1 over a strip of contacts, wide enough for via1
 TRACK, TRACK_PITCH = 0.20, 0.42
 LINE, LINE_PITCH = 0.30, 0.60
+# the data lines belong to one column, so they stop short of its sides and abutted columns keep them apart
+OWN_LINES = {"D", "DOUT"}
+OWN_LINE_INSET = 0.2
 VIA_SIZE = 0.19
 ENDCAP = 0.05
 POLY_ENDCAP = 0.18
@@ -207,11 +210,14 @@ def spacing(lower, upper):
     return max(margin(lower) + margin(upper), 2 * OXIDE_MARGIN if lower.oxide != upper.oxide else 0.0)
 
 
-def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, across, width, rail=False, reach=None):
+def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, across, width, rail=False, reach=None,
+              floor=0.0):
     """One diffusion with its contacts, its strips out to their tracks on metal1, and each gate's contact
     stack on the left with its metal3 stub out to the gate's track. A net in reach runs its strips and
-    stubs on to that x, past its own track, to match the other net of its pair."""
+    stubs on to that x, past its own track, to match the other net of its pair. Every strip and stub
+    runs on at least to floor."""
     reach = reach or {}
+    far = floor + VIA_SIZE / 2 + ENDCAP if floor else 0.0
     wide = max(item.width, MIN_CONTACTED)
     box(cell, ACTIV, x0, bottom, x0 + item.width, top)
     if item.fingers:
@@ -233,7 +239,7 @@ def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, acro
             left = max(x0 + 0.02, min(left, x - VIA_SIZE / 2 - ENDCAP))
             right = max(right, max(x, reach.get(net, x)) + VIA_SIZE / 2 + ENDCAP)
             square(cell, VIA[1], x, centre, VIA_SIZE)
-        right = max(right, left + 0.45)
+        right = max(right, left + 0.45, far)
         if net in across or rail:
             left, right = 0.0, width
             for x in shield_x.get(net, []):
@@ -245,15 +251,20 @@ def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, acro
         box(cell, GATPOLY, x0 - 0.52, centre - 0.15, x0 - 0.20, centre + 0.15)
         square(cell, CONT, x0 - 0.36, centre, CONTACT)
         box(cell, METAL[1], x0 - 0.52, centre - 0.15, x0 - 0.20, centre + 0.15)
-        if item.dummy:
+        if item.dummy and not floor:
             continue
         square(cell, VIA[1], x0 - 0.36, centre, VIA_SIZE)
         box(cell, METAL[2], x0 - 0.55, centre - 0.15, x0 - 0.05, centre + 0.15)
         square(cell, VIA[2], x0 - 0.36, centre, VIA_SIZE)
-        if finger.gate in across:
+        if item.dummy:
+            # a stub on the dummy's supply. the a fingers of an abba row lie at its ends, and without it
+            # their stubs pick up the next device's gate (sae at the resets and the tail) and the b fingers' don't
+            x = max(slot_x[finger.gate], floor)
+            left, right = x0 - 0.36 - VIA_SIZE / 2 - ENDCAP, x + VIA_SIZE / 2 + ENDCAP
+        elif finger.gate in across:
             left, right = 0.0, width
         else:
-            x = max(slot_x[finger.gate], reach.get(finger.gate, 0.0))
+            x = max(slot_x[finger.gate], reach.get(finger.gate, 0.0), floor)
             left, right = x0 - 0.36 - VIA_SIZE / 2 - ENDCAP, x + VIA_SIZE / 2 + ENDCAP
         box(cell, METAL[3], left, centre - TRACK / 2, right, centre + TRACK / 2)
         if finger.gate in slot_x:
@@ -263,7 +274,7 @@ def draw_item(cell, item, x0, strips, gates, bottom, top, slot_x, shield_x, acro
         x = slot_x[item.fingers[0].gate]
         box(cell, METAL[1], x0 - 0.52, strips[0][0] - STRIP / 2, x0 - 0.20, strips[-1][0] + STRIP / 2)
         for centre, _ in strips:
-            box(cell, METAL[1], x0 - 0.52, centre - STRIP / 2, x0 + wide - 0.02, centre + STRIP / 2)
+            box(cell, METAL[1], x0 - 0.52, centre - STRIP / 2, max(x0 + wide - 0.02, far), centre + STRIP / 2)
         centre = strips[-1][0]
         box(cell, METAL[1], x0, centre - STRIP / 2, x + VIA_SIZE / 2 + ENDCAP, centre + STRIP / 2)
         square(cell, VIA[1], x, centre, VIA_SIZE)
@@ -273,9 +284,9 @@ class Leaf:
     """A stack of diffusions with its Metal2 tracks, and a strip of Metal3 lines for its ports below."""
 
     def __init__(self, name, items, lines=(), up=(), down=(), through=(), slots=None, shields=None, pairs=(),
-                 across=None):
+                 across=None, balanced=False):
         self.name, self.items, self.lines = name, [each for item in items for each in item], list(lines)
-        self.across = across
+        self.across, self.balanced = across, balanced
         self.fixed, self.shields = dict(slots or {}), dict(shields or {})
         self.pairs = list(pairs)
         self.up, self.down, self.through = set(up), set(down), set(through)
@@ -361,7 +372,14 @@ class Leaf:
             far = slot_x[self.across]
             reach = {net: max(reach.get(net, far), far) for net in slot_x}
         for item, bottom, top, strips, gates in self.placed:
-            draw_item(cell, item, X0, strips, gates, bottom, top, slot_x, shield_x, set(), width, reach=reach)
+            floor = 0.0
+            if self.balanced:
+                # every strip and stub beside a pair runs past both of its tracks, so that the two
+                # tracks cross the same nets
+                floor = max([slot_x[net] for pair in self.pairs for net in pair
+                             if self.spans[net][0] - 0.6 < top and bottom < self.spans[net][1] + 0.6], default=0.0)
+            draw_item(cell, item, X0, strips, gates, bottom, top, slot_x, shield_x, set(), width, reach=reach,
+                      floor=floor)
 
         self.draw_implants(cell, width)
 
@@ -373,7 +391,8 @@ class Leaf:
             for x in xs:
                 box(cell, METAL[2], x - TRACK / 2, 0.2, x + TRACK / 2, self.height - 0.2)
         for net, y in self.line_y.items():
-            box(cell, METAL[3], 0.0, y - LINE / 2, width, y + LINE / 2)
+            inset = OWN_LINE_INSET if net in OWN_LINES else 0.0
+            box(cell, METAL[3], inset, y - LINE / 2, width - inset, y + LINE / 2)
             for x in [slot_x[net], *shield_x.get(net, [])]:
                 square(cell, VIA[2], x, y, VIA_SIZE)
             label(cell, 3, net, 0.3, y)
@@ -616,10 +635,10 @@ def leaves():
         slots={**bitlines, **SENSE}, shields={**near, 4: None, 5: "VSS", 6: None, bitlines["BLB"] + 2: None},
         pairs=[("BL", "BLB"), ("SA_P", "SA_N")])
 
-    # logic at the foot with an n-well of its own; the latch, its inverters and resets above the pair.
-    # the pmos stack is a mirror image of itself with each device across the centre from its partner,
-    # and the nmos inverters the same, so that every strip and stub of one net of a pair sees what its
-    # partner's sees
+    # from the foot: the sr latch, the set and reset drivers with the output inverters, the pmos latch with
+    # its resets, then the nmos latch, the pair and the tail next to the isolation pair above. each group is
+    # its own mirror image with every device across the centre from its partner, and a pair net's end
+    # strip faces a tie or a dummy on both sides
     sa = Leaf("brv_sense_amp", [
         tie("ntap", "VDD"),
         chain(sense, ("XMP_OUT", "DOUT", "QB", "VDD")),
@@ -629,29 +648,29 @@ def leaves():
               ("XMN_QB2", "VSS", "Q", "NQB"), ("XMN_QB1", "NQB", "RESET_N", "QB")),
         chain(sense, ("XMN_OUT", "DOUT", "QB", "VSS")),
         tie("ptap", "VSS"),
-        chain(sense, ("XMN_TAIL", "VSS", "SAE", "TAIL")),
-        common_centroid(sense, ("XMN_INP", "DI_P", "SA_P", "TAIL"), ("XMN_INN", "DI_N", "SA_N", "TAIL"), "VSS"),
-        common_centroid(sense, ("XMN_LP", "OUT_N", "OUT_P", "DI_P"), ("XMN_LN", "OUT_P", "OUT_N", "DI_N"), "VSS"),
-        tie("ptap", "VSS", sense["XMN_LN"][1]),
-        chain(sense, ("XMN_SN", "VSS", "OUT_P_B", "RESET_N")),
-        chain(sense, ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMN_IN", "OUT_N_B", "OUT_N", "VSS")),
-        chain(sense, ("XMN_SP", "SET_N", "OUT_N_B", "VSS")),
+        chain(sense, ("XMN_SN", "RESET_N", "OUT_P_B", "VSS"), ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
+        chain(sense, ("XMN_IN", "OUT_N_B", "OUT_N", "VSS"), ("XMN_SP", "VSS", "OUT_N_B", "SET_N")),
+        tie("ptap", "VSS"),
         tie("ntap", "VDD"),
-        chain(sense, ("XMP_SN", "VDD", "OUT_P_B", "RESET_N")),
-        chain(sense, ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMP_RDP", "VDD", "SAE", "DI_P")),
-        chain(sense, ("XMP_ROP", "VDD", "SAE", "OUT_N")),
+        chain(sense, ("XMP_SN", "RESET_N", "OUT_P_B", "VDD"), ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
+        chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD"), ("XMP_SP", "VDD", "OUT_N_B", "SET_N")),
+        tie("ntap", "VDD"),
+        chain(sense, ("XMP_RDP", "DI_P", "SAE", "VDD"), ("XMP_ROP", "VDD", "SAE", "OUT_N")),
         common_centroid(sense, ("XMP_LP", "OUT_N", "OUT_P", "VDD"), ("XMP_LN", "OUT_P", "OUT_N", "VDD"), "VDD"),
-        chain(sense, ("XMP_RON", "OUT_P", "SAE", "VDD")),
-        chain(sense, ("XMP_RDN", "DI_N", "SAE", "VDD")),
-        chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD")),
-        chain(sense, ("XMP_SP", "SET_N", "OUT_N_B", "VDD")),
+        chain(sense, ("XMP_RON", "OUT_P", "SAE", "VDD"), ("XMP_RDN", "VDD", "SAE", "DI_N")),
         tie("ntap", "VDD"),
+        common_centroid(sense, ("XMN_LP", "OUT_N", "OUT_P", "DI_P"), ("XMN_LN", "OUT_P", "OUT_N", "DI_N"), "VSS"),
+        common_centroid(sense, ("XMN_INP", "DI_P", "SA_P", "TAIL"), ("XMN_INN", "DI_N", "SA_N", "TAIL"), "VSS"),
+        chain(sense, ("XMN_TAIL", "TAIL", "SAE", "VSS")),
+        tie("ptap", "VSS"),
     ], lines=["SAE", "DOUT", "VDD", "VSS"], up=["SA_P", "SA_N"],
-        slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9, "SET_N": 11, "RESET_N": 13},
-        shields={0: "VSS", 4: ("SA_P",), 6: ("SA_N",), 10: "VSS", 12: ("SET_N",)},
-        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N")])
+        slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9, "RESET_N": 3, "SET_N": 7,
+               "OUT_P_B": 4, "OUT_N_B": 6, "QB": 2, "Q": 8},
+        # no vss shields beside the latch outputs, which cost 4.7 fF on each. the empty slots put the gate
+        # contacts on the left and the vss track on the right about as far from out_p as from out_n
+        shields={0: None, 4: ("SA_P",), 6: ("SA_N",), 10: None, 11: None},
+        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N"), ("OUT_P_B", "OUT_N_B"), ("RESET_N", "SET_N")],
+        balanced=True)
     return cell, bal, pre, wd, iso, sa
 
 
