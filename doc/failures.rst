@@ -89,6 +89,23 @@ Read data changed the bitline load
    footer node through an on NMOS. The pull-down gates are now WDEN and D, and WDEN and not D, from NOR
    gates, and both are low while WDEN is low.
 
+Nominal offset of -8 to -11 mV in the drawn sense amplifier
+   The first drawing of the sense amplifier gave a nominal offset of -8.15 mV at tt and -10.94 mV at ff_hot
+   on the extracted column (30 samples at ff_hot: mean -10.35 mV, sigma 5.50 mV). OUT_P carried 0.70 fF
+   more wire than OUT_N, mostly because the end fingers of the ABBA rows sat next to the SAE gates of the
+   resets and the tail. Mirroring the two outputs' capacitances in the extracted netlist took the tt offset
+   to -1.5 mV. The dummies at the row ends now carry Metal3 stubs tied to their supply, every strip near a
+   pair net runs past both of its tracks, and the shield tracks beside the latch outputs gave way to empty
+   slots. The two outputs now differ by 0.1 fF, and the nominal offset is +0.31 to +0.57 mV at the five
+   corners (``sense_offset_nominal``).
+
+Sense decision slowed by the drawn wire
+   With the drawn column, SAE to DOUT took 1329 ps at ss_cold, against 548 ps on the schematic,
+   because the output inverters and the SR latch's drivers saw 4 to 18 fF of wire. Output stages twice as
+   wide and a shorter stack gave 1055 ps. The extracted column still reads 0.73 ns slower than the
+   schematic one at ss_cold (access 2.73 against 2.00 ns), which leaves access_time met and the stretch
+   row missed.
+
 Decoder and drivers
 -------------------
 
@@ -117,6 +134,16 @@ d_cosim added 1 ns to every sequencer output
    Without a ``delay`` parameter the d_cosim model delays its outputs by 1 ns, which would have added a
    nanosecond to the access time. The macro benches set it to 1 ps and give the bridges 50 ps edges and delays.
 
+Read power over the limit with the sequencer counted
+   With the sequencer's synthesized gates simulated as transistors and the extracted column, macro_pattern
+   read 729.0 uW at tt against 500 uW. Energy a read: sense amplifiers 2663 fJ, sequencer 1869 fJ, control
+   lines 1756 fJ, decoder and wordlines 440 fJ, bitlines 564 fJ. The sequencer alone draws 94 uW in its
+   flip-flops (about 31 fJ a clocking), 45 uW in its clock gates and 16 uW in its two latches. Ending the
+   wordline with the sense edge took the wordline's fall to 74 ps after SAE at tt and the low bitline's
+   minimum to 314 mV, and loading DIN_Q on writes only leaves 6 flip-flops and 2 latches on the 400 MHz
+   clock. A shorter sense amplifier drawing took its energy from 210 to 205 fJ a column, because most of
+   it flows while the latch decides. The row stays open (``signoff/pending``).
+
 Benches
 -------
 
@@ -130,3 +157,18 @@ macro_access at three times its CPU line
    and split_mv 529.5 and 522.6 mV. A tran step of 200 ps in place of 50 ps gained only 5 % and was not
    taken. The same option brought macro_pattern at tt
    to 10.1 CPU minutes, run alone (read_power 343.6 against 342.3 uW, no bit errors).
+
+Initial conditions lost in the extracted column
+   The macro decks set each cell's start on schematic node names (``xmacro.xcol0.xcell0.a``). The extracted
+   column is flat, so the node is ``xcell0_a`` and ngspice stopped on the ``.ic`` line in every run. The
+   generator writes the extracted names.
+
+Every read counted wrong with the sequencer as gates
+   The bit check sampled SAE 2.0 ns after the opening edge. The synthesized sequencer delays SAE by about
+   0.6 ns, so the sample caught its rising edge at 0.41 V and all 256 reads failed at tt. The check takes
+   SAE's peak over the access.
+
+A planted fault that no longer applied
+   The cell fault ``short_pass_gate`` drew PG_B at minimum length, which the cell rebalance for leakage made
+   the design itself, so its patch no longer applied. It was replaced by ``one_finger_pull_down``, PD_B with
+   one of its two fingers, which takes ``read_snm_1_lvfast`` at fs_hot to 24.6 mV against 50 mV.
