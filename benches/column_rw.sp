@@ -73,19 +73,29 @@ meas tran sae_read1 when v(sae)=$vh rise=1
 meas tran sae_read0 when v(sae)=$vh rise=2
 meas tran split_read1 find split at=sae_read1
 meas tran split_read0 find split at=sae_read0
-meas tran dout_rise when v(dout)=$vh rise=1 from=sae_read1 to=25.75n
-meas tran dout_fall when v(dout)=$vh fall=1 from=sae_read0 to=35.75n
 meas tran dout_read1 find v(dout) at=32.0n
 meas tran dout_read0 find v(dout) at=42n
 let split_read1_mv = 1000 * abs(split_read1)
 let split_read0_mv = 1000 * abs(split_read0)
-let sense_delay_read1_ps = 1e12 * (dout_rise - sae_read1)
-let sense_delay_read0_ps = 1e12 * (dout_fall - sae_read0)
 let errors = (dout_read1 lt $vh) + (dout_read0 gt $vh) + (row3_a_after_write lt $vh) + (row9_a_after_write gt $vh)
 echo split_read1_mv = $&split_read1_mv
 echo split_read0_mv = $&split_read0_mv
-echo sense_delay_read1_ps = $&sense_delay_read1_ps
-echo sense_delay_read0_ps = $&sense_delay_read0_ps
+
+* sense delays only where dout moved, so that a stuck output counts as bit errors and not as a void run
+meas tran dout_at_sae1 find v(dout) at=sae_read1
+meas tran dout_at_sae0 find v(dout) at=sae_read0
+let rose = (dout_at_sae1 lt $vh) * vecmax((time gt sae_read1) * (time lt 25.75n) * (v(dout) gt $vh))
+let fell = (dout_at_sae0 gt $vh) * vecmax((time gt sae_read0) * (time lt 35.75n) * (v(dout) lt $vh))
+if rose gt 0.5
+  meas tran dout_rise when v(dout)=$vh rise=1 from=sae_read1 to=25.75n
+  let sense_delay_read1_ps = 1e12 * (dout_rise - sae_read1)
+  echo sense_delay_read1_ps = $&sense_delay_read1_ps
+end
+if fell gt 0.5
+  meas tran dout_fall when v(dout)=$vh fall=1 from=sae_read0 to=35.75n
+  let sense_delay_read0_ps = 1e12 * (dout_fall - sae_read0)
+  echo sense_delay_read0_ps = $&sense_delay_read0_ps
+end
 echo dout_read1 = $&dout_read1
 echo dout_read0 = $&dout_read0
 echo bit_errors = $&errors

@@ -89,3 +89,68 @@ Every block worked at every crossing. The cut against a plain 6T cell falls belo
 ss_hot_bcs, where the zeros87 pattern leaks 10.2 and 5.9 pA a bit against 214 pA at ff_hot_low. The row
 ``leakage_cut_plain_6t`` is judged at ff_hot, where the leakage is largest, so the lower cut at these two
 corners is listed here and judged by no row.
+
+Sense path
+----------
+
+``sense_offset`` without mismatch on the extracted column, at commit 63fb6c7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - offset (mV)
+     - 0.29
+     - 0.42
+     - 0.32
+   * - SAE to DOUT (ps)
+     - 691
+     - 531
+     - 1099
+   * - sense amplifier energy a read (fJ)
+     - 203.8
+     - 240.0
+     - 155.4
+
+The latch decided at all three corners, and the offset stays within the plus and minus 6 mV of
+``sense_offset_nominal``.
+
+Decoder, drivers and sequencer
+------------------------------
+
+``macro_access`` on the extracted column with the sequencer's RTL by d_cosim, at commit 63fb6c7. The rows
+fix the supply at 1.14 V, so ff_cold_wcs runs there too. Every read returned its data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - access time (ns)
+     - 2.154
+     - 2.132
+     - 2.614
+   * - bitline split at SAE (mV)
+     - 337.2
+     - 461.5
+     - 171.4
+   * - wordline fall after SAE (ps)
+     - 61.8
+     - 62.0
+     - 89.4
+   * - low bitline's minimum (mV)
+     - 103.7
+     - 12.7
+     - 495.4
+   * - worst unselected wordline (mV)
+     - 4.0
+     - 4.1
+     - 2.9
+
+The access time at ss_hot_bcs misses the 2.5 ns stretch row, as at ss_cold. At ff_cold_wcs the cells
+drain the low bitline almost to ground before SAE, which costs bitline energy but no margin.

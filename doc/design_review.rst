@@ -151,8 +151,9 @@ finding below was shown by a simulation of the first cut at the corner named, an
      - high
      - The search spans plus and minus 200 mV to 0.2 mV, and a run whose interval keeps a bound, or whose
        latch decides nothing, prints an error line and is void. Rows on the mean plus and minus 3 sigma.
-     - ``sense_offset_high``, ``sense_offset_low``, ``sense_offset_nominal``, and the planted fault
-       ``tied_input_gate``, which fails ``sense_offset_nominal``.
+     - ``sense_offset_high``, ``sense_offset_low`` and ``sense_offset_nominal``. The planted fault
+       ``tied_input_gate`` (the gate tied in the schematic and the drawing) fails ``column_rw`` on the
+       drawn column, and in ``sense_offset`` the same slip voids every run with the search's error line.
    * - D4
      - ``sense_offset_sigma`` read 9.44 mV at ff_hot against 10 mV on the schematic, with no room for the
        drawn pair's asymmetry.

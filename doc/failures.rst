@@ -136,13 +136,14 @@ d_cosim added 1 ns to every sequencer output
 
 Read power over the limit with the sequencer counted
    With the sequencer's synthesized gates simulated as transistors and the extracted column, macro_pattern
-   read 729.0 uW at tt against 500 uW. Energy a read: sense amplifiers 2663 fJ, sequencer 1869 fJ, control
-   lines 1756 fJ, decoder and wordlines 440 fJ, bitlines 564 fJ. The sequencer alone draws 94 uW in its
+   read 752.1 uW at tt against 500 uW in the CI run of commit 63fb6c7. Energy a read: sense amplifiers
+   2899 fJ, sequencer 1868 fJ, control lines 1751 fJ, decoder and wordlines 441 fJ, bitlines 563 fJ. The sequencer alone draws 94 uW in its
    flip-flops (about 31 fJ a clocking), 45 uW in its clock gates and 16 uW in its two latches. Ending the
    wordline with the sense edge took the wordline's fall to 74 ps after SAE at tt and the low bitline's
    minimum to 314 mV, and loading DIN_Q on writes only leaves 6 flip-flops and 2 latches on the 400 MHz
-   clock. A shorter sense amplifier drawing took its energy from 210 to 205 fJ a column, because most of
-   it flows while the latch decides. The row stays open (``signoff/pending``).
+   clock. A shorter sense amplifier drawing took its energy from 210 to 205 fJ a column in the offset
+   bench at tt, because most of it flows while the latch decides. The schematic sense amplifier takes
+   123 fJ there. The row stays open (``signoff/pending``).
 
 Benches
 -------

@@ -11,7 +11,7 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
             CLK  RST_N  CEN  WE  ADDR[3:0]  DIN[15:0]
              |     |     |    |      |          |
         +----v-----v-----v----v------v----------v-----+
-        | brv_sequencer (SystemVerilog, d_cosim)      |
+        | brv_sequencer (SystemVerilog)               |
         +--+-------+--------+-------+--------+--------+
        PRE_N  WLEN/ADDR_Q   ISO    SAE   WDEN/DIN_Q
            |       |          |      |        |
@@ -31,61 +31,118 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
 
 ## Results
 
-All figures are from the schematic: no layout is drawn yet, and the limits that name the extracted column
-are judged on the schematic until it is (pending `drawn_column`). Each comes from `signoff run
-signoff/brevane.toml` in the CI run of commit b1babbf on a clean clone (8 cores), at the corner named,
-unless the row says otherwise. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot; mismatch rows take
-30 samples at each corner.
+The figures come from `signoff run signoff/brevane.toml` in the CI run of commit 63fb6c7 on a clean clone
+(8 cores), at the corner named. The column is drawn, and every bench that holds brv_column simulates its
+extraction with wiring capacitance. The row and control drivers, the decoder, the sequencer and the kit's
+cells are simulated from their netlists. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, and mismatch
+rows take 30 samples at each corner.
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | met |
-| full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | met |
-| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 1.968 ns | ss_cold | met (1.857 ns at tt) |
-| access_time_stretch | at most 2.5 ns | 1.968 ns | ss_cold | met |
-| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 401.8 mV | ss_cold | met |
-| sense_offset_sigma, untrimmed | at most 10 mV | 9.437 mV | ff_hot | met (7.02 mV at tt) |
-| read_snm_0, mean minus 3 sigma | at least 50 mV | 294.2 mV | fs_hot | met (330.4 mV at tt) |
-| read_snm_1, mean minus 3 sigma | at least 50 mV | 181.5 mV | fs_hot | met (230.2 mV at tt) |
-| leakage_cut: per-bit standby leakage of zeros87 below an all-sg13_lv cell, 1.26 V, 85 C | at least 40 % | 97.95 % | ff_hot | met |
-| leakage_cut_stretch | at least 60 % | 97.95 % | ff_hot | met |
-| read_power: continuous reads at 100 MHz, the sequencer not counted | at most 500 uW | 343.6 uW | tt | met |
-| model_agreement | at most 10 % | - | - | not built (pending) |
-| sequencer_bench, sequencer_reset | 0 | - | - | not built (pending) |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | - | - | not built (pending) |
+| Row | Limit | Worst figure | At | Netlist | Status |
+|---|---|---|---|---|---|
+| macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | extracted column | met |
+| full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | extracted column | met |
+| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 2.588 ns | ss_cold | extracted column | met (2.361 ns at tt) |
+| access_time_stretch | at most 2.5 ns | 2.588 ns | ss_cold | extracted column | missed, stretch |
+| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 218.8 mV | ss_cold | extracted column | met |
+| sense_offset_sigma, untrimmed | at most 10 mV | 8.31 mV | ff_hot | extracted column | met (7.26 mV at tt) |
+| read_snm_0, mean minus 3 sigma | at least 50 mV | 259.5 mV | ff_hot | cell schematic | met (309.9 mV at tt) |
+| read_snm_1, mean minus 3 sigma | at least 50 mV | 184.8 mV | fs_hot | cell schematic | met (242.7 mV at tt) |
+| leakage_cut: per-bit standby leakage of zeros87 below an all-sg13_lv cell, 1.26 V, 85 C | at least 40 % | 99.67 % | ff_hot | cell schematic | met |
+| leakage_cut_stretch | at least 60 % | 99.67 % | ff_hot | cell schematic | met |
+| read_power: continuous reads at 100 MHz, the sequencer's gates included | at most 500 uW | 752.1 uW | tt | extracted column | missed (pending) |
+| model_agreement | at most 10 % | - | - | - | not built (pending) |
+| sequencer_bench, sequencer_reset | 0 | - | - | - | not built (pending) |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | - | - | - | not built (pending) |
 
 The project's own rows, run in the same sign-off:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| bitline_balance: C_BL against C_BLB in the read state | at most 2 % | 0.169 % | ss_cold |
-| read_snm_0_lvfast, read_snm_1_lvfast: sg13_lv ff, sg13_hv ss | at least 50 mV | 424.3, 95.4 mV | fs_hot |
-| read_snm_0_lvslow, read_snm_1_lvslow: sg13_lv ss, sg13_hv ff | at least 50 mV | 207.4, 301.8 mV | fs_hot |
-| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 241.9, 535.9 ps | ss_cold |
-| cell_write_0_skew_*, cell_write_1_skew_*: the same with the oxides apart | at most 1000 ps | 302.4, 552.6 ps | fs_hot, lv ff and hv ss |
+| bitline_balance: C_BL against C_BLB in the read state, extracted | at most 2 % | 0.90 % | ff_hot |
+| leakage_cut_plain_6t: zeros87 below a plain minimum-size sg13_lv 6T cell, 1.26 V, 85 C | at least 75 % | 86.63 % | ff_hot |
+| sense_offset_high, sense_offset_low: offset mean plus and minus 3 sigma, extracted | within plus and minus 30 mV | 25.08, -24.76 mV | ff_hot |
+| sense_offset_nominal: offset without mismatch, extracted | within plus and minus 6 mV | 0.57 mV | sf_cold |
+| read_snm_0_lvfast, read_snm_1_lvfast: sg13_lv ff, sg13_hv ss | at least 50 mV | 397.2, 98.5 mV | fs_hot |
+| read_snm_0_lvslow, read_snm_1_lvslow: sg13_lv ss, sg13_hv ff | at least 50 mV | 183.0, 310.6 mV | fs_hot |
+| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 358.5, 575.9 ps | fs_hot, ss_cold |
+| cell_write_0_skew_*, cell_write_1_skew_*: the same with the oxides apart | at most 1000 ps | 447.1, 531.0 ps | fs_hot, sf_cold |
+| column_rw (signoff/brv_column.toml): the drawn column written and read, errors of 4 | 0 | 0 | all five |
 
-read_power counts the macro's transistors; the sequencer's share comes from the flow's power report, which
-is not built yet (pending `sequencer_flow`). At tt the leakage cut is 98.80 % (`signoff sim
-signoff/brevane.toml leakage --corner tt` at commit ecef713). The whole macro with the oxides at opposite
-corners (bench macro_pattern_skew, run by hand for its CPU time) read back all 256 bits at sf_cold and
-fs_hot, each with sg13_lv ff and sg13_hv ss and the other way round, with read power 298.9 to 310.8 uW
-(commit 4cd0de9).
+The drawn column passes the kit's KLayout DRC with no error, and its LVS matches, in `make layout` of the
+same CI run. The project's rule script finds no LU.b violation and no wide-metal spacing violation on
+Metal1 to Metal5 and TopMetal2.
+
+macro_access runs the sequencer's RTL through d_cosim, whose outputs follow CLK by about 0.1 ns, while
+macro_pattern runs its synthesized gates. The gates take 0.52 ns at tt and 0.70 ns at ss_cold from CLK to
+WLEN (the gates alone in a bench run by hand, not in the project), so the access time from the CLK pin is about 0.6 ns longer than
+printed, about 3.2 ns at ss_cold. That is an estimate, not a simulation. The routed sequencer's output
+delays will go into macro_access (pending `sequencer_flow`).
+
+### Schematic against extracted
+
+The three rows that the specification sets on the extracted column, against the same design with the
+schematic column (`signoff sim --schematic` at commit 35d9556, whose schematics are those of the CI run).
+
+| Row | Schematic | Extracted (CI run) |
+|---|---|---|
+| access_time at ss_cold | 1.999 ns | 2.588 ns |
+| bitline_split at ss_cold | 475.5 mV | 218.8 mV |
+| sense_offset_sigma, worst | 6.20 mV at ff_hot | 8.31 mV at ff_hot |
+
+In the read state the drawn column carries 64.7 fF on BL at tt (column_balance of the CI run), against
+29.7 fF for the schematic column (`signoff sim --schematic` at commit 63fb6c7), so the split at SAE is smaller,
+and the drawn wire in the sense amplifier slows its decision. The balance device was sized on the
+extracted column, so the schematic column alone is 8.5 % out of balance and reads a nominal offset of
+-13.1 mV at ff_hot.
+
+### Read power
+
+Energy a read at tt, by supply, in macro_pattern of the same CI run. Each block has a supply of its own
+in the bench.
+
+| Part | Energy a read | Power at 100 MHz |
+|---|---|---|
+| Sense amplifiers, 16 | 2899 fJ | 289.9 uW |
+| Sequencer, synthesized gates | 1868 fJ | 186.8 uW |
+| Control lines and their drivers | 1751 fJ | 175.1 uW |
+| Bitlines (precharge supply) | 563 fJ | 56.3 uW |
+| Decoder and wordlines | 441 fJ | 44.1 uW |
+| Array | -2 fJ | 0 uW |
+| Total | 7521 fJ | 752.1 uW |
+
+The read power misses the specification's 500 uW and is listed in `signoff/pending` with its attempts.
+
+### Layout
+
+![The drawn column, with its sense amplifier and one cell](doc/brv_column.png)
+
+| Cell | Size | Area |
+|---|---|---|
+| brv_bitcell | 8.64 x 6.34 um | 65.06 um2 |
+| brv_sense_amp | 8.64 x 48.42 um | 414.46 um2 |
+| brv_column | 8.64 x 197.68 um | 1711.6 um2 |
+
+The areas are signoff's CELL.area_um2 figures. The array of 16 columns is about 138 by 198 um before the
+row drivers, decoder and sequencer are placed.
 
 ### CPU time
 
-CPU minutes of one CI run on 8 cores, against the plan's table. A run's time is read from its files'
-times in the sign-off folder, with every core busy.
+CPU minutes of the CI run of commit 63fb6c7 on 8 cores, read from the times of each run's files in the
+sign-off folder, against the plan's table.
 
 | Runs | Plan, each | Plan, all | This run, tt | This run, all |
 |---|---|---|---|---|
-| macro_pattern, 5 corners | 15 | 75 | 10.7 | 52.7 |
-| macro_access, 5 corners | 3 | 15 | 3.4 | 17.3 |
+| macro_pattern, 5 corners | 15 | 75 | 20.5 | 101.6 |
+| macro_access, 5 corners | 3 | 15 | 4.2 | 21.3 |
 | model, 5 corners | 4 | 20 | not built | - |
-| snm, 150 samples, and snm_skew, 60 samples | 0.05 | 8 | 0.006 a sample | 1.7 |
-| sense_offset, 150 samples | 0.2 | 30 | 0.17 a sample | 24.8 |
-| leakage (ff_hot), cell_write, cell_write_skew, column_balance; sequencer and flow not built | | 15 | | 0.4 |
-| planted faults (short_pass_gate only so far) | | 20 | | 0.1 |
-| Total | | 183, about 25 minutes wall | | 96.9 (the signoff run 96.6), 12.5 minutes wall for the whole .ci/run |
+| snm, 150 samples, and snm_skew, 120 runs | 0.05 | 8 | 0.006 a sample | 1.5 |
+| sense_offset, 155 runs | 0.2 | 30 | 0.24 a sample | 38.8 |
+| leakage (ff_hot), cell_write, cell_write_skew, column_balance; sequencer and flow not built | | 15 | | 0.5 |
+| planted faults | | 20 | | 1.7 |
+| Total | | 183, about 25 minutes wall | | 166, 21.5 minutes wall for the sign-off and 22.4 for the whole .ci/run |
+
+make layout, with the drawn column's own sign-off and the rule script, took 0.4 minutes wall. The fault
+``tied_input_gate`` moved to that configuration after this run.
 
 ## Ports
 
@@ -124,22 +181,24 @@ In margin mode SAE rises at 1R and the later read events move by half a period.
 | Block | File | Contents |
 |---|---|---|
 | brv_bitcell | spice/brv_bitcell.spice | Asymmetric 6T cell |
-| brv_bitcell_lv | spice/brv_bitcell_lv.spice | The same sizes in sg13_lv, the leakage reference only |
+| brv_bitcell_lv | spice/brv_bitcell_lv.spice | The same sizes in sg13_lv, the specification's leakage reference only |
+| brv_bitcell_plain | spice/brv_bitcell_plain.spice | A plain minimum-size sg13_lv 6T cell, the second leakage reference only |
 | brv_precharge | spice/brv_precharge.spice | Two precharge PMOS and an equaliser |
 | brv_write_driver | spice/brv_write_driver.spice | Gated pull-downs and a cross-coupled pair, released while WDEN is low |
 | brv_isolation | spice/brv_isolation.spice | A transmission gate on each bitline |
 | brv_sense_amp | spice/brv_sense_amp.spice | StrongARM latch, NAND SR latch and output buffer |
-| brv_column | spice/brv_column.spice | 16 cells, the column periphery, bitline wire and the bitline balance device |
+| brv_column | spice/brv_column.spice | 16 cells, the column periphery and the bitline balance device, drawn by tools/layout_column.py |
 | brv_row_decoder | spice/brv_row_decoder.spice | Two 2:4 NAND predecoders and a NOR a row |
 | brv_wl_driver | spice/brv_wl_driver.spice | Two-stage wordline driver |
 | brv_ctrl_driver | spice/brv_ctrl_driver.spice | Input inverters, line buffers, the WLEN replica and the SAE-gated ISO |
 | brv_macro | spice/brv_macro.spice | Everything above but the sequencer, typed out by tools/macro_netlist.py |
-| brv_sequencer | rtl/brv_sequencer.sv | Phase counter, capture registers and output registers |
+| brv_sequencer | rtl/brv_sequencer.sv | Gray-coded phase counter, capture registers, write-data registers and output registers |
 
 ## Use
 
-The tools come with the machine's image: ngspice 45, Verilator, the IHP SG13G2 kit under `PDK_ROOT`, and the
-sign-off command `signoff`, which the project needs. `signoff run` prints a verdict on its last line, and
+The tools come with the machine's image: ngspice 45, Verilator, Yosys, the IHP SG13G2 kit under `PDK_ROOT`, and
+the sign-off command `signoff`, which the project needs. The layout script needs gdstk, which
+`requirements.txt` installs. `signoff run` prints a verdict on its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items in `signoff/pending`.
 
@@ -153,31 +212,36 @@ the typical corner, then pass the tests:
 |---|---|
 | `make tables` | gm/ID, capacitance, FO4 and mismatch tables of sg13_lv and sg13_hv from ngspice sweeps, into tables/ |
 | `make size` | prints the sizes that follow from the tables for the read current, split, offset and fan-out targets |
-| `make macro PATTERN=name` | writes and reads back tests/cases/name.txt at the typical corner (`CORNER=` for another) |
+| `make gates` | synthesizes the sequencer to the kit's cells with Yosys and types the netlist out as SPICE |
+| `make gds` | draws the column into build/layout/brv_column.gds |
+| `make layout` | draws the column, runs `signoff run signoff/brv_column.toml` (DRC, LVS, extraction, column_rw) and the project's rule script |
+| `make macro PATTERN=name` | writes and reads back tests/cases/name.txt at the typical corner (`CORNER=` for another), with a progress line each minute |
 | `make benches` | types out the macro testbenches again from tools/macro_bench.py |
 | `make test` | the unit tests of the measurement code and generators |
 | `make signoff` | the whole sign-off run |
-| `make layout`, `make sweeps` | not built yet |
+| `make crossings` | each block's shortest bench at the crossing corners of benches/crossings.toml, by hand |
+| `make sweeps` | not built yet |
 
 Every figure of the specification is judged by `signoff run signoff/brevane.toml`, which runs the benches
 below at the corners and mismatch samples of each row.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| macro_pattern | benches/macro_pattern.sp | bit_errors, read_power_uw |
-| macro_access | benches/macro_access.sp | access_ns, split_mv, wl_peak_mv |
+| macro_pattern | benches/macro_pattern.sp | bit_errors, read_power_uw, energy a read of each supply |
+| macro_access | benches/macro_access.sp | access_ns, split_mv, wl_peak_mv, wl_off_after_sae_ns, bitline_low_mv |
 | leakage | benches/leakage.sp | leak_asym_pa, leak_lv_pa, cut_pct |
 | snm | benches/snm.sp | read_snm0_mv, read_snm1_mv |
-| sense_offset | benches/sense_offset.sp | offset_mv |
+| sense_offset | benches/sense_offset.sp | offset_mv, sae_dout_ps, sa_energy_fj |
 | column_balance | benches/column_balance.sp | c_bl_ff, c_blb_ff, bitline_imbalance_pct |
 | snm_skew | tools/oxide_skew.py on benches/snm.sp | read SNM with the oxides at opposite corners |
 | cell_write, cell_write_skew | benches/cell_write.sp | write0_ps, write1_ps |
 
-Three more benches hold no row, so `signoff run` does not run them; they run by hand with `signoff sim
-signoff/brevane.toml NAME`: column_rw (one column written and read, for design work), sequencer_cosim (the
+column_rw (one drawn column written and read) holds the row of signoff/brv_column.toml. Three benches of
+signoff/brevane.toml hold no row, so `signoff run` does not run them; they run by hand with `signoff sim
+signoff/brevane.toml NAME`: column_rw (the same bench, for design work), sequencer_cosim (the
 sequencer by d_cosim driving the decoder and wordline drivers, for the ADDR_Q lag that the replica
 tolerates) and macro_pattern_skew (the whole macro with the oxides at opposite corners, skipped in CI for
 its CPU time and listed in `signoff/pending`).
 
 The design review's findings and the runs that cover them are in doc/design_review.rst, and the design
-failures met on the way in doc/failures.rst.
+failures met on the way in doc/failures.rst. The runs at the crossing corners are in doc/crossings.rst.
