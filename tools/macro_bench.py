@@ -9,9 +9,10 @@ Usage: macro_bench.py pattern PATTERN_FILE OUT_DECK
 """
 
 import json
-import re
 import sys
 from pathlib import Path
+
+from gate_netlist import natural
 
 PHASE = 2.5            # ns, one CLK period
 FIRST_EDGE = 1.25      # ns, first CLK rising edge
@@ -85,11 +86,6 @@ def stimulus(accesses):
             signals[f"din{bit}"].append((change, (data or 0) >> bit & 1))
     signals["cen"].append((edge_time(FIRST_ACCESS + 4 * len(accesses)) - PHASE / 2, 1))
     return signals, opens
-
-
-def natural(name):
-    """The port order of tools/gate_netlist.py."""
-    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
 
 
 def sequencer_cosim():
