@@ -7,12 +7,13 @@ COSIM := build/cosim/brv_sequencer_cosim.so
 GATES := build/gates/brv_sequencer_gates.spice
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LAYOUT := build/layout/brv_column.gds
+FLOW := build/flow/results/ihp-sg13g2/brv_sequencer/base/6_final.odb
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all cosim gates tables size benches macro test signoff gds layout crossings sweeps clean
+.PHONY: all cosim gates flow tables size benches macro test signoff gds layout crossings sweeps clean
 
-all: cosim gates gds
+all: cosim gates gds flow
 
 cosim: $(COSIM)
 
@@ -31,6 +32,13 @@ $(GATES): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv tools/brv_sequencer.ys tool
 	ln -s $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/gates/stdcell_typ.lib
 	yosys -q -l build/gates/yosys.log -s tools/brv_sequencer.ys
 	$(PYTHON) tools/gate_netlist.py build/gates/brv_sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice brv_sequencer_gates $@
+
+# the stock OpenROAD flow on the sequencer at 400 MHz, slow and fast Liberty (signoff bench flow reports it)
+flow: $(FLOW)
+
+$(FLOW): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv flow/config.mk flow/brv_sequencer.sdc tools/flow.py
+	rm -rf build/flow
+	$(PYTHON) tools/flow.py build build/flow
 
 tables:
 	$(PYTHON) tools/tables.py tables tt ss_cold ff_hot sf_cold fs_hot

@@ -1,0 +1,106 @@
+`timescale 1ns / 1ps
+
+module sequencer_reset;
+  // held low from power-up by its initialiser, so the registers see no RST_N edge
+  logic        CLK = 1'b0;
+  logic        RST_N = 1'b0;
+  logic        CEN = 1'b1;
+  logic        WE = 1'b0;
+  logic        MARGIN = 1'b0;
+  logic [3:0]  ADDR = 4'd0;
+  logic [15:0] DIN = 16'd0;
+
+  logic        PRE_N, WLEN, ISO, SAE, WDEN;
+  logic [3:0]  ADDR_Q;
+  logic [15:0] DIN_Q;
+
+  brv_sequencer dut (
+    .CLK (CLK), .RST_N (RST_N), .CEN (CEN), .WE (WE), .ADDR (ADDR), .DIN (DIN), .MARGIN (MARGIN),
+    .PRE_N (PRE_N), .WLEN (WLEN), .ADDR_Q (ADDR_Q), .ISO (ISO), .SAE (SAE), .WDEN (WDEN), .DIN_Q (DIN_Q)
+  );
+
+  always #1.25 CLK = ~CLK;
+
+  localparam int WIDTH = 25;
+  logic [WIDTH-1:0] outputs;
+  logic [WIDTH-1:0] ever_unknown = '0;
+  logic             armed = 1'b0;
+  int               idle_mismatches = 0;
+
+  assign outputs = {DIN_Q, ADDR_Q, WDEN, SAE, ISO, WLEN, PRE_N};
+
+  // every output bit that is ever X or Z once reset has been applied
+  always @(outputs or armed) begin
+    if (armed) begin
+      for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+        if ($isunknown(outputs[bit_index])) ever_unknown[bit_index] = 1'b1;
+      end
+    end
+  end
+
+  // after reset every output is zero; between accesses only the controls are
+  task automatic expect_idle(input string when, input logic cleared);
+    if (cleared ? outputs !== '0 : outputs[4:0] !== '0) begin
+      idle_mismatches++;
+      $display("%s: outputs %b", when, outputs);
+    end
+  endtask
+
+  // one access opened by the rising edge that follows; returns at that edge
+  task automatic request(input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge CLK);
+    CEN = 1'b0;
+    WE = write;
+    ADDR = address;
+    DIN = data;
+    @(posedge CLK);
+    #0.1;
+    CEN = 1'b1;
+  endtask
+
+  initial begin
+    // reset from power-up with the clock running and no access before it
+    // the registers clear at the first clock edges through the gates that reset opens
+    repeat (2) @(posedge CLK);
+    #0.1 armed = 1'b1;
+    repeat (2) @(posedge CLK);
+    #0.1 expect_idle("reset from power-up", 1'b1);
+    @(negedge CLK);
+    RST_N = 1'b1;
+    repeat (3) @(posedge CLK);
+    #0.1 expect_idle("idle after reset", 1'b1);
+
+    // a read and a write, then reset asserted in the middle of each
+    request(1'b0, 4'd9, 16'h0000);
+    repeat (4) @(posedge CLK);
+    request(1'b1, 4'd6, 16'hA5C3);
+    repeat (5) @(posedge CLK);
+
+    request(1'b0, 4'd3, 16'h0000);
+    @(negedge CLK);
+    #0.3 RST_N = 1'b0;
+    #0.1 expect_idle("reset in a read, during SAE", 1'b1);
+    repeat (2) @(posedge CLK);
+    @(negedge CLK);
+    RST_N = 1'b1;
+
+    request(1'b1, 4'd12, 16'h3C5A);
+    repeat (2) @(posedge CLK);
+    #0.4 RST_N = 1'b0;
+    #0.1 expect_idle("reset in a write", 1'b1);
+    @(posedge CLK);
+    #0.7 RST_N = 1'b1;
+
+    // accesses after the last reset
+    request(1'b0, 4'd15, 16'h0000);
+    repeat (4) @(posedge CLK);
+    request(1'b1, 4'd1, 16'hFFFF);
+    repeat (6) @(posedge CLK);
+    #0.1 expect_idle("idle at the end", 1'b0);
+
+    $display("reset_unknown_outputs = %0d", $countones(ever_unknown));
+    $display("reset_idle_mismatches = %0d", idle_mismatches);
+    if (ever_unknown != '0) $display("unknown output bits %b", ever_unknown);
+    $finish;
+  end
+endmodule

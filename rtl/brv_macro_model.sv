@@ -1,0 +1,144 @@
+`timescale 1ns / 1ps
+
+module brv_macro_model #(
+  // bitline: split(t) = read_ua * (t - t_wordline) / c_bl_ff, in V for ns, uA and fF
+  parameter real WORDLINE_NS   = 0.45,   // WLEN at the drivers to the wordline on
+  parameter real WORDLINE_OFF_NS = 0.05, // WLEN low to the wordline off
+  parameter real READ0_UA      = 18.0,   // stored 0: BL through PG_A and PD_A
+  parameter real READ1_UA      = 22.0,   // stored 1: BLB through PG_B and PD_B
+  parameter real C_BL_FF       = 65.0,
+
+  // sense: decision time of a regenerative latch, t = SENSE_NS + TAU_NS * ln(SENSE_REF_MV / |input|)
+  parameter real SAE_NS        = 0.15,   // SAE at the driver input to the tails
+  parameter real SENSE_NS      = 0.35,
+  parameter real TAU_NS        = 0.06,
+  parameter real SENSE_REF_MV  = 100.0,
+  parameter real OUTPUT_NS     = 0.20,   // sr latch and output buffer
+  parameter real OFFSET_MEAN_MV  = 0.0,
+  parameter real OFFSET_SIGMA_MV = 7.3,
+  parameter int  SEED          = 1,
+  parameter real PRECHARGE_NS  = 1.0,    // PRE_N low long enough to restore a bitline after a write
+
+  // standby leakage of one bit, by stored value
+  parameter real LEAK0_PA      = 0.5,
+  parameter real LEAK1_PA      = 10.0
+) (
+  input  logic        PRE_N,
+  input  logic        WLEN,
+  input  logic [3:0]  ADDR_Q,
+  input  logic        ISO,
+  input  logic        SAE,
+  input  logic        WDEN,
+  input  logic [15:0] DIN_Q,
+  output logic [15:0] DOUT
+);
+  // an event model: each edge computes from the times of the edges before it, in order
+  /* verilator lint_off BLKSEQ */
+  /* verilator lint_off ZERODLY */
+  localparam int WORDS = 16;
+  localparam int BITS = 16;
+  localparam real PI = 3.141592653589793;
+
+  logic [BITS-1:0] memory [WORDS];
+  real offset_mv [BITS];
+  real wordline_on_ns;
+  real wordline_off_ns;
+  logic [3:0] row;
+  real precharge_fall_ns;
+  real precharge_rise_ns;
+  logic bitlines_ready;
+
+  // figures of the array, for benches
+  real standby_pa;
+  int  read_failures;
+  int  sequence_errors;
+
+  // one offset a column, drawn once, Box-Muller
+  initial begin
+    int state;
+    real u1, u2;
+    state = SEED;
+    for (int column = 0; column < BITS; column++) begin
+      u1 = ($urandom(state) % 1000000 + 1) / 1000001.0;
+      state = state + 7919;
+      u2 = ($urandom(state) % 1000000) / 1000000.0;
+      state = state + 7919;
+      offset_mv[column] = OFFSET_MEAN_MV + OFFSET_SIGMA_MV * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    end
+    read_failures = 0;
+    sequence_errors = 0;
+    wordline_on_ns = 0.0;
+    wordline_off_ns = 0.0;
+    precharge_fall_ns = 0.0;
+    precharge_rise_ns = 0.0;
+    bitlines_ready = 1'b0;
+  end
+
+  always @(negedge PRE_N) precharge_fall_ns = $realtime;
+  always @(posedge PRE_N) precharge_rise_ns = $realtime;
+
+  // an access needs restored bitlines and the precharge off before the wordline opens
+  // PRE_N and WLEN rise at the same clock edge, so the precharge is judged as the wordline opens
+  always @(posedge WLEN) begin
+    row = ADDR_Q;
+    wordline_on_ns = $realtime + WORDLINE_NS;
+    wordline_off_ns = 1.0e9;
+    bitlines_ready = 1'b0;
+    #(WORDLINE_NS);
+    bitlines_ready = PRE_N === 1'b1 && precharge_rise_ns - precharge_fall_ns >= PRECHARGE_NS;
+    if (!bitlines_ready) sequence_errors++;
+  end
+
+  // the control driver opens the isolation pair only once SAE is high
+  always @(posedge ISO) begin
+    if (SAE !== 1'b1) sequence_errors++;
+  end
+
+  // a write lands as the wordline closes with the write driver still on
+  always @(negedge WLEN) begin
+    wordline_off_ns = $realtime + WORDLINE_OFF_NS;
+    if (WDEN) memory[row] <= bitlines_ready && PRE_N === 1'b1 ? DIN_Q : 'x;
+  end
+
+  always @(posedge SAE) begin
+    if (!WDEN && !(bitlines_ready && PRE_N === 1'b1)) sequence_errors++;
+  end
+
+  // one sense amplifier a column
+  for (genvar column = 0; column < BITS; column++) begin : sense
+    real split_mv, input_mv, sense_ns, developed_ns, tails_ns;
+    logic stored, decided;
+
+    always @(posedge SAE) begin
+      if (!WDEN) begin
+        stored = memory[row][column];
+        tails_ns = $realtime + SAE_NS;
+        developed_ns = (wordline_off_ns < tails_ns ? wordline_off_ns : tails_ns) - wordline_on_ns;
+        if (developed_ns < 0.0) developed_ns = 0.0;
+
+        // a stored 1 discharges BLB, so SA_P (on BL) ends above SA_N
+        split_mv = 1000.0 * (stored ? READ1_UA : READ0_UA) * developed_ns / C_BL_FF;
+        input_mv = (stored ? split_mv : -split_mv) - offset_mv[column];
+        decided = bitlines_ready && PRE_N === 1'b1 ? input_mv > 0.0 : 1'bx;
+        if (decided !== stored) read_failures++;
+
+        if (input_mv < 0.0) input_mv = -input_mv;
+        if (input_mv < 1.0e-3) input_mv = 1.0e-3;
+        sense_ns = SENSE_NS + TAU_NS * $ln(SENSE_REF_MV / input_mv);
+        if (sense_ns < 0.0) sense_ns = 0.0;
+        DOUT[column] <= #(SAE_NS + sense_ns + OUTPUT_NS) decided;
+      end
+    end
+  end
+
+  always @* begin
+    standby_pa = 0.0;
+    for (int word = 0; word < WORDS; word++) begin
+      for (int column = 0; column < BITS; column++) begin
+        standby_pa = standby_pa + (memory[word][column] ? LEAK1_PA : LEAK0_PA);
+      end
+    end
+  end
+  /* verilator lint_on ZERODLY */
+  /* verilator lint_on BLKSEQ */
+endmodule

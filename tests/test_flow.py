@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import flow  # noqa: E402
+
+
+def path(port, arrival, kind):
+    return "\n".join([f"Startpoint: reg_{port} (rising edge-triggered flip-flop clocked by clk)",
+                      f"Endpoint: {port} (output port)", "Path Group: path delay", f"Path Type: {kind}", "",
+                      "    Delay      Time   Description", f"   0.3000    {arrival:.4f} ^ {port} (out)",
+                      f"             {arrival:.4f}   data arrival time", "", f"   1.0000    1.0000   {kind}_delay", ""])
+
+
+def log(addresses, wordline):
+    return "\n".join([path(f"ADDR_Q[{bit}]", value, "max") for bit, value in enumerate(addresses)] +
+                     [path("WLEN", wordline, "min")])
+
+
+@pytest.mark.parametrize("addresses", [[0.70, 0.62, 0.61, 0.60], [0.60, 0.61, 0.62, 0.70]])
+def test_latest_address_sets_the_lead(addresses):
+    assert flow.addr_q_lead(log(addresses, 0.75), "slow") == pytest.approx(0.05)
+
+
+def test_lagging_address_is_negative():
+    assert flow.addr_q_lead(log([0.5, 0.5, 0.9, 0.5], 0.8), "slow") == pytest.approx(-0.1)
+
+
+def test_missing_port_fails():
+    text = "\n".join(path(f"ADDR_Q[{bit}]", 0.5, "max") for bit in range(3)) + path("WLEN", 0.8, "min")
+    with pytest.raises(flow.FlowError, match=r"ADDR_Q\[3\]"):
+        flow.addr_q_lead(text, "slow")
+
+
+def drc_report(tmp_path, text):
+    folder = tmp_path / "reports" / "ihp-sg13g2" / flow.DESIGN / "base"
+    folder.mkdir(parents=True)
+    (folder / "5_route_drc.rpt").write_text(text)
+
+
+def test_route_markers_are_counted(tmp_path):
+    marker = "violation type: Metal Spacing\n\tsrcs: net:VDD net:PRE_N\n\tbbox = (1, 2) - (3, 4) on Layer Metal3\n"
+    drc_report(tmp_path, marker * 3)
+    assert flow.route_violations(tmp_path) == 3
+
+
+def test_clean_route_reads_zero(tmp_path):
+    drc_report(tmp_path, "")
+    assert flow.route_violations(tmp_path) == 0
+
+
+def test_missing_route_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.route_violations(tmp_path)
