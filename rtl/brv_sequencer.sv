@@ -14,35 +14,31 @@ module brv_sequencer (
   output logic        WDEN,
   output logic [15:0] DIN_Q
 );
-  // Gray-coded phase, one bit changing at each edge; the last phase doubles as idle
-  localparam logic [1:0] FIRST  = 2'b00;
-  localparam logic [1:0] SECOND = 2'b01;
-  localparam logic [1:0] THIRD  = 2'b11;
-  localparam logic [1:0] LAST   = 2'b10;
+  // Gray-coded phase with idle and the last phase sharing 00, so that phase[0]
+  // spans the first two phases and phase[1] the middle two
+  localparam logic [1:0] LAST   = 2'b00;
+  localparam logic [1:0] FIRST  = 2'b01;
+  localparam logic [1:0] SECOND = 2'b11;
+  localparam logic [1:0] THIRD  = 2'b10;
 
   logic [1:0] phase;
-  logic       write_q;
-  logic       margin_q;
-  logic       start;
-  logic       run_clk;
   logic       capture_clk;
   logic       data_clk;
+  logic       start;
+  logic       write_mode;
+  logic       margin_mode;
+  logic       sense;
+  logic       extend;
 
   assign start = !CEN && phase == LAST;
 
-  // The run clock stops in idle with CEN high. Every gate also opens during
-  // reset, so that a reset held from power-up clears its registers without an RST_N edge.
-  brv_clock_gate run_gate (
-    .CLK  (CLK),
-    .EN   (!CEN || phase != LAST || !RST_N),
-    .GCLK (run_clk)
-  );
-
-  always_ff @(posedge run_clk or negedge RST_N) begin
+  // The phase runs on CLK itself. A run clock gate would stay open through
+  // back-to-back accesses and draw more there than these two flip-flops draw in idle.
+  always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) phase <= LAST;
-    else if (start) phase <= FIRST;
     else begin
       case (phase)
+        LAST:    phase <= CEN ? LAST : FIRST;
         FIRST:   phase <= SECOND;
         SECOND:  phase <= THIRD;
         default: phase <= LAST;
@@ -50,27 +46,20 @@ module brv_sequencer (
     end
   end
 
-  // capture registers, once per access
+  // Address capture, once per access. Both gates also open during reset, so
+  // that a reset held from power-up clears their registers without an RST_N edge.
   brv_clock_gate capture_gate (
-    .CLK  (run_clk),
+    .CLK  (CLK),
     .EN   (start || !RST_N),
     .GCLK (capture_clk)
   );
 
   always_ff @(posedge capture_clk or negedge RST_N) begin
-    if (!RST_N) begin
-      write_q  <= 1'b0;
-      margin_q <= 1'b0;
-      ADDR_Q   <= 4'd0;
-    end else begin
-      write_q  <= WE;
-      margin_q <= MARGIN;
-      ADDR_Q   <= ADDR;
-    end
+    if (!RST_N) ADDR_Q <= 4'd0;
+    else        ADDR_Q <= ADDR;
   end
 
-  // write data, loaded by writes only; the gate runs from the capture clock,
-  // so its latch toggles once an access rather than every cycle
+  // write data, loaded by writes only
   brv_clock_gate data_gate (
     .CLK  (capture_clk),
     .EN   (WE || !RST_N),
@@ -82,73 +71,73 @@ module brv_sequencer (
     else        DIN_Q <= DIN;
   end
 
-  // rising-edge events, decoded from the phase that the edge opens
-  logic [1:0] next_phase;
-  logic       next_write;
-  logic       next_margin;
-  logic       precharge_rise, wordline_rise, write_rise, sense_rise;
-  logic [3:0] rise_next;
+  // Falling-edge latches, each open only in the low halves where it may
+  // change. Their blocking terms move only while CLK is high, or while a phase
+  // term beside them holds the latch shut, so no latch opens by a glitch.
+  // CLK enters each window through one plain NOR input: the kit's cells with
+  // an inverted input would toggle an inner inverter on every CLK edge.
+  (* keep *) logic sense_blocked, extend_blocked;
+  logic sense_open, extend_open, mode_open;
 
-  always_comb begin
-    next_write  = start ? WE : write_q;
-    next_margin = start ? MARGIN : margin_q;
-    case (phase)
-      FIRST:   next_phase = SECOND;
-      SECOND:  next_phase = THIRD;
-      default: next_phase = start ? FIRST : LAST;
-    endcase
+  assign sense_blocked  = !(phase[0] && !write_mode && !margin_mode);
+  assign extend_blocked = !(phase != LAST && (write_mode || margin_mode));
+  assign sense_open     = !(CLK || sense_blocked);
+  assign extend_open    = !(CLK || extend_blocked);
+  assign mode_open      = phase == LAST && !capture_clk;
 
-    // precharge, wordline, write, sense
-    rise_next = 4'b0000;
-    if (next_write) begin
-      case (next_phase)
-        FIRST, SECOND: rise_next = 4'b1110;
-        THIRD:         rise_next = 4'b1010;
-        default:       rise_next = 4'b0000;
-      endcase
-    end else if (next_margin) begin
-      case (next_phase)
-        FIRST:   rise_next = 4'b1100;
-        SECOND:  rise_next = 4'b1001;
-        default: rise_next = 4'b0000;
-      endcase
-    end else if (next_phase == FIRST) begin
-      rise_next = 4'b1100;
-    end
-  end
-
-  always_ff @(posedge run_clk or negedge RST_N) begin
-    if (!RST_N) {precharge_rise, wordline_rise, write_rise, sense_rise} <= 4'b0000;
-    else        {precharge_rise, wordline_rise, write_rise, sense_rise} <= rise_next;
-  end
-
-  // falling-edge events, decoded from the phase in progress
-  logic precharge_hold, sense_fall;
-  logic hold_next, sense_next;
-
-  always_comb begin
-    hold_next  = !(write_q ? phase == THIRD : margin_q && phase == SECOND);
-    sense_next = !write_q && !margin_q && phase == FIRST;
-  end
-
-  // latches open while the run clock is low; their inputs only move after rising edges
+  // The request's kind is taken in the last phase up to the capture edge and
+  // held until the next one, which gives WE and MARGIN the setup and hold of ADDR.
   always_latch begin
     if (!RST_N) begin
-      precharge_hold = 1'b1;
-      sense_fall     = 1'b0;
-    end else if (!run_clk) begin
-      precharge_hold = hold_next;
-      sense_fall     = sense_next;
+      write_mode  = 1'b0;
+      margin_mode = 1'b0;
+    end else if (mode_open) begin
+      write_mode  = WE;
+      margin_mode = MARGIN && !WE;
     end
   end
 
-  // Each output combines one rising-edge and one falling-edge register, and
-  // never both change at the same edge, so none of them can glitch. WDEN ends
-  // with the precharge hold at 2F, and WLEN ends with the default read's sense
-  // edge at 0F. ISO follows SAE, because the control driver gates it with SAE.
-  assign PRE_N = precharge_rise & precharge_hold;
-  assign WDEN  = write_rise & precharge_hold;
-  assign WLEN  = wordline_rise & !sense_fall;
-  assign SAE   = sense_rise | sense_fall;
-  assign ISO   = SAE;
+  // sense in the default read from 0F to 1F, and precharge held past 1R, to
+  // 1F in the margin read and to 2F in the write
+  logic sense_next, extend_next;
+
+  assign sense_next  = !phase[1];
+  assign extend_next = phase[0] && (!phase[1] || write_mode);
+
+  always_latch begin
+    if (!RST_N)          sense = 1'b0;
+    else if (sense_open) sense = sense_next;
+  end
+
+  always_latch begin
+    if (!RST_N)           extend = 1'b0;
+    else if (extend_open) extend = extend_next;
+  end
+
+  // At each edge exactly one term of every output moves, and the others hold
+  // it, so none can glitch. The mode latches move only in the last phase, where
+  // phase[0] is low.
+  (* keep *) logic wordline_release;
+  logic wordline_phase;
+  logic first;
+
+  // WLEN rises through a kit delay cell. Without it the wordline pulse grows by
+  // about 0.1 ns and the low bitline discharges further, which costs more precharge
+  // energy than the cell draws, and ADDR_Q leads WLEN by only about 40 ps at tt.
+`ifdef SYNTHESIS
+  sg13g2_dlygate4sd1_1 wordline_delay (
+    .A (phase[0]),
+    .X (wordline_phase)
+  );
+`else
+  assign wordline_phase = phase[0];
+`endif
+
+  assign wordline_release = sense || (phase[1] && !write_mode);
+  assign first            = phase == FIRST;
+  assign PRE_N            = first || extend;
+  assign WDEN             = write_mode && (first || extend);
+  assign WLEN             = wordline_phase && !wordline_release;
+  assign SAE              = sense || (margin_mode && phase == SECOND);
+  assign ISO              = SAE;
 endmodule
