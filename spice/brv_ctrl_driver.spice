@@ -1,40 +1,32 @@
 .subckt brv_ctrl_driver PRE_N_IN WLEN_IN ISO_IN SAE_IN WDEN_IN A0_IN A1_IN A2_IN A3_IN
 + D0_IN D1_IN D2_IN D3_IN D4_IN D5_IN D6_IN D7_IN D8_IN D9_IN D10_IN D11_IN D12_IN D13_IN D14_IN D15_IN
-+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN
++ PRE_N ISO SAE WDEN A0 A1 A2 A3 WLEN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * precharge line, 48 pmos gates across 16 columns
-XMN_PI PRE_N_X PRE_N_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter, fan-out 5 into the line driver
-XMP_PI PRE_N_X PRE_N_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_PO PRE_N PRE_N_X VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 80 fF line, precharge turns on within 0.1 ns
-XMP_PO PRE_N PRE_N_X VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
+XMN_PI PRE_N_X PRE_N_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter, fan-out 2 into the line driver
+XMP_PI PRE_N_X PRE_N_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMN_PO PRE_N PRE_N_X VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2 $ 90 fF line, precharge on within 0.1 ns
+XMP_PO PRE_N PRE_N_X VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ off well before the wordline rises
 
 * sense enable line, 16 strongarm tails
-XMN_SI SAE_X SAE_IN VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ input inverter, fan-out 5 into the line driver
-XMP_SI SAE_X SAE_IN VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 158 fF of tails and wire (make size)
-XMP_SO SAE SAE_X VDD VDD sg13_lv_pmos w=14.0u l=0.13u ng=7 $ sharp rising edge, the tails switch together
+XMN_SI SAE_X SAE_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter, fan-out 5 into the line driver
+XMP_SI SAE_X SAE_IN VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 370 fF of tails, resets and wire
+XMP_SO SAE SAE_X VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=5 $ sharp rising edge, the tails switch together
 
-* isolation pair. ISO is gated by SAE at the line, so the pair opens only after every
+* isolation line. ISO is gated by SAE at the line, so the pair opens only after every
 * tail has started to conduct, whatever the skew between the two bridge outputs.
 XMN_II ISO_X ISO_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter
 XMP_II ISO_X ISO_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMN_IT ISO_T ISO_X VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMP_IT ISO_T ISO_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMN_IGA ISO_G ISO_T ISO_GS VSS sg13_lv_nmos w=3.0u l=0.13u $ gate of ISO and SAE, falls fast
-XMN_IGB ISO_GS SAE VSS VSS sg13_lv_nmos w=3.0u l=0.13u $ about 5 fF on the sae line
+XMN_IGA ISO_G ISO_T ISO_GS VSS sg13_lv_nmos w=2.0u l=0.13u $ gate of ISO and SAE, falls fast
+XMN_IGB ISO_GS SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ about 4 fF on the sae line
 XMP_IGA ISO_G ISO_T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMP_IGB ISO_G SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMN_IB1 ISO_B1 ISO_G VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ iso_b branch, two stages
-XMP_IB1 ISO_B1 ISO_G VDD VDD sg13_lv_pmos w=3.0u l=0.13u
-XMN_IB2 ISO_B ISO_B1 VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 $ 32 nmos pass gates and wire
-XMP_IB2 ISO_B ISO_B1 VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
-XMN_IS1 ISO_S1 ISO_G VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ iso branch, three lighter stages to track iso_b
-XMP_IS1 ISO_S1 ISO_G VDD VDD sg13_lv_pmos w=1.4u l=0.13u
-XMN_IS2 ISO_S2 ISO_S1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XMP_IS2 ISO_S2 ISO_S1 VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
-XMN_IS3 ISO ISO_S2 VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 32 pmos pass gates and wire
-XMP_IS3 ISO ISO_S2 VDD VDD sg13_lv_pmos w=8.0u l=0.13u ng=4
+XMN_IS ISO ISO_G VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ one stage, 32 pmos pass gates and wire
+XMP_IS ISO ISO_G VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 $ opens the pair about 0.15 ns after sae at tt
 
 * write enable line, 16 write drivers
 XMN_WI WDEN_X WDEN_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter
@@ -43,28 +35,28 @@ XMN_WO WDEN WDEN_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ 85 fF line
 XMP_WO WDEN WDEN_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
 
 * address lines, each into one inverter and two nand inputs of the predecoder
-XMN_A0I A0_X A0_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ input inverter
-XMP_A0I A0_X A0_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_A0O A0 A0_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 $ address buffer, fan-out 2 into the predecoder
-XMP_A0O A0 A0_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
-XMN_A1I A1_X A1_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMP_A1I A1_X A1_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_A1O A1 A1_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-XMP_A1O A1 A1_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
-XMN_A2I A2_X A2_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMP_A2I A2_X A2_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_A2O A2 A2_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-XMP_A2O A2 A2_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
-XMN_A3I A3_X A3_IN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMP_A3I A3_X A3_IN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XMN_A3O A3 A3_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2
-XMP_A3O A3 A3_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2
+XMN_A0I A0_X A0_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ input inverter
+XMP_A0I A0_X A0_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_A0O A0 A0_X VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ address buffer, fan-out 7 into the predecoder
+XMP_A0O A0 A0_X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_A1I A1_X A1_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_A1I A1_X A1_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_A1O A1 A1_X VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_A1O A1 A1_X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_A2I A2_X A2_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_A2I A2_X A2_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_A2O A2 A2_X VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_A2O A2 A2_X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMN_A3I A3_X A3_IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMP_A3I A3_X A3_IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_A3O A3 A3_X VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP_A3O A3 A3_X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
 * wordline enable line, into the decoder's replica and the enable input of the 16 wordline drivers
-XMN_LI WLEN_X WLEN_IN VSS VSS sg13_lv_nmos w=3.0u l=0.13u $ input inverter, fan-out 3 into the line driver
-XMP_LI WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=6.0u l=0.13u ng=3
-XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=8.0u l=0.13u ng=4 $ 90 fF line at fan-out 4, so it trails the address lines and the replica stays behind them
-XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=16.0u l=0.13u ng=8
+XMN_LI WLEN_X WLEN_IN VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ input inverter, fan-out 2 into the line driver
+XMP_LI WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u
+XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 65 fF line, ends the pulse at the wordline drivers
+XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ weak pull-up, so the wordline opens later and the replica stays behind the address lines
 
 * write data, one write driver each
 XMN_D0I D0_X D0_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter of every data bit

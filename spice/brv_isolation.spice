@@ -1,7 +1,6 @@
-.subckt brv_isolation ISO ISO_B BL BLB SA_P SA_N VDD VSS
-* bitlines sit near vdd, so the pmos carries the signal and the nmos only helps after a write
-XMP_P BL ISO SA_P VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMN_P BL ISO_B SA_P VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
-XMP_N BLB ISO SA_N VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMN_N BLB ISO_B SA_N VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+.subckt brv_isolation ISO BL BLB SA_P SA_N VDD
+* bitlines sit near vdd in a read, so a pmos pair passes the signal. an nmos would conduct
+* only after a write, and the precharge restores the sense inputs through the pmos
+XMP_P BL ISO SA_P VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMP_N BLB ISO SA_N VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 .ends

@@ -25,7 +25,7 @@ COLUMNS = 16
 # cell and periphery as drawn in spice/, W/L in um
 CELL = {"pd_a": (0.20, 0.13), "pu_a": (0.90, 0.40), "pg_a": (0.80, 0.45),
         "pd_b": (2.5, 0.45), "pu_b": (0.15, 0.20), "pg_b": (0.20, 0.50)}
-PRECHARGE_W = 1.0
+PRECHARGE_W = 0.4
 INPUT_PAIR = (8.0, 0.25)
 TAIL_FF = 8.0
 UNIT_INVERTER = (0.5, 1.0)
@@ -135,7 +135,7 @@ def main(argv):
 
     # control lines across 16 columns
     loads = {"PRE_N": COLUMNS * 3 * PRECHARGE_W * cgg["cgg_lv_pmos_130_ff_per_um"],
-             "ISO, ISO_B": COLUMNS * 2 * 1.0 * (cgg["cgg_lv_nmos_130_ff_per_um"] + cgg["cgg_lv_pmos_130_ff_per_um"]) / 2,
+             "ISO": COLUMNS * 2 * 1.0 * cgg["cgg_lv_pmos_130_ff_per_um"],
              "SAE": COLUMNS * TAIL_FF}
     lines.append("control line buffers (tt capacitances)")
     for name, gates in loads.items():
