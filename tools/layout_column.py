@@ -40,6 +40,8 @@ LINE, LINE_PITCH = 0.30, 0.60
 OWN_LINES = {"D", "DOUT"}
 OWN_LINE_INSET = 0.2
 VIA_SIZE = 0.19
+# line centre above the diffusion below it, and the next diffusion's least distance above the centre
+LINE_GAP = 0.35
 ENDCAP = 0.05
 POLY_ENDCAP = 0.18
 ACTIVE_SPACE = 0.21
@@ -285,7 +287,9 @@ class Leaf:
 
     def __init__(self, name, items, lines=(), up=(), down=(), through=(), slots=None, shields=None, pairs=(),
                  across=None, balanced=False):
-        self.name, self.items, self.lines = name, [each for item in items for each in item], list(lines)
+        self.name, self.lines = name, list(lines)
+        self.sequence = [each for item in items for each in item]
+        self.items = [item for item in self.sequence if not isinstance(item, Line)]
         self.across, self.balanced = across, balanced
         self.fixed, self.shields = dict(slots or {}), dict(shields or {})
         self.pairs = list(pairs)
@@ -297,9 +301,14 @@ class Leaf:
         self.strip_height = len(self.lines) * LINE_PITCH + (0.6 if self.lines else 0.0)
         y = self.strip_height + 0.9
         self.placed, previous = [], None
-        for item in self.items:
+        inline_y, floor = {}, 0.0
+        for item in self.sequence:
+            if isinstance(item, Line):
+                inline_y[item.net] = y + LINE_GAP
+                floor = inline_y[item.net] + LINE_GAP
+                continue
             if previous is not None:
-                y += spacing(previous, item)
+                y = max(y + spacing(previous, item), floor)
             strips, gates, top = item.layout(y)
             self.placed.append((item, y, top, strips, gates))
             y, previous = top, item
@@ -317,11 +326,12 @@ class Leaf:
                 points.setdefault(finger.gate, []).append((low + high) / 2)
         self.points = points
         self.line_y = {net: self.strip_height - 0.3 - (index + 0.5) * LINE_PITCH for index, net in enumerate(self.lines)}
+        self.line_y.update(inline_y)
         spans = {}
         for net, ys in points.items():
             low, high = min(ys), max(ys)
             if net in self.line_y:
-                low = self.line_y[net]
+                low, high = min(low, self.line_y[net]), max(high, self.line_y[net])
             if net in self.through:
                 low, high = 0.0, self.height
             elif net in self.down:
@@ -575,6 +585,17 @@ def tie(kind, net, width=1.0, oxide="lv"):
     return [Diffusion(tie=kind, net=net, oxide=oxide, width=width)]
 
 
+class Line:
+    """A metal3 line across the leaf between two diffusions, clear of the gate stubs on both sides."""
+
+    def __init__(self, net):
+        self.net = net
+
+
+def line_across(net):
+    return [Line(net)]
+
+
 def leaves():
     bitcell = read_sizes("brv_bitcell")
     precharge = read_sizes("brv_precharge")
@@ -635,41 +656,45 @@ def leaves():
         slots={**bitlines, **SENSE}, shields={**near, 4: None, 5: "VSS", 6: None, bitlines["BLB"] + 2: None},
         pairs=[("BL", "BLB"), ("SA_P", "SA_N")])
 
-    # from the foot: the sr latch, the set and reset drivers with the output inverters, the pmos latch with
-    # its resets, then the nmos latch, the pair and the tail next to the isolation pair above. each group is
-    # its own mirror image with every device across the centre from its partner, and a pair net's end
-    # strip faces a tie or a dummy on both sides
+    # from the foot: the nor latch between the halves of the output buffer, the output inverters, the pmos
+    # latch, both pairs of resets, the sae line, then the nmos latch, the pair and the tail next to the
+    # isolation pair above. each group is its own mirror image with every device across the centre from
+    # its partner, and a pair net's end strip faces a tie or a dummy on both sides.
+    # the resets sit above the pmos latch. below it, the sae gate next to the upper output inverter coupled
+    # 0.17 fF more to that side's output and moved the offset by 4 mV at tt
     sa = Leaf("brv_sense_amp", [
         tie("ntap", "VDD"),
         chain(sense, ("XMP_OUT", "DOUT", "QB", "VDD")),
-        chain(sense, ("XMP_Q1", "VDD", "SET_N", "Q"), ("XMP_Q2", "Q", "QB", "VDD"),
-              ("XMP_QB2", "VDD", "Q", "QB"), ("XMP_QB1", "QB", "RESET_N", "VDD")),
-        chain(sense, ("XMN_Q1", "Q", "SET_N", "NQ"), ("XMN_Q2", "NQ", "QB", "VSS"),
-              ("XMN_QB2", "VSS", "Q", "NQB"), ("XMN_QB1", "NQB", "RESET_N", "QB")),
+        chain(sense, ("XMP_Q1", "VDD", "OUT_P_B", "PQ"), ("XMP_Q2", "PQ", "QB", "Q"),
+              ("XMP_QB2", "QB", "Q", "PQB"), ("XMP_QB1", "PQB", "OUT_N_B", "VDD")),
+        chain(sense, ("XMN_Q1", "Q", "OUT_P_B", "VSS"), ("XMN_Q2", "VSS", "QB", "Q"),
+              ("XMN_QB2", "QB", "Q", "VSS"), ("XMN_QB1", "VSS", "OUT_N_B", "QB")),
         chain(sense, ("XMN_OUT", "DOUT", "QB", "VSS")),
         tie("ptap", "VSS"),
-        chain(sense, ("XMN_SN", "RESET_N", "OUT_P_B", "VSS"), ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMN_IN", "OUT_N_B", "OUT_N", "VSS"), ("XMN_SP", "VSS", "OUT_N_B", "SET_N")),
+        chain(sense, ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
+        chain(sense, ("XMN_IN", "OUT_N_B", "OUT_N", "VSS")),
         tie("ptap", "VSS"),
         tie("ntap", "VDD"),
-        chain(sense, ("XMP_SN", "RESET_N", "OUT_P_B", "VDD"), ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD"), ("XMP_SP", "VDD", "OUT_N_B", "SET_N")),
+        chain(sense, ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
+        chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD")),
         tie("ntap", "VDD"),
-        chain(sense, ("XMP_RDP", "DI_P", "SAE", "VDD"), ("XMP_ROP", "VDD", "SAE", "OUT_N")),
         common_centroid(sense, ("XMP_LP", "OUT_N", "OUT_P", "VDD"), ("XMP_LN", "OUT_P", "OUT_N", "VDD"), "VDD"),
-        chain(sense, ("XMP_RON", "OUT_P", "SAE", "VDD"), ("XMP_RDN", "VDD", "SAE", "DI_N")),
+        chain(sense, ("XMP_ROP", "OUT_N", "SAE", "VDD"), ("XMP_RDP", "VDD", "SAE", "DI_P")),
+        chain(sense, ("XMP_RDN", "DI_N", "SAE", "VDD"), ("XMP_RON", "VDD", "SAE", "OUT_P")),
         tie("ntap", "VDD"),
+        line_across("SAE"),
         common_centroid(sense, ("XMN_LP", "OUT_N", "OUT_P", "DI_P"), ("XMN_LN", "OUT_P", "OUT_N", "DI_N"), "VSS"),
         common_centroid(sense, ("XMN_INP", "DI_P", "SA_P", "TAIL"), ("XMN_INN", "DI_N", "SA_N", "TAIL"), "VSS"),
         chain(sense, ("XMN_TAIL", "TAIL", "SAE", "VSS")),
         tie("ptap", "VSS"),
-    ], lines=["SAE", "DOUT", "VDD", "VSS"], up=["SA_P", "SA_N"],
-        slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9, "RESET_N": 3, "SET_N": 7,
+    ], lines=["DOUT", "VDD", "VSS"], up=["SA_P", "SA_N"],
+        slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9,
                "OUT_P_B": 4, "OUT_N_B": 6, "QB": 2, "Q": 8},
         # no vss shields beside the latch outputs, which cost 4.7 fF on each. the empty slots put the gate
         # contacts on the left and the vss track on the right about as far from out_p as from out_n
-        shields={0: None, 4: ("SA_P",), 6: ("SA_N",), 10: None, 11: None},
-        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N"), ("OUT_P_B", "OUT_N_B"), ("RESET_N", "SET_N")],
+        # slots 3 and 7 stay clear beside the inverter outputs, so that the vdd track takes the centre
+        shields={0: None, 3: ("OUT_P_B",), 4: ("SA_P",), 6: ("SA_N",), 7: ("OUT_N_B",), 10: None, 11: None},
+        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N"), ("OUT_P_B", "OUT_N_B")],
         balanced=True)
     return cell, bal, pre, wd, iso, sa
 
