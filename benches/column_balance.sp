@@ -4,10 +4,11 @@ column_balance: bitline capacitance of brv_column in the read state
 vdd vdd 0 {vdd}
 vpre pre_n 0 {vdd}
 viso iso 0 0
+viso_b iso_b 0 {vdd}
 vsae sae 0 0
 vwden wden 0 0
 vd d 0 0
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n iso sae wden d dout vdd vdd vdd 0 brv_column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n iso iso_b sae wden d dout vdd vdd vdd 0 brv_column
 x_load load dout vdd 0 sg13g2_buf_1
 
 * bitlines held at vdd by the test sources, as after precharge

@@ -19,12 +19,13 @@ XBD d d_in vdd vss sg13g2_buf_2
 XBWL3 wl3 wl3_in vdd vss sg13g2_buf_2
 XBWL9 wl9 wl9_in vdd vss sg13g2_buf_2
 
-* sae first, iso one buffer stage later
+* sae first, iso and iso_b one buffer stage later
 XBSAE sae sae_in vdd vss sg13g2_buf_2
 XBISO1 iso_d sae_in vdd vss sg13g2_buf_2
 XBISO2 iso iso_d vdd vss sg13g2_buf_2
+XIISO iso_b iso_d vdd vss sg13g2_inv_2
 
-XCOL vss vss vss wl3 vss vss vss vss vss wl9 vss vss vss vss vss vss pre_n iso sae wden d dout vdd vdd vdd vss brv_column
+XCOL vss vss vss wl3 vss vss vss vss vss wl9 vss vss vss vss vss vss pre_n iso iso_b sae wden d dout vdd vdd vdd vss brv_column
 XLOAD dout_load dout vdd vss sg13g2_buf_1
 
 * ac probes for the bitline balance, open circuits in the transient

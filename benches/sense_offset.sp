@@ -20,18 +20,20 @@ XBPRE pre_in pre_src vdd vss sg13g2_buf_2
 XBLOW low_in low_src vdd vss sg13g2_buf_2
 XCTRL pre_in low_in iso_in sae_in low_in low_in low_in low_in low_in
 + low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in
-+ pre_n iso sae wden a0 a1 a2 a3 wlen
++ pre_n iso iso_b sae wden a0 a1 a2 a3 wlen
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss brv_ctrl_driver
 
 * the other 15 columns on the control lines: their gates and the wire
 XLSAE_N vss sae vss vss sg13_lv_nmos w=15u l=0.13u ng=15
 XLSAE_P vdd sae vdd vdd sg13_lv_pmos w=30u l=0.13u ng=60
 XLISO vdd iso vdd vdd sg13_lv_pmos w=24u l=0.13u ng=30
+XLISO_B vss iso_b vss vss sg13_lv_nmos w=9u l=0.13u ng=30
 XLPRE vdd pre_n vdd vdd sg13_lv_pmos w=18u l=0.13u ng=45
 XLWDEN_N vss wden vss vss sg13_lv_nmos w=19.5u l=0.13u ng=30
 XLWDEN_P vdd wden vdd vdd sg13_lv_pmos w=9u l=0.13u ng=15
 XCSAE sae vss cparasitic c=12f
 XCISO iso vss cparasitic c=12f
+XCISO_B iso_b vss cparasitic c=12f
 XCPRE pre_n vss cparasitic c=12f
 XCWDEN wden vss cparasitic c=12f
 
@@ -45,7 +47,7 @@ XMSET_BL xcol.bl set_n set_bl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMSET_BLB xcol.blb set_n set_blb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * the column with every wordline low, the sense amplifier on a supply of its own for its energy
-XCOL vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n iso sae wden d0 dout
+XCOL vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n iso iso_b sae wden d0 dout
 + vdd vdd vdd_sa vss brv_column
 XLOAD dout_load dout vdd vss sg13g2_buf_1
 

@@ -55,7 +55,7 @@ AOUT [q_pre_n q_wlen q_iso q_sae q_wden q_a0 q_a1 q_a2 q_a3 q_d0 q_d1 q_d2 q_d3 
 * control driver
 XCTRL S_PRE_N S_WLEN S_ISO S_SAE S_WDEN S_A0 S_A1 S_A2 S_A3
 + S_D0 S_D1 S_D2 S_D3 S_D4 S_D5 S_D6 S_D7 S_D8 S_D9 S_D10 S_D11 S_D12 S_D13 S_D14 S_D15
-+ PRE_N ISO SAE WDEN A0 A1 A2 A3 WLEN
++ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS brv_ctrl_driver
 
 * column loads of the control lines, 16 columns each
@@ -63,6 +63,8 @@ XLPRE VDD PRE_N VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=48
 XCPRE PRE_N VSS cparasitic c=20f
 XLISO VDD ISO VDD VDD sg13_lv_pmos w=25.6u l=0.13u ng=32
 XCISO ISO VSS cparasitic c=20f
+XLISOB VDD ISO_B VDD VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+XCISOB ISO_B VSS cparasitic c=20f
 XLSAE VSS SAE VSS VSS sg13_lv_nmos w=96u l=0.13u ng=16
 XCSAE SAE VSS cparasitic c=20f
 XLWDEN VSS WDEN VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16
@@ -176,7 +178,7 @@ XPB15 VSS WL15 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16
 .tran 20p 182n
 
 .control
-save VDD CLK SAE ISO PRE_N WDEN WLEN
+save VDD CLK SAE ISO ISO_B PRE_N WDEN WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 run
 rusage cputime
@@ -194,6 +196,7 @@ let wl_before_sae = 1
 let clk_sae = 0
 let clkf_sae = 0
 let iso_after_sae = 1
+let isob_after_sae = 1
 let wl_low = 2
 let wl_after_sae = -1
 let wl_after_sae_margin = -1
@@ -212,6 +215,7 @@ while i < slots
     meas tran t_wl85 when v(WL$&r)=0.85 rise=1 td=$&tslot
     meas tran t_sae when v(SAE)=$&half rise=1 td=$&tslot
     meas tran t_iso when v(ISO)=$&half rise=1 td=$&tslot
+    meas tran t_isob when v(ISO_B)=$&half fall=1 td=$&tslot
     meas tran t_wlf when v(WL$&r)=$&half fall=1 td=$&tslot
     let tend = tslot + 4e-9
     meas tran wl_top max v(WL$&r) from=$&tslot to=$&tend
@@ -221,6 +225,7 @@ while i < slots
       let clk_sae = max(clk_sae, t_sae - t_clk)
       let clkf_sae = max(clkf_sae, t_sae - t_clkf)
       let iso_after_sae = min(iso_after_sae, t_iso - t_sae)
+      let isob_after_sae = min(isob_after_sae, t_isob - t_sae)
       let wl_low = min(wl_low, wl_top)
       let wl_after_sae = max(wl_after_sae, t_wlf - t_sae)
     else
@@ -262,6 +267,7 @@ let wl_before_sae_ns = wl_before_sae * 1e9
 let clk_sae_ns = clk_sae * 1e9
 let clkf_sae_ns = clkf_sae * 1e9
 let iso_after_sae_ps = iso_after_sae * 1e12
+let isob_after_sae_ps = isob_after_sae * 1e12
 let wl_high_min_mv = wl_low * 1e3
 let clk_sae_margin_ns = clk_sae_margin * 1e9
 let clkr_sae_margin_ns = clkr_sae_margin * 1e9
@@ -275,6 +281,7 @@ echo "wl_before_sae_ns = $&wl_before_sae_ns"
 echo "clk_sae_ns = $&clk_sae_ns"
 echo "clkf_sae_ns = $&clkf_sae_ns"
 echo "iso_after_sae_ps = $&iso_after_sae_ps"
+echo "isob_after_sae_ps = $&isob_after_sae_ps"
 echo "wl_high_min_mv = $&wl_high_min_mv"
 echo "clk_sae_margin_ns = $&clk_sae_margin_ns"
 echo "clkr_sae_margin_ns = $&clkr_sae_margin_ns"

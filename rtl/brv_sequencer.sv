@@ -137,7 +137,9 @@ module brv_sequencer (
   assign first            = phase == FIRST;
   assign PRE_N            = first || extend;
   assign WDEN             = write_mode && (first || extend);
-  assign WLEN             = wordline_phase && !wordline_release;
+  // RST_N gates WLEN itself: a reset in a read clears the sense latch, which
+  // holds WLEN low, before the phase register has fallen
+  assign WLEN             = wordline_phase && !wordline_release && RST_N;
   assign SAE              = sense || (margin_mode && phase == SECOND);
   assign ISO              = SAE;
 endmodule

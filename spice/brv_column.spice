@@ -1,4 +1,4 @@
-.subckt brv_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N ISO SAE WDEN D DOUT VDD VDD_PRE VDD_SA VSS
+.subckt brv_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N ISO ISO_B SAE WDEN D DOUT VDD VDD_PRE VDD_SA VSS
 
 * array, row 0 nearest the periphery
 XCELL0 BL BLB WL0 VDD VSS brv_bitcell
@@ -25,6 +25,6 @@ XMN_BAL BLB VSS VSS VSS sg13_hv_nmos w=6.7u l=0.45u ng=4 $ hv junction to track 
 * periphery. precharge and sense amplifier have supplies of their own, so a read's energy splits by block
 XPRE PRE_N BL BLB VDD_PRE brv_precharge
 XWD WDEN D BL BLB VDD VSS brv_write_driver
-XISO ISO BL BLB SA_P SA_N VDD brv_isolation
+XISO ISO ISO_B BL BLB SA_P SA_N VDD VSS brv_isolation
 XSA SAE SA_P SA_N DOUT VDD_SA VSS brv_sense_amp
 .ends

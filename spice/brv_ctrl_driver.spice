@@ -1,6 +1,6 @@
 .subckt brv_ctrl_driver PRE_N_IN WLEN_IN ISO_IN SAE_IN WDEN_IN A0_IN A1_IN A2_IN A3_IN
 + D0_IN D1_IN D2_IN D3_IN D4_IN D5_IN D6_IN D7_IN D8_IN D9_IN D10_IN D11_IN D12_IN D13_IN D14_IN D15_IN
-+ PRE_N ISO SAE WDEN A0 A1 A2 A3 WLEN
++ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * precharge line, 48 pmos gates across 16 columns
@@ -15,7 +15,7 @@ XMP_SI SAE_X SAE_IN VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMN_SO SAE SAE_X VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 370 fF of tails, resets and wire
 XMP_SO SAE SAE_X VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=5 $ sharp rising edge, the tails switch together
 
-* isolation line. ISO is gated by SAE at the line, so the pair opens only after every
+* isolation lines. ISO is gated by SAE at the line, so the pair opens only after every
 * tail has started to conduct, whatever the skew between the two bridge outputs.
 XMN_II ISO_X ISO_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter
 XMP_II ISO_X ISO_IN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -27,6 +27,10 @@ XMP_IGA ISO_G ISO_T VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMP_IGB ISO_G SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMN_IS ISO ISO_G VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ one stage, 32 pmos pass gates and wire
 XMP_IS ISO ISO_G VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 $ opens the pair about 0.15 ns after sae at tt
+XMN_IB1 ISO_B1 ISO_G VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ iso_b branch, two light stages
+XMP_IB1 ISO_B1 ISO_G VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMN_IB2 ISO_B ISO_B1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ about 100 fF of wire and 32 narrow nmos gates
+XMP_IB2 ISO_B ISO_B1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * write enable line, 16 write drivers
 XMN_WI WDEN_X WDEN_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter

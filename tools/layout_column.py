@@ -646,12 +646,14 @@ def leaves():
         shields=beside_bitlines("VSS"), across="BLB")
 
     iso = Leaf("brv_isolation", [
-        tie("ntap", "VDD"),
+        tie("ptap", "VSS"),
+        chain(isolation, ("XMN_P", "SA_P", "ISO_B", "BL")),
+        chain(isolation, ("XMN_N", "BLB", "ISO_B", "SA_N")),
         chain(isolation, ("XMP_P", "SA_P", "ISO", "BL")),
         chain(isolation, ("XMP_N", "BLB", "ISO", "SA_N")),
         tie("ntap", "VDD"),
-    ], lines=["ISO", "VDD"], up=["BL", "BLB"], down=["SA_P", "SA_N"],
-        slots={**bitlines, **SENSE}, shields={**near, 4: None, 5: "VDD", 6: None, bitlines["BLB"] + 2: None},
+    ], lines=["ISO", "ISO_B", "VDD", "VSS"], up=["BL", "BLB"], down=["SA_P", "SA_N"],
+        slots={**bitlines, **SENSE}, shields={**near, 4: None, 5: "VSS", 6: None, bitlines["BLB"] + 2: None},
         pairs=[("BL", "BLB"), ("SA_P", "SA_N")])
 
     # from the foot: the nor latch between the halves of the output buffer, the output inverters, the pmos

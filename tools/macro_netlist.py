@@ -20,12 +20,12 @@ def netlist():
              "* the sense amplifiers, the control driver and the row decoder with its wordline drivers",
              "", "* control driver, fed by the sequencer",
              "XCTRL PRE_N_IN WLEN_IN ISO_IN SAE_IN WDEN_IN A0_IN A1_IN A2_IN A3_IN", f"+ {data_in}",
-             "+ PRE_N ISO SAE WDEN A0 A1 A2 A3 WLEN",
+             "+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN",
              "+ " + " ".join(f"D{bit}" for bit in range(BITS)) + " VDD_CTRL VSS brv_ctrl_driver",
              "", "* The drawn columns carry the control lines and wordlines across their width and abut, so only",
              "* the runs outside them get a load here: about 10 um of metal3 (0.17 fF/um) from the control driver",
              "* to column 0"]
-    lines += [f"XC_{line} {line} VSS cparasitic c=1.7f" for line in ("PRE_N", "ISO", "SAE", "WDEN")]
+    lines += [f"XC_{line} {line} VSS cparasitic c=1.7f" for line in ("PRE_N", "ISO", "ISO_B", "SAE", "WDEN")]
     lines += ["", "* row decoder, with the wlen wire along it and the wordline drivers",
               f"XDEC A0 A1 A2 A3 WLEN {' '.join(f'SEL{row}' for row in range(WORDS))} VDD_DEC VSS brv_row_decoder",
               "* wlen runs beside the 16 wordline drivers, about 100 um of metal3 at the drawn row pitch of 6.34 um",
@@ -37,7 +37,7 @@ def netlist():
               f"* data lines run from the control driver along the column foot, {COLUMN_PITCH} um a column of metal3"]
     for bit in range(BITS):
         wire = 0.17 * (PERIPHERY_RUN + COLUMN_PITCH * bit)
-        lines += [f"XCOL{bit} {wordlines} PRE_N ISO SAE WDEN D{bit} DOUT{bit} VDD VDD_PRE VDD_SA VSS brv_column",
+        lines += [f"XCOL{bit} {wordlines} PRE_N ISO ISO_B SAE WDEN D{bit} DOUT{bit} VDD VDD_PRE VDD_SA VSS brv_column",
                   f"XC_D{bit} D{bit} VSS cparasitic c={wire:.1f}f"]
     lines.append(".ends brv_macro")
     return "\n".join(lines) + "\n"

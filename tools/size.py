@@ -135,7 +135,8 @@ def main(argv):
 
     # control lines across 16 columns
     loads = {"PRE_N": COLUMNS * 3 * PRECHARGE_W * cgg["cgg_lv_pmos_130_ff_per_um"],
-             "ISO": COLUMNS * 2 * 1.0 * cgg["cgg_lv_pmos_130_ff_per_um"],
+             "ISO": COLUMNS * 2 * 0.8 * cgg["cgg_lv_pmos_130_ff_per_um"],
+             "ISO_B": COLUMNS * 2 * 0.3 * cgg["cgg_lv_nmos_130_ff_per_um"],
              "SAE": COLUMNS * TAIL_FF}
     lines.append("control line buffers (tt capacitances)")
     for name, gates in loads.items():
