@@ -97,7 +97,8 @@ alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
 
 * bisection over +-200 mV. eleven halvings leave an interval of 0.2 mV, and the figure is
 * the mean of the splits at its two ends, which both ran unless an end is still a bound.
-* each run stops once a latch output has fallen.
+* each run stops once a latch output has fallen. within a fraction of a millivolt of the offset the latch
+* regenerates slowly at ss_cold, and 2.7 ns left such runs undecided, so each run may take 4 ns.
 let lo = -0.2
 let hi = 0.2
 let lo_ran = 0
@@ -116,7 +117,7 @@ while k < 11
   alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_blb ]
   stop when v(xcol.xsa.out_n) < $stop_at
   stop when v(xcol.xsa.out_p) < $stop_at
-  tran 20p 2.7n
+  tran 20p 4.0n
   set run = $curplot
   meas tran tsae when v(sae)=$vh rise=1
   let split = v(xcol.bl) - v(xcol.blb)
@@ -147,7 +148,7 @@ while k < 11
 end
 
 if undecided > 0
-  echo error: the latch had not decided by 2.7 ns in $&undecided runs
+  echo error: the latch had not decided by 4.0 ns in $&undecided runs
 else
   if lo_ran and hi_ran
     let offset_mv = 500 * (split_lo + split_hi)

@@ -126,6 +126,11 @@ ISO came 335 ps after SAE at ss_cold
 Sequencer
 ---------
 
+A reset in a read pulsed WLEN
+   The Verilator bench around the model counted one access out of sequence after RST_N fell during SAE: the
+   reset cleared the sense latch, which held WLEN low, a moment before the phase register fell, so WLEN
+   rose with the precharge already on. RST_N now gates WLEN itself.
+
 Capture registers unknown after a power-up reset
    The capture registers are clocked through a clock gate, so they reset only on an RST_N edge. Icarus left
    20 outputs unknown when RST_N started low. Both clock gates are open while RST_N is low.
@@ -137,13 +142,59 @@ d_cosim added 1 ns to every sequencer output
 Read power over the limit with the sequencer counted
    With the sequencer's synthesized gates simulated as transistors and the extracted column, macro_pattern
    read 752.1 uW at tt against 500 uW in the CI run of commit 63fb6c7. Energy a read: sense amplifiers
-   2899 fJ, sequencer 1868 fJ, control lines 1751 fJ, decoder and wordlines 441 fJ, bitlines 563 fJ. The sequencer alone draws 94 uW in its
-   flip-flops (about 31 fJ a clocking), 45 uW in its clock gates and 16 uW in its two latches. Ending the
-   wordline with the sense edge took the wordline's fall to 74 ps after SAE at tt and the low bitline's
-   minimum to 314 mV, and loading DIN_Q on writes only leaves 6 flip-flops and 2 latches on the 400 MHz
-   clock. A shorter sense amplifier drawing took its energy from 210 to 205 fJ a column in the offset
-   bench at tt, because most of it flows while the latch decides. The schematic sense amplifier takes
-   123 fJ there. The row stays open (``signoff/pending``).
+   2899 fJ, sequencer 1868 fJ, control lines 1751 fJ, decoder and wordlines 441 fJ, bitlines 563 fJ. Two
+   attempts did not close it. Ending the wordline with the sense edge took its fall to 74 ps after SAE at
+   tt, and loading DIN_Q on writes only left 6 flip-flops and 2 latches on the 400 MHz clock. A shorter
+   sense amplifier drawing took its energy from 210 to 205 fJ a column in the offset bench at tt, because
+   most of it flows while the latch decides. The third attempt worked on every block at once, as the next
+   four entries describe.
+
+Run gate and flip-flops on the 400 MHz clock
+   The run clock gate was open through every read, so its latch and the six registers behind it toggled at
+   400 MHz for nothing (215 fJ a read in the gate alone). The phase counter now runs on CLK, every other
+   element is clocked only at the edges where it can change, and the latches' windows take CLK through a
+   plain o21ai input, because the kit's cells with an inverted input toggled an inner inverter on every edge
+   (108 fJ a read). The sequencer took 1031 fJ a read in macro_pattern at tt, against 1868 fJ. Idle with the
+   clock running rose from 6.3 to 21.7 uW, because the phase counter no longer stops.
+
+A faster WLEN lengthened the wordline pulse
+   With WLEN as a plain gate of the phase, the wordline opened 0.1 ns earlier, the low bitline discharged
+   further (583 to 629 fJ a read on the bitlines against 546) and ADDR_Q led WLEN by only 2 ps. An
+   instantiated kit delay cell on WLEN's rising path restores the pulse and gives ADDR_Q a lead of 0.14 ns
+   at tt. A kept inverter pair did not serve, because Yosys merged the double inversion.
+
+Control drivers sized for loads they no longer had
+   The line drivers were sized before the column was drawn and for the first cut's precharge. Sized for the
+   measured line loads, with the precharge devices at 0.4 um, a 3.0/1.0 um WLEN driver whose weak pull-up
+   opens the wordline later, and lighter address buffers, the control lines took 1079 fJ a read against
+   1797 fJ and the bitlines 405 fJ against 546 fJ on the short power deck at tt. The split at ss_cold fell
+   from 218.8 to about 120 mV and the access time rose from 2.588 to about 2.8 ns, both still met.
+
+Sense amplifier energy in its output stages and inner nodes
+   Split by device group in the extracted netlist, a decision cost 166 fC at tt, of which the recharge of
+   DI_P and DI_N was 64.5 fC. With every internal wire deleted the energy was still 123.5 fJ, so the
+   drawing alone could not reach 100 fJ. A NOR latch driven straight from the output inverters replaced the
+   set and reset drivers, the tail went from 1.4 to 0.6 um and the latch to 3.0/0.3 and 2.0/0.2, and SAE now
+   crosses the leaf as one line (8.95 fF a column against 16.9 fF). The offset bench reads 149.9 fJ a
+   decision at tt against 204.5 fJ, with sigma 6.84 mV at ff_hot. A smaller latch (2.2/0.3, 1.5/0.2) saved
+   6 fJ more but put the mean plus 3 sigma at 25.96 mV, too close to 30 mV.
+
+NOR latch offset from the SAE reset gate
+   The first NOR latch drawings read 2.5 to 4.3 mV nominal offset at tt whatever the stored state, because
+   the SAE reset gate beside the upper output inverter coupled 0.17 fF more to that side. Swapping the two
+   inverters flipped the sign. The resets now sit above the PMOS latch, which gives 0.99 mV.
+
+A 0.45 um tail left the latch undecided
+   With the tail at 0.45 um the latch had not decided by 2.7 ns near zero split at ss_cold, which voids the
+   offset run. The tail is 0.6 um.
+
+Transmission gate against the isolation line's energy
+   Without the isolation NMOS and its ISO_B line the macro read 468 uW on the short power deck at tt, but
+   the specification asks for a transmission-gate pair. Narrow 0.3 um NMOS halves on a light two-stage
+   ISO_B branch cost 295 fJ a read on the control supply (499.9 uW on the same deck). Driving ISO_B by one
+   inverter from the ISO line saved 22 fJ there but let the NMOS conduct longer into the decision, so the
+   sense amplifiers took 39 fJ more and the access time at ss_cold rose from 2.707 to 2.804 ns (501.6 uW),
+   and it was not kept. A per-column inverter for the NMOS gates, tried before, cost 35 uW more.
 
 Benches
 -------

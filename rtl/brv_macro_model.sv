@@ -13,7 +13,8 @@ module brv_macro_model #(
   parameter real SENSE_NS      = 0.35,
   parameter real TAU_NS        = 0.06,
   parameter real SENSE_REF_MV  = 100.0,
-  parameter real OUTPUT_NS     = 0.20,   // sr latch and output buffer
+  parameter real OUTPUT0_NS    = 0.50,   // latch decision to DOUT falling, through the sr latch and buffer
+  parameter real OUTPUT1_NS    = 0.35,   // latch decision to DOUT rising
   parameter real OFFSET_MEAN_MV  = 0.0,
   parameter real OFFSET_SIGMA_MV = 7.3,
   parameter int  SEED          = 1,
@@ -126,7 +127,7 @@ module brv_macro_model #(
         if (input_mv < 1.0e-3) input_mv = 1.0e-3;
         sense_ns = SENSE_NS + TAU_NS * $ln(SENSE_REF_MV / input_mv);
         if (sense_ns < 0.0) sense_ns = 0.0;
-        DOUT[column] <= #(SAE_NS + sense_ns + OUTPUT_NS) decided;
+        DOUT[column] <= #(SAE_NS + sense_ns + (decided ? OUTPUT1_NS : OUTPUT0_NS)) decided;
       end
     end
   end

@@ -17,7 +17,8 @@ VDD = 1.2
 # the front end that the synthetic waves are drawn from
 WORDLINE, LAG, WORDLINE_OFF, SAE = 0.55, 0.08, 0.32, 0.24
 RATES = {0: 0.30, 1: 0.70}
-SENSE, TAU, OUTPUT = 0.30, 0.05, 0.50
+SENSE, TAU = 0.30, 0.05
+OUTPUT = {0: 0.50, 1: 0.33}
 
 
 def ramp(time, start, rising, width=0.04):
@@ -54,7 +55,7 @@ def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, sign_flip=Fals
         node = "XK.xsa_out_n" if value else "XK.xsa_out_p"
         low = ramp(time, latch, True) * ramp(time, sense + 1.25, False)
         waves[node] = np.where(window, VDD * (1 - low), waves[node])
-        waves["dout"] = np.where(time >= latch + OUTPUT, VDD * value, waves["dout"])
+        waves["dout"] = np.where(time >= latch + OUTPUT[value], VDD * value, waves["dout"])
         dout = value
     data = np.column_stack([column for name in SAVED for column in (time * 1e-9, waves[name])])
     np.savetxt(folder / "front.txt", data)
@@ -63,7 +64,7 @@ def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, sign_flip=Fals
 
 def fitted(folder, **options):
     opens, _ = synthetic(folder, **options)
-    small = sense_delay(model_bench.SENSE_REF_MV) + OUTPUT
+    small = sense_delay(model_bench.SENSE_REF_MV) + OUTPUT[1]
     return model_bench.fit_front(folder, SAVED, opens, VDD, small)
 
 
@@ -76,7 +77,8 @@ def test_known_front_end(tmp_path):
     assert found["rate1_v_per_ns"] == pytest.approx(RATES[1], rel=0.03)
     assert found["tau_ns"] == pytest.approx(TAU, abs=0.01)
     assert found["sense_ns"] == pytest.approx(SENSE, abs=0.01)
-    assert found["output_ns"] == pytest.approx(OUTPUT, abs=0.01)
+    assert found["output0_ns"] == pytest.approx(OUTPUT[0], abs=0.01)
+    assert found["output1_ns"] == pytest.approx(OUTPUT[1], abs=0.01)
 
 
 @pytest.mark.parametrize("rates", [{0: 0.2, 1: 0.6}, {0: 0.6, 1: 0.2}])

@@ -178,7 +178,8 @@ def fit_front(folder, saved, opens, vdd, small):
     out_p, out_n = waves[saved[5]], waves[saved[6]]
     rates = {0: [], 1: []}
     lags = {0: [], 1: []}
-    wordline, wordline_off, sae, points, output = [], [], [], [], []
+    wordline, wordline_off, sae, points = [], [], [], []
+    output = {0: [], 1: []}
     for (word, margin, value), open_ns in zip(FRONT_READS, opens):
         end = open_ns + 4 * mb.PHASE - 0.3
         edge = crossings(time, waves["clk"], half, True, open_ns - 0.1, open_ns + 0.5)
@@ -195,7 +196,7 @@ def fit_front(folder, saved, opens, vdd, small):
         if at_sense <= 0:
             raise BenchError(f"read of word {word} at {open_ns} ns: the split at SAE has the wrong sign")
         points.append((at_sense * 1e3, min(latch) - sense[0]))
-        output.append(dout[0] - min(latch))
+        output[value].append(dout[0] - min(latch))
         if margin:
             continue
         first, second = rise[0] + 0.25, sense[0] - 0.02
@@ -215,8 +216,10 @@ def fit_front(folder, saved, opens, vdd, small):
     if not rates[0] or not rates[1]:
         raise BenchError("the front-end run holds no default read of each stored value")
 
-    # the offset run's read of a 100 mV split adds a point below the reads' splits; its SAE to DOUT holds the output
-    points.append((SENSE_REF_MV, small - float(np.mean(output))))
+    if not output[0] or not output[1]:
+        raise BenchError("the front-end run holds no read of each stored value")
+    # the offset run's read of a 100 mV split, a 1 after a stored 0, adds a point below the reads' splits
+    points.append((SENSE_REF_MV, small - float(np.mean(output[1]))))
     splits = np.array([p[0] for p in points])
     delays = np.array([p[1] for p in points])
     spread = np.log(SENSE_REF_MV / splits)
@@ -226,7 +229,7 @@ def fit_front(folder, saved, opens, vdd, small):
     return {"wordline_ns": float(np.mean(wordline) + np.mean(lags[0] + lags[1])),
             "wordline_off_ns": float(np.mean(wordline_off)), "sae_ns": float(np.mean(sae)), "rate0_v_per_ns": float(np.mean(rates[0])),
             "rate1_v_per_ns": float(np.mean(rates[1])), "sense_ns": float(intercept), "tau_ns": float(tau),
-            "output_ns": float(np.mean(output))}
+            "output0_ns": float(np.mean(output[0])), "output1_ns": float(np.mean(output[1]))}
 
 
 def bitline_deck(environment):
@@ -289,7 +292,8 @@ def macro_access(folder, saved, opens, vdd):
 
 def run_model(folder, parameters):
     names = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns", "READ0_UA": "read0_ua", "READ1_UA": "read1_ua",
-             "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns", "TAU_NS": "tau_ns", "OUTPUT_NS": "output_ns",
+             "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns", "TAU_NS": "tau_ns", "OUTPUT0_NS": "output0_ns",
+             "OUTPUT1_NS": "output1_ns",
              "OFFSET_MEAN_MV": "offset_mean_mv", "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
     overrides = [f".{name}({parameters[key]:.6g})" for name, key in names.items()]
     overrides += [f".SENSE_REF_MV({SENSE_REF_MV})", ".OFFSET_SIGMA_MV(0.0)"]
@@ -346,7 +350,7 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    for key in ("wordline_ns", "wordline_off_ns", "sae_ns", "read0_ua", "read1_ua", "c_bl_ff", "sense_ns", "tau_ns", "output_ns",
+    for key in ("wordline_ns", "wordline_off_ns", "sae_ns", "read0_ua", "read1_ua", "c_bl_ff", "sense_ns", "tau_ns", "output0_ns", "output1_ns",
                 "offset_mean_mv", "leak0_pa", "leak1_pa"):
         print(f"{key} = {parameters[key]:.6g}")
     print(f"access_model_ns = {model:.4f}")
