@@ -14,8 +14,18 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# the kit's fanout limit of 8 binds the clock tree
+export PRE_FLOORPLAN_TCL = $(BREVANE_ROOT)/flow/pre_floorplan.tcl
+
+# The ports drive the macro's input inverters without port buffers, which cost 0.13 ns at the slow corner
+# against the 1.0 ns that every output has.
+export DONT_BUFFER_PORTS = 1
+
+# Only data_clk, with the 16 DIN_Q registers, exceeds the kit's fanout limit of 8, so the tree is built on it alone
+# and CLK and capture_clk drive their few sinks unbuffered. Without -no_insertion_delay the tool balanced the latch
+# windows against the registers with 16 delay buffers, 1.1 ns of latency on every output at the slow corner.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) -no_insertion_delay -clk_nets data_clk
 
 export USE_FILL = 1

@@ -59,10 +59,12 @@ module brv_sequencer (
     else        ADDR_Q <= ADDR;
   end
 
-  // write data, loaded by writes only
+  // Write data, loaded by writes only. Its gate runs on CLK beside the capture
+  // gate: behind it, DIN_Q came 0.6 ns late at the slow corner. Its latch now
+  // follows every CLK edge, for about 48 fJ more a read at tt.
   brv_clock_gate data_gate (
-    .CLK  (capture_clk),
-    .EN   (WE || !RST_N),
+    .CLK  (CLK),
+    .EN   ((start && WE) || !RST_N),
     .GCLK (data_clk)
   );
 

@@ -63,7 +63,7 @@ def test_gate_netlist_orders_pins_as_the_kit(tmp_path):
     assert lines[4] == ".ends top_gates"
 
 
-@pytest.mark.parametrize("fault", ["open_pin", "constant", "unknown_cell", "shared_ports", "floating_input", "no_directions"])
+@pytest.mark.parametrize("fault", ["open_pin", "constant", "unknown_cell", "floating_input", "no_directions"])
 def test_gate_netlist_refuses_what_spice_cannot_hold(tmp_path, fault):
     flop, ports = json.loads(json.dumps(FLOP)), list(PORTS)
     if fault == "open_pin":
@@ -74,13 +74,54 @@ def test_gate_netlist_refuses_what_spice_cannot_hold(tmp_path, fault):
         flop["type"] = "sg13g2_dfrbp_9"
     elif fault == "floating_input":
         flop["connections"]["D"] = [8]
-    elif fault == "no_directions":
-        del flop["port_directions"]
     else:
-        ports.append(("COPY", "output", [7]))
+        del flop["port_directions"]
     result = run_gate_netlist(tmp_path, gate_design(ports, {"$flop": flop, "$inv": INVERTER}))
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_gate_netlist_ties_ports_on_one_net(tmp_path):
+    result = run_gate_netlist(tmp_path, gate_design(PORTS + [("COPY", "output", [7])], {"$flop": FLOP, "$inv": INVERTER}))
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert lines[1] == ".subckt top_gates A0 A1 A10 CLK COPY OUT RST_N VDD VSS"
+    assert "VCOPY COPY OUT 0" in lines
+
+
+KIT_PHYSICAL = KIT + """.subckt sg13g2_decap_4 VDD VSS
+.ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends
+"""
+
+
+def placed_def(tmp_path, components):
+    text = [f"COMPONENTS {len(components)} ;"] + [f"    - {name} {master} + PLACED ( 0 0 ) N ;" for name, master in components]
+    (tmp_path / "placed.def").write_text("\n".join(text + ["END COMPONENTS", ""]))
+
+
+def run_with_def(tmp_path, components):
+    (tmp_path / "design.json").write_text(json.dumps(gate_design(PORTS, {"$flop": FLOP, "$inv": INVERTER})))
+    (tmp_path / "kit.spice").write_text(KIT_PHYSICAL)
+    placed_def(tmp_path, components)
+    return subprocess.run([sys.executable, "tools/gate_netlist.py", str(tmp_path / "design.json"), str(tmp_path / "kit.spice"),
+                           "top_gates", str(tmp_path / "out.spice"), str(tmp_path / "placed.def")],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_gate_netlist_adds_the_physical_cells_of_the_def(tmp_path):
+    result = run_with_def(tmp_path, [("$flop", "sg13g2_dfrbpq_1"), ("$inv", "sg13g2_inv_1"), ("FILLER_0_1", "sg13g2_fill_1"),
+                                     ("DECAP_0_2", "sg13g2_decap_4")])
+    assert result.returncode == 0, result.stderr
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert [line for line in lines if line.startswith("XP")] == ["XP0 VDD VSS sg13g2_decap_4", "XP1 VDD VSS sg13g2_fill_1"]
+
+
+def test_gate_netlist_refuses_a_placed_cell_with_signal_pins(tmp_path):
+    result = run_with_def(tmp_path, [("$flop", "sg13g2_dfrbpq_1"), ("$inv", "sg13g2_inv_1"), ("lost", "sg13g2_inv_1")])
+    assert result.returncode != 0
+    assert "missing from the netlist" in result.stderr
 
 
 def test_macro_pattern_wires_the_gates_in_netlist_order(tmp_path):

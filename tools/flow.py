@@ -5,8 +5,9 @@ Usage: flow.py build WORK_DIR        runs OpenROAD-flow-scripts on flow/config.m
        flow.py report WORK_DIR OUT   prints route_violations, setup_slack_ns, hold_slack_ns and addr_q_lead_ns
 
 The report times the routed design with its extracted parasitics one Liberty corner at a time, with the
-project's constraints (flow/brv_sequencer.sdc, 5 % derate). addr_q_lead_ns is the earliest WLEN rise less the
-latest ADDR_Q change, at the worse corner: the decoder must see the address before the enable.
+project's constraints (flow/brv_sequencer.sdc, 5 % derate). addr_q_lead_ns is the earliest WLEN rise through
+its delay cell less the latest ADDR_Q change, at the worse corner: the decoder must see the address before the
+enable.
 """
 
 import os
@@ -103,7 +104,8 @@ def paths(work, corner, out):
              f"read_sdc {ROOT / 'flow' / 'brv_sequencer.sdc'}", f"read_spef {folder / '6_final.spef'}",
              "set_propagated_clock [all_clocks]"]
     lines += [f"report_checks -path_delay max -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
-    lines += ["report_checks -path_delay min -rise_to [get_ports WLEN] -digits 4", "exit"]
+    # WLEN opens only through the delay cell on phase[0]; its other terms rise while phase[0] holds it low
+    lines += ["report_checks -path_delay min -through [get_pins wordline_delay/X] -rise_to [get_ports WLEN] -digits 4", "exit"]
     script.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 """Type out a Yosys JSON gate netlist of kit standard cells as a SPICE subcircuit.
 
-Usage: gate_netlist.py NETLIST_JSON KIT_SPICE SUBCKT_NAME OUT
+Usage: gate_netlist.py NETLIST_JSON KIT_SPICE SUBCKT_NAME OUT [PLACED_DEF]
 
 Bus bits become NAME0, NAME1, ... The ports are in natural order of these names (ADDR2 before ADDR10),
 then VDD and VSS, so that a testbench can write the instance without reading the netlist.
+
+A routed design's Verilog leaves out its physical-only cells (fill and decap). Given the DEF, every
+component that the netlist lacks is typed out on the supplies too, as the kit's SPICE holds it: decaps
+with their devices, fill cells as the kit's empty subcircuits. The kit has no tap cells, and antenna
+diodes are in the Verilog, since they connect to a net.
 """
 
 import json
@@ -42,8 +47,33 @@ def bit_names(names, entries):
                 names.setdefault(bit, spice_name(name if len(entry["bits"]) == 1 else f"{name}{index}"))
 
 
-def netlist(module, pins, subckt):
-    names, ports = {}, []
+def physical_cells(path):
+    """Master of every component of a DEF, by instance name, unescaped."""
+    text = Path(path).read_text()
+    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
+    if not section:
+        raise SystemExit(f"{path}: no COMPONENTS section")
+    return {name.replace("\\", ""): master for name, master in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", section.group(1), re.M)}
+
+
+def supply_only(module, components, pins):
+    """Components that the netlist lacks; each must be a kit cell with supply pins alone."""
+    listed = {name.replace("\\", "") for name in module["cells"]}
+    extra = []
+    for name, master in sorted(components.items(), key=lambda item: natural(item[0])):
+        if name in listed:
+            continue
+        if master not in pins:
+            raise SystemExit(f"component {name} is {master}, which the kit's SPICE does not hold")
+        if any(pin not in SUPPLIES for pin in pins[master]):
+            raise SystemExit(f"component {name} ({master}) has signal pins but is missing from the netlist")
+        extra.append(master)
+    return extra
+
+
+def netlist(module, pins, subckt, physical=(), outputs=None):
+    outputs = outputs or {}
+    names, ports, shorts = {}, [], []
     for port, entry in module["ports"].items():
         if entry["direction"] not in ("input", "output"):
             raise SystemExit(f"port {port} is {entry['direction']}")
@@ -51,10 +81,12 @@ def netlist(module, pins, subckt):
             if isinstance(bit, str):
                 raise SystemExit(f"port {port} is tied to constant {bit}; map constants to tie cells")
             name = spice_name(port if len(entry["bits"]) == 1 else f"{port}{index}")
-            if bit in names:
-                raise SystemExit(f"ports {names[bit]} and {name} share one net; buffer them apart")
-            names[bit] = name
             ports.append(name)
+            if bit in names:
+                # a routed net can reach two output pins (ISO and SAE); the second one hangs on a 0 V source
+                shorts.append(f"V{name} {name} {names[bit]} 0")
+                continue
+            names[bit] = name
     ports.sort(key=natural)
     # names of the RTL before those of flattened submodule pins (gate.CLK)
     public = [(name, entry) for name, entry in module["netnames"].items() if not entry.get("hide_name")]
@@ -70,6 +102,10 @@ def netlist(module, pins, subckt):
             if pin in SUPPLIES:
                 nodes.append(pin)
                 continue
+            if pin not in cell["connections"] and pin in outputs.get(kind, ()):
+                # the clock tree's dummy loads are buffers whose outputs go nowhere
+                nodes.append(f"open{number}_{pin}")
+                continue
             if pin not in cell["connections"]:
                 raise SystemExit(f"cell {instance} ({kind}) leaves pin {pin} open")
             bits = cell["connections"][pin]
@@ -80,6 +116,9 @@ def netlist(module, pins, subckt):
         if extra:
             raise SystemExit(f"cell {instance} ({kind}) has pins {sorted(extra)} that the kit's SPICE lacks")
         lines.append(f"XU{number} {' '.join(nodes)} {kind}")
+    lines += shorts
+    for number, kind in enumerate(physical):
+        lines.append(f"XP{number} {' '.join(pins[kind])} {kind}")
     lines.append(f".ends {subckt}")
     undriven(module)
     return "\n".join(lines) + "\n"
@@ -104,13 +143,17 @@ def undriven(module):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) not in (5, 6):
         raise SystemExit(__doc__)
     design = json.loads(Path(argv[1]).read_text())
     modules = [module for module in design["modules"].values() if not module.get("attributes", {}).get("blackbox")]
     if len(modules) != 1:
         raise SystemExit(f"{argv[1]}: expected one flattened module, found {len(modules)}")
-    text = netlist(modules[0], kit_pins(argv[2]), argv[3])
+    pins = kit_pins(argv[2])
+    physical = supply_only(modules[0], physical_cells(argv[5]), pins) if len(argv) == 6 else []
+    outputs = {name: {port for port, entry in cell.get("ports", {}).items() if entry["direction"] == "output"}
+               for name, cell in design["modules"].items() if cell.get("attributes", {}).get("blackbox")}
+    text = netlist(modules[0], pins, argv[3], physical, outputs)
     Path(argv[4]).write_text(f"* {argv[3]}, kit cells typed out from {argv[1]} by tools/gate_netlist.py\n" + text)
 
 

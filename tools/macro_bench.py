@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Type out the macro testbenches: the sequencer, brv_macro, and an access schedule.
 
-macro_pattern runs the sequencer's synthesized gates (make gates) as transistors, so that its supply
-current counts in the read power. macro_access runs the RTL by d_cosim.
+Both run the routed sequencer (make flow, then make gates) as the kit's transistors: macro_pattern so that
+its supply current counts in the read power, macro_access so that every output follows CLK as the routed
+cells do at the run's own corner.
 
 Usage: macro_bench.py pattern PATTERN_FILE OUT_DECK
        macro_bench.py access OUT_DECK
@@ -102,7 +103,7 @@ def sequencer_cosim():
 
 def sequencer_gates():
     ports = sorted(GATE_PORTS, key=natural)
-    return ["* sequencer as the kit's cells, synthesized from the RTL with the typical Liberty",
+    return ["* sequencer as the kit's cells, from the routed netlist with its clock tree and decaps",
             ".include $ROOT/build/gates/brv_sequencer_gates.spice",
             f"x_sequencer {' '.join(GATE_PORTS[port] for port in ports)} vdd_seq 0 brv_sequencer_gates"]
 
@@ -155,7 +156,7 @@ def check_reads(accesses, opens, expected):
     for number, (kind, address, _) in enumerate(accesses):
         if kind != "r":
             continue
-        # the peak over the whole access, because the synthesized sequencer's gates add up to 1 ns to SAE
+        # the peak over the whole access, because the sequencer's gates add up to 1 ns to SAE
         lines.append(f"meas tran sae_r{number} max v(xmacro.sae) from={opens[number]:.3f}n to={opens[number] + 4 * PHASE:.3f}n")
         lines.append(f"let errors = errors + {BITS} * (sae_r{number} lt half)")
         for bit in range(BITS):
@@ -216,7 +217,7 @@ def access_deck(out):
 
     stop = edge_time(FIRST_ACCESS + 4 * len(accesses)) + 1.0
     text, opens = deck("macro_access: access time, bitline split and wordline glitches", accesses, ACCESS_START, control, stop,
-                       saved, gates=False)
+                       saved, gates=True)
     Path(out).write_text(text)
     schedule = {"generated_by": "tools/macro_bench.py", "vectors": saved,
                 "reads": [{"open_ns": opens[number], "address": address, "value": expected[number]}
