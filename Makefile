@@ -13,7 +13,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all cosim gates flow tables size benches macro test signoff gds layout crossings sweeps clean
 
-all: cosim gates gds flow
+all: cosim gds flow gates
 
 cosim: $(COSIM)
 
@@ -24,19 +24,22 @@ $(COSIM): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv rtl/brv_sequencer_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module brv_sequencer_cosim -Wall ../../rtl/brv_clock_gate.sv ../../rtl/brv_sequencer.sv brv_sequencer_cosim.v > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f $@
 
-# the sequencer synthesized to kit cells, typed out as SPICE for the power run
+# the routed sequencer, clock tree and physical cells included, typed out as SPICE of the kit's cells
+# for the macro benches
+ROUTED := build/flow/results/ihp-sg13g2/brv_sequencer/base
+
 gates: $(GATES)
 
-$(GATES): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv tools/brv_sequencer.ys tools/gate_netlist.py
+$(GATES): $(FLOW) tools/brv_sequencer.ys tools/gate_netlist.py
 	rm -rf build/gates && mkdir -p build/gates
 	ln -s $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/gates/stdcell_typ.lib
 	yosys -q -l build/gates/yosys.log -s tools/brv_sequencer.ys
-	$(PYTHON) tools/gate_netlist.py build/gates/brv_sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice brv_sequencer_gates $@
+	$(PYTHON) tools/gate_netlist.py build/gates/brv_sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice brv_sequencer_gates $@ $(ROUTED)/6_final.def
 
 # the stock OpenROAD flow on the sequencer at 400 MHz, slow and fast Liberty (signoff bench flow reports it)
 flow: $(FLOW)
 
-$(FLOW): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv flow/config.mk flow/brv_sequencer.sdc tools/flow.py
+$(FLOW): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv flow/config.mk flow/brv_sequencer.sdc flow/pre_floorplan.tcl tools/flow.py
 	rm -rf build/flow
 	$(PYTHON) tools/flow.py build build/flow
 

@@ -21,11 +21,12 @@ and its part stands in ``signoff/pending``.
      - An 800 MHz phase clock with about 25 flip-flops clocked every phase costs 500 to 660 uW in the
        sequencer alone, and d_cosim draws no supply current, so ``read_power`` would never see it.
      - high
-     - 400 MHz phase clock with half-period events on falling edges, capture registers loaded once per
-       access through a clock gate, sequencer gated off while CEN is high, flow power report added to
-       the datasheet's power.
-     - ``read_power`` (macro_pattern at tt) covers the transistors. The flow's power report is not built
-       yet (pending ``sequencer_flow``).
+     - 400 MHz phase clock with half-period events from latches open only in the low halves where they
+       can change, the address captured once per access through a clock gate and the write data on writes
+       only. Only the two phase flip-flops and the capture gate see every CLK edge, so no run clock gate
+       stops them while CEN is high (the idle macro draws 5.2 uW at tt with the clock running, sweeps).
+     - ``read_power`` (macro_pattern at tt) runs the sequencer's gates as transistors on a supply of their
+       own and prints their energy a read.
    * - R2
      - Reading a stored 1 at fs_hot with PD_B 2.0/0.45 lifts node B to about 0.18 V against a trip
        point near 0.35 V, so the stored-1 lobe falls under 50 mV at mean minus 3 sigma.
@@ -109,8 +110,11 @@ and its part stands in ``signoff/pending``.
      - The replica delay tolerates about 180 ps of ADDR_Q lag at ss_cold before an unselected wordline
        rises above 0.3 V (sequencer_cosim with ADDR_Q delayed in a copy of the deck). The flow must
        constrain ADDR_Q to leave no later than WLEN, and macro_access must then take the routed output
-       delays.
-     - Not covered yet: the flow is not built (pending ``sequencer_flow``).
+       delays. An instantiated kit delay cell on WLEN's rising path gives ADDR_Q a lead of about 0.14 ns
+       at tt in the synthesized gates.
+     - ``flow_addr_q_lead`` (bench flow: the earliest WLEN rise less the latest ADDR_Q change of the routed
+       sequencer, worse of the slow and fast Liberty corners). The routed delays in macro_access are still
+       open (pending ``sequencer_flow``).
 
 Review of the first cut
 -----------------------
@@ -134,8 +138,9 @@ finding below was shown by a simulation of the first cut at the corner named, an
      - high
      - The sequencer is synthesized to the kit's cells (``make gates``) and runs as transistors in
        macro_pattern on a supply of its own. DIN_Q loads on writes only, through a clock gate of its own,
-       and at most 8 registers run on the 400 MHz clock. Budget 425 uW at tt.
-     - ``read_power`` (macro_pattern, five corners), which prints the energy a read of the array, the
+       and two flip-flops run on the 400 MHz clock. Budget 425 uW at tt. Three attempts were needed
+       (Design failures, Sequencer), and the row reads 488.9 uW at tt.
+     - ``read_power`` (macro_pattern at tt), which prints the energy a read of the array, the
        bitlines, the sense amplifiers, the control lines, the decoder and wordlines, and the sequencer.
    * - D2
      - The wordline fell about 0.9 ns after SAE at tt, so every read discharged the low bitline to about

@@ -186,18 +186,20 @@ In margin mode SAE rises at 1R and the later read events move by half a period.
 | brv_precharge | spice/brv_precharge.spice | Two precharge PMOS and an equaliser |
 | brv_write_driver | spice/brv_write_driver.spice | Gated pull-downs and a cross-coupled pair, released while WDEN is low |
 | brv_isolation | spice/brv_isolation.spice | A transmission gate on each bitline |
-| brv_sense_amp | spice/brv_sense_amp.spice | StrongARM latch, NAND SR latch and output buffer |
+| brv_sense_amp | spice/brv_sense_amp.spice | StrongARM latch, NOR SR latch and output buffer |
 | brv_column | spice/brv_column.spice | 16 cells, the column periphery and the bitline balance device, drawn by tools/layout_column.py |
 | brv_row_decoder | spice/brv_row_decoder.spice | Two 2:4 NAND predecoders and a NOR a row |
 | brv_wl_driver | spice/brv_wl_driver.spice | Two-stage wordline driver |
 | brv_ctrl_driver | spice/brv_ctrl_driver.spice | Input inverters, line buffers, the WLEN replica and the SAE-gated ISO |
 | brv_macro | spice/brv_macro.spice | Everything above but the sequencer, typed out by tools/macro_netlist.py |
-| brv_sequencer | rtl/brv_sequencer.sv | Gray-coded phase counter, capture registers, write-data registers and output registers |
+| brv_sequencer | rtl/brv_sequencer.sv | Gray-coded phase counter on CLK, latches for the half-period events, address and write-data registers behind clock gates |
+| brv_macro_model | rtl/brv_macro_model.sv | Real-number model of brv_macro: bitline split, sense offset and delays, access time, read failures, standby leakage |
 
 ## Use
 
-The tools come with the machine's image: ngspice 45, Verilator, Yosys, the IHP SG13G2 kit under `PDK_ROOT`, and
-the sign-off command `signoff`, which the project needs. The layout script needs gdstk, which
+The tools come with the machine's image: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
+`signoff`, which the project needs. The layout script needs gdstk, which
 `requirements.txt` installs. `signoff run` prints a verdict on its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open
 items in `signoff/pending`.
@@ -214,6 +216,7 @@ the typical corner, then pass the tests:
 | `make size` | prints the sizes that follow from the tables for the read current, split, offset and fan-out targets |
 | `make gates` | synthesizes the sequencer to the kit's cells with Yosys and types the netlist out as SPICE |
 | `make gds` | draws the column into build/layout/brv_column.gds |
+| `make flow` | runs the sequencer through the stock OpenROAD flow at the slow and fast Liberty corners into build/flow |
 | `make layout` | draws the column, runs `signoff run signoff/brv_column.toml` (DRC, LVS, extraction, column_rw) and the project's rule script |
 | `make macro PATTERN=name` | writes and reads back tests/cases/name.txt at the typical corner (`CORNER=` for another), with a progress line each minute |
 | `make benches` | types out the macro testbenches again from tools/macro_bench.py |
@@ -235,6 +238,9 @@ below at the corners and mismatch samples of each row.
 | column_balance | benches/column_balance.sp | c_bl_ff, c_blb_ff, bitline_imbalance_pct |
 | snm_skew | tools/oxide_skew.py on benches/snm.sp | read SNM with the oxides at opposite corners |
 | cell_write, cell_write_skew | benches/cell_write.sp | write0_ps, write1_ps |
+| model | tools/model_bench.py | the model's fitted parameters, access_model_ns, access_transistor_ns, access_error_pct |
+| sequencer | tools/logic_benches.py (benches/sequencer_bench.sv in Verilator, benches/sequencer_reset.sv in Icarus) | failures, reset_unknown_outputs |
+| flow | tools/flow.py report | route_violations, setup_slack_ns, hold_slack_ns, addr_q_lead_ns |
 
 column_rw (one drawn column written and read) holds the row of signoff/brv_column.toml. Three benches of
 signoff/brevane.toml hold no row, so `signoff run` does not run them; they run by hand with `signoff sim
