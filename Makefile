@@ -87,8 +87,9 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) || exit 1; \
 	done
 
-sweeps:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# the long records of doc/sweeps/, which CI does not run
+sweeps: all
+	$(PYTHON) tools/sweeps.py all $(JOBS)
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ module brv_macro_model #(
   parameter real READ0_UA      = 18.0,   // stored 0: BL through PG_A and PD_A
   parameter real READ1_UA      = 22.0,   // stored 1: BLB through PG_B and PD_B
   parameter real C_BL_FF       = 65.0,
+  parameter real READ0_SIGMA_UA = 0.0,   // cell to cell, one draw a cell and stored value
+  parameter real READ1_SIGMA_UA = 0.0,
 
   // sense: decision time of a regenerative latch, t = SENSE_NS + TAU_NS * ln(SENSE_REF_MV / |input|)
   parameter real SAE_NS        = 0.15,   // SAE at the driver input to the tails
@@ -41,6 +43,8 @@ module brv_macro_model #(
 
   logic [BITS-1:0] memory [WORDS];
   real offset_mv [BITS];
+  real read0_ua [WORDS * BITS];
+  real read1_ua [WORDS * BITS];
   real wordline_on_ns;
   real wordline_off_ns;
   logic [3:0] row;
@@ -64,6 +68,18 @@ module brv_macro_model #(
       u2 = ($urandom(state) % 1000000) / 1000000.0;
       state = state + 7919;
       offset_mv[column] = OFFSET_MEAN_MV + OFFSET_SIGMA_MV * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    end
+
+    // read currents after the offsets, so a seed keeps its offsets; both halves of each Box-Muller pair
+    for (int index = 0; index < WORDS * BITS; index++) begin
+      u1 = ($urandom(state) % 1000000 + 1) / 1000001.0;
+      state = state + 7919;
+      u2 = ($urandom(state) % 1000000) / 1000000.0;
+      state = state + 7919;
+      read0_ua[index] = READ0_UA + READ0_SIGMA_UA * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+      read1_ua[index] = READ1_UA + READ1_SIGMA_UA * $sqrt(-2.0 * $ln(u1)) * $sin(2.0 * PI * u2);
+      if (read0_ua[index] < 0.0) read0_ua[index] = 0.0;
+      if (read1_ua[index] < 0.0) read1_ua[index] = 0.0;
     end
     read_failures = 0;
     sequence_errors = 0;
@@ -117,7 +133,7 @@ module brv_macro_model #(
         if (developed_ns < 0.0) developed_ns = 0.0;
 
         // a stored 1 discharges BLB, so SA_P (on BL) ends above SA_N
-        split_mv = 1000.0 * (stored ? READ1_UA : READ0_UA) * developed_ns / C_BL_FF;
+        split_mv = 1000.0 * (stored ? read1_ua[row * BITS + column] : read0_ua[row * BITS + column]) * developed_ns / C_BL_FF;
         input_mv = (stored ? split_mv : -split_mv) - offset_mv[column];
         decided = bitlines_ready && PRE_N === 1'b1 ? input_mv > 0.0 : 1'bx;
         if (decided !== stored) read_failures++;

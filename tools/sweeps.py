@@ -1,19 +1,29 @@
 #!/usr/bin/env python3
 """make sweeps: the long records that CI does not run, written to doc/sweeps/ as CSV.
 
-Usage: sweeps.py leakage|standby [JOBS]
+Usage: sweeps.py leakage|standby|access|power|yield|all [JOBS]
 
 leakage: per-bit standby leakage of the Brevane cell and of both reference cells, and the cut against each, for
 four patterns at -40, 25 and 85 C and 1.14, 1.2 and 1.26 V, tt process, on the schematic cells.
 standby: the whole macro idle (CEN high after reset, zeros87 stored), each supply apart, with the clock running
 at 400 MHz and with it stopped low, at the same temperatures and supplies, extracted column, sequencer as gates.
+access: macro_access (access time and bitline split) in default and margin mode, tt, 1.14 to 1.26 V at 25 C and
+-40 and 85 C at 1.2 V.
+power: continuous reads of zeros87 (six reads, the cells preset), energy a read by supply and read power, on the same
+grid in default mode and at 1.2 V and 25 C in margin mode.
+yield: the read-failure yield of brv_macro_model at the worst 1.14 V corner, with the sense offset sigma and the
+cell's read current spread measured at each corner.
 """
 
 import csv
+import math
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -30,6 +40,32 @@ SUPPLIES = [1.14, 1.2, 1.26]
 LEAKAGE = ["leak_asym_pa", "leak_lv_pa", "leak_plain_pa", "cut_pct", "cut_plain_pct"]
 STANDBY_WINDOW = (20.0, 40.0)
 STANDBY = [f"standby_{part}_ua" for _, part in mb.SUPPLIES] + ["standby_macro_ua"]
+# the supply line at 25 C and the temperature line at 1.2 V, tt; signoff names each run after its conditions
+SUPPLY_LINE = (["--at", "vdd=1.14,1.2,1.26"], [(25, supply, f"tt_vdd_{supply}") for supply in SUPPLIES])
+TEMPERATURE_LINE = (["--at", "temp=-40,85", "--at", "vdd=1.2"],
+                    [(temperature, 1.2, f"tt_temp_{float(temperature)}_vdd_1.2") for temperature in (-40, 85)])
+NOMINAL = (["--at", "vdd=1.2"], [(25, 1.2, "tt_vdd_1.2")])
+ACCESS_PLAN = [("default", SUPPLY_LINE), ("default", TEMPERATURE_LINE), ("margin", SUPPLY_LINE), ("margin", TEMPERATURE_LINE)]
+# the margin mode's power is taken at nominal alone, to keep the sweeps within about 100 CPU minutes
+POWER_PLAN = [("default", SUPPLY_LINE), ("default", TEMPERATURE_LINE), ("margin", NOMINAL)]
+ACCESS = ["access_ns", "split_mv", "bitline_low_mv", "wl_off_after_sae_ns", "bit_errors"]
+POWER_ORDER = [0, 15, 5, 10, 3, 12]
+POWER = [f"energy_{part}_fj" for _, part in mb.SUPPLIES] + ["read_power_uw", "bit_errors"]
+# the 1.14 V corners, where the read current is weakest; the offset sigma takes its 30 samples at the worst of them
+YIELD_CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
+YIELD_SAMPLES = 30
+SCREEN_SAMPLES = 10
+# the offset bench's 2.7 ns leaves the latch undecided near its offset at ss_cold, so these runs wait longer
+OFFSET_STOP_NS = 6.0
+YIELD_MACROS = 8000
+YIELD_BATCH = 1000
+CELLS = 4
+MODEL_FIGURES = ["wordline_ns", "wordline_off_ns", "sae_ns", "read0_ua", "read1_ua", "c_bl_ff", "sense_ns", "tau_ns",
+                 "output_ns", "offset_mean_mv", "leak0_pa", "leak1_pa"]
+MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
+                    "READ0_UA": "read0_ua", "READ1_UA": "read1_ua", "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns",
+                    "TAU_NS": "tau_ns", "OUTPUT_NS": "output_ns", "OFFSET_MEAN_MV": "offset_mean_mv",
+                    "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
 
 
 class SweepError(RuntimeError):
@@ -72,6 +108,9 @@ def run_figures(folder, names):
     if not log.is_file():
         raise SweepError(f"{log} is missing")
     found = dict(figures(log.read_text()))
+    # a bench's post prints its own figures into post.log
+    if (folder / "post.log").is_file():
+        found.update(figures((folder / "post.log").read_text()))
     missing = [name for name in names if name not in found]
     if missing:
         raise SweepError(f"{log}: no {', '.join(missing)}")
@@ -140,6 +179,271 @@ def standby(jobs):
               "corner tt, extracted column, sequencer as the kit's gates; clock at 400 MHz or stopped low")
 
 
+def cpu_minutes():
+    usage = os.times()
+    return (usage.children_user + usage.children_system) / 60
+
+
+def margin_mode(text):
+    """Raise MARGIN for the whole run, so every read is a margin read."""
+    line = "v_margin margin_src 0 pwl(0 0)"
+    if text.count(line) != 1:
+        raise SweepError("the deck holds no single MARGIN source held low")
+    return text.replace(line, "v_margin margin_src 0 pwl(0 {vdd})")
+
+
+def grid_sweep(name, bench, make_deck, plan, jobs):
+    for step, (mode, (arguments, _)) in enumerate(plan, 1):
+        folder = WORK / name / mode
+        folder.mkdir(parents=True, exist_ok=True)
+        make_deck(mode, folder)
+        print(f"make sweeps: {name} {step} of {len(plan)}, {mode} mode, {' '.join(arguments[1::2])}, "
+              f"{cpu_minutes():.1f} CPU min so far", flush=True)
+        signoff_sim(CONFIG, bench, folder / f"runs{step}", ["--corner", "tt", "-D", f"stimulus={folder.relative_to(ROOT)}",
+                    *arguments], jobs)
+
+
+def grid_rows(name, bench, figures_wanted, plan):
+    """One row a point, from the run folders; a run that printed no figure keeps its reason."""
+    rows = []
+    for step, (mode, (_, points)) in enumerate(plan, 1):
+        out = WORK / name / mode / f"runs{step}" / "spec" / bench
+        for temperature, supply, run in points:
+            try:
+                found, failure = run_figures(out / run, figures_wanted), ""
+            except SweepError as error:
+                found, failure = {key: "" for key in figures_wanted}, str(error)
+            rows.append({"mode": mode, "temp_c": temperature, "vdd_v": supply, **found, "failure": failure})
+    return rows
+
+
+def access_deck(mode, folder):
+    deck = folder / "macro_access.sp"
+    mb.access_deck(deck)
+    if deck.with_suffix(".json").read_text() != (ROOT / "benches" / "macro_access.json").read_text():
+        raise SweepError("the generated schedule differs from benches/macro_access.json, which the post reads")
+    if mode == "margin":
+        deck.write_text(margin_mode(deck.read_text()))
+
+
+def access(jobs):
+    start = cpu_minutes()
+    grid_sweep("access", "macro_access", access_deck, ACCESS_PLAN, jobs)
+    rows = grid_rows("access", "macro_access", ACCESS, ACCESS_PLAN)
+    write_csv("access.csv", rows, f"bench macro_access (tools/macro_bench.py access, MARGIN held high in margin mode), "
+              f"corner tt, extracted column, sequencer RTL by d_cosim; {cpu_minutes() - start:.0f} CPU min")
+
+
+def power_deck(mode, folder):
+    words = mb.read_pattern(ROOT / "tests" / "cases" / "zeros87.txt")
+    accesses = [("r", address, None) for address in POWER_ORDER]
+    start = {address: words[address] for address in range(mb.WORDS)}
+    expected = mb.expected_reads(accesses, start)
+    first = mb.FIRST_ACCESS + 4
+
+    def control(opens):
+        lines = mb.check_reads(accesses, opens, expected)
+        begin, end = mb.edge_time(first), mb.edge_time(first + 4 * (len(accesses) - 1))
+        lines.append("let read_power = 0")
+        for name, part in mb.SUPPLIES:
+            lines += [f"meas tran current_{part} avg i({name}) from={begin:.3f}n to={end:.3f}n",
+                      f"let power_{part} = -current_{part} * v(vdd)[0]",
+                      f"let energy_{part}_fj = power_{part} * {4 * mb.PHASE:g}e-9 * 1e15",
+                      f'echo "energy_{part}_fj = $&energy_{part}_fj"',
+                      f"let read_power = read_power + power_{part} * 1e6"]
+        return lines + ['echo "read_power_uw = $&read_power"', 'echo "bit_errors = $&errors"']
+
+    # the first read starts from reset, so the power is taken over the five after it
+    stop = mb.edge_time(mb.FIRST_ACCESS + 4 * len(accesses)) + 1.0
+    saved = ["vdd", "xmacro.sae"] + [f"dout{bit}" for bit in range(mb.BITS)]
+    text, _ = mb.deck(f"read power: six reads of zeros87, {mode} mode", accesses, start, control, stop, saved, gates=True)
+    (folder / "macro_pattern.sp").write_text(margin_mode(text) if mode == "margin" else text)
+
+
+def power(jobs):
+    start = cpu_minutes()
+    grid_sweep("power", "macro_pattern", power_deck, POWER_PLAN, jobs)
+    rows = grid_rows("power", "macro_pattern", POWER, POWER_PLAN)
+    write_csv("power.csv", rows, f"bench macro_pattern with the deck of tools/sweeps.py power (six reads of zeros87, "
+              f"cells preset, energy over the last five), corner tt, extracted column, sequencer as the kit's gates; "
+              f"{cpu_minutes() - start:.0f} CPU min")
+
+
+def substitute(text, old, new, where):
+    if text.count(old) != 1:
+        raise SweepError(f"{where}: expected one '{old}'")
+    return text.replace(old, new)
+
+
+def yield_setup(folder):
+    """Private copies: the offset deck with a longer wait, the model bench reading it, and a config naming both and
+    the read-current bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    offset = folder / "sense_offset.sp"
+    text = (ROOT / "benches" / "sense_offset.sp").read_text()
+    text = substitute(text, "tran 20p 2.7n", f"tran 20p {OFFSET_STOP_NS}n", "benches/sense_offset.sp")
+    offset.write_text(substitute(text, "by 2.7 ns", f"by {OFFSET_STOP_NS} ns", "benches/sense_offset.sp"))
+
+    model = folder / "model_bench.py"
+    text = (ROOT / "tools" / "model_bench.py").read_text()
+    text = substitute(text, "ROOT = Path(__file__).resolve().parent.parent", f'ROOT = Path("{ROOT}")', "tools/model_bench.py")
+    model.write_text(substitute(text, 'ROOT / "benches" / "sense_offset.sp"', f'Path("{offset}")', "tools/model_bench.py"))
+
+    config = private_config("sense_offset", offset, folder)
+    text = substitute(config.read_text(), 'command = "python3 tools/model_bench.py"',
+                      f'command = "python3 {model.relative_to(ROOT)}"', str(CONFIG))
+    text += f'\n[[bench]]\nname = "read_current"\ndeck = "{(folder / "read_current.sp").relative_to(ROOT)}"\n'
+    config.write_text(text)
+    return config
+
+
+def command_figures(folder, names):
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            found = dict(figures((folder / name).read_text()))
+            missing = [key for key in names if key not in found]
+            if missing:
+                raise SweepError(f"{folder / name}: no {', '.join(missing)}")
+            return {key: float(found[key]) for key in names}
+    raise SweepError(f"{folder}: no log")
+
+
+def sample_figures(folder, corner, samples, names):
+    """Each figure over the samples that printed it, and the samples that failed."""
+    values, failed = {name: [] for name in names}, []
+    for sample in range(1, samples + 1):
+        try:
+            found = run_figures(folder / f"{corner}_sample_{sample}", names)
+        except SweepError:
+            failed.append(sample)
+            continue
+        for name in names:
+            values[name].append(found[name])
+    return values, failed
+
+
+def model_run(folder, parameters, macros, first_seed):
+    (folder / "yield_parameters.svh").write_text(",\n".join(f".{name}({value:.6g})" for name, value in parameters.items()) + "\n")
+    vvp = folder / "model_yield.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in ("brv_clock_gate.sv", "brv_sequencer.sv", "brv_macro_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-P", f"model_yield.INSTANCES={macros}",
+                    "-P", f"model_yield.FIRST_SEED={first_seed}", "-o", str(vvp), *sources,
+                    str(ROOT / "benches" / "model_yield.sv")], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    found = dict(figures(result.stdout))
+    names = ["macros", "bit_reads", "read_failures", "failing_macros", "sequence_errors", "developed_ns"]
+    if result.returncode != 0 or any(name not in found for name in names):
+        raise SweepError(f"model_yield: {result.stderr.strip()[-300:] or 'no figures'}")
+    return {name: float(found[name]) for name in names}
+
+
+def normal_tail(margin):
+    return 0.5 * math.erfc(margin / math.sqrt(2))
+
+
+def transistor_split(corner, jobs):
+    """The split at SAE and access time of the transistor macro at the corner, beside the model's."""
+    out = signoff_sim(CONFIG, "macro_access", WORK / "yield" / f"access_{corner}", ["--corner", corner, "--at", "vdd=1.14"], jobs)
+    return run_figures(out / f"{corner}_vdd_1.14", ["split_mv", "access_ns"])
+
+
+def read_yield(jobs):
+    start = cpu_minutes()
+    folder = WORK / "yield"
+    config = yield_setup(folder)
+    names = [f"read{value}_{cell}_ua" for value in (0, 1) for cell in range(1, CELLS + 1)]
+    corners = ",".join(YIELD_CORNERS)
+
+    print(f"make sweeps: yield 1 of 6, model fit at {corners}, {cpu_minutes():.1f} CPU min so far", flush=True)
+    out = signoff_sim(config, "model", folder / "model", ["--corner", corners, "--at", "vdd=1.14"], jobs)
+    fits = {corner: command_figures(out / f"{corner}_vdd_1.14", MODEL_FIGURES) for corner in YIELD_CORNERS}
+
+    print(f"make sweeps: yield 2 of 6, cell read current at {corners}, {YIELD_SAMPLES} samples, "
+          f"{cpu_minutes():.1f} CPU min so far", flush=True)
+    rows = []
+    for corner in YIELD_CORNERS:
+        deck = substitute((ROOT / "benches" / "read_current.sp").read_text(), ".param c_bl_ff=65",
+                          f".param c_bl_ff={fits[corner]['c_bl_ff']:.4g}", "benches/read_current.sp")
+        (folder / "read_current.sp").write_text(deck)
+        out = signoff_sim(config, "read_current", folder / f"current_{corner}", ["--corner", corner, "--samples", str(YIELD_SAMPLES)], jobs)
+        values, failed = sample_figures(out, corner, YIELD_SAMPLES, names)
+        for value in (0, 1):
+            draws = np.array([number for name in names if name.startswith(f"read{value}_") for number in values[name]])
+            rows.append({"corner": corner, "figure": f"read{value}_ua", "draws": len(draws), "mean": draws.mean(),
+                         "sigma": draws.std(ddof=1), "sigma_pct": 100 * draws.std(ddof=1) / draws.mean(),
+                         "failed_samples": " ".join(map(str, failed))})
+    currents = {(row["corner"], row["figure"]): row for row in rows}
+
+    print(f"make sweeps: yield 3 of 6, sense offset at {corners}, {YIELD_SAMPLES} samples at ss_cold and "
+          f"{SCREEN_SAMPLES} elsewhere, {cpu_minutes():.1f} CPU min so far", flush=True)
+    offsets = {}
+    for corner in YIELD_CORNERS:
+        samples = YIELD_SAMPLES if corner == "ss_cold" else SCREEN_SAMPLES
+        out = signoff_sim(config, "sense_offset", folder / f"offset_{corner}", ["--corner", corner, "--samples", str(samples)], jobs)
+        values, failed = sample_figures(out, corner, samples, ["offset_mv"])
+        draws = np.array(values["offset_mv"])
+        if len(draws) < 2:
+            raise SweepError(f"sense_offset at {corner}: {len(failed)} of {samples} samples failed")
+        offsets[corner] = draws
+        rows.append({"corner": corner, "figure": "offset_mv", "draws": len(draws), "mean": draws.mean(),
+                     "sigma": draws.std(ddof=1), "sigma_pct": "", "failed_samples": " ".join(map(str, failed))})
+
+    # the split at SAE of the fitted model, and its margin over the offset and the split's own spread
+    print(f"make sweeps: yield 4 of 6, split over sigma, {cpu_minutes():.1f} CPU min so far", flush=True)
+    margins = {}
+    for corner in YIELD_CORNERS:
+        fit = fits[corner]
+        parameters = {name: fit[key] for name, key in MODEL_PARAMETERS.items()}
+        developed = model_run(folder, {**parameters, "OFFSET_SIGMA_MV": 0.0}, 1, 1)["developed_ns"]
+        sigma = offsets[corner].std(ddof=1)
+        for value in (0, 1):
+            split = 1000 * fit[f"read{value}_ua"] * developed / fit["c_bl_ff"]
+            spread = split * currents[(corner, f"read{value}_ua")]["sigma_pct"] / 100
+            total = math.hypot(sigma, spread)
+            # a stored 1 needs the split above the offset, a stored 0 below its negative
+            margin = (split - fit["offset_mean_mv"] if value else split + fit["offset_mean_mv"]) / total
+            margins[(corner, value)] = (split, spread, total, margin)
+            rows.append({"corner": corner, "figure": f"split{value}_mv", "draws": "", "mean": split, "sigma": total,
+                         "sigma_pct": "", "failed_samples": ""})
+            rows.append({"corner": corner, "figure": f"margin{value}_sigma", "draws": "", "mean": margin, "sigma": "",
+                         "sigma_pct": "", "failed_samples": ""})
+    worst = min(YIELD_CORNERS, key=lambda corner: min(margins[(corner, 0)][3], margins[(corner, 1)][3]))
+
+    print(f"make sweeps: yield 5 of 6, the transistor macro's split at {worst}, {cpu_minutes():.1f} CPU min so far", flush=True)
+    found = transistor_split(worst, jobs)
+    rows.append({"corner": worst, "figure": "split_transistor_mv", "draws": "", "mean": found["split_mv"], "sigma": "",
+                 "sigma_pct": "", "failed_samples": ""})
+
+    print(f"make sweeps: yield 6 of 6, {YIELD_MACROS} model macros at {worst}, {cpu_minutes():.1f} CPU min so far", flush=True)
+    fit = fits[worst]
+    parameters = {name: fit[key] for name, key in MODEL_PARAMETERS.items()}
+    parameters["OFFSET_SIGMA_MV"] = offsets[worst].std(ddof=1)
+    for value in (0, 1):
+        parameters[f"READ{value}_SIGMA_UA"] = fit[f"read{value}_ua"] * currents[(worst, f"read{value}_ua")]["sigma_pct"] / 100
+    totals = {"macros": 0, "bit_reads": 0, "read_failures": 0, "failing_macros": 0, "sequence_errors": 0}
+    for first in range(1, YIELD_MACROS + 1, YIELD_BATCH):
+        found = model_run(folder, parameters, YIELD_BATCH, first)
+        for key in totals:
+            totals[key] += int(found[key])
+    if totals["sequence_errors"]:
+        raise SweepError(f"the yield run saw {totals['sequence_errors']} sequence errors")
+    per_bit = sum(normal_tail(margins[(worst, value)][3]) for value in (0, 1)) / 2
+    columns = totals["macros"] * mb.BITS
+    trials = [("bit_reads", totals["bit_reads"], totals["read_failures"]), ("columns", columns, ""),
+              ("macros", totals["macros"], totals["failing_macros"])]
+    for unit, count, failures in trials:
+        rows.append({"corner": worst, "figure": f"trials_{unit}", "draws": count, "mean": failures,
+                     "sigma": 3 / count, "sigma_pct": "", "failed_samples": ""})
+    rows.append({"corner": worst, "figure": "analytic_failure_per_bit_read", "draws": "", "mean": per_bit, "sigma": "",
+                 "sigma_pct": "", "failed_samples": ""})
+    rows.append({"corner": worst, "figure": "analytic_failure_per_macro", "draws": "", "mean": min(1.0, mb.WORDS * mb.BITS * 2 * per_bit),
+                 "sigma": "", "sigma_pct": "", "failed_samples": ""})
+    write_csv("yield.csv", rows, f"read-failure yield of rtl/brv_macro_model.sv (benches/model_yield.sv, Icarus, seeds 1 to "
+              f"{YIELD_MACROS}) at the worst 1.14 V corner, fitted by bench model, offset sigma from sense_offset "
+              f"(stop {OFFSET_STOP_NS} ns), read current spread from benches/read_current.sp; in trials rows draws is the "
+              f"count, mean the failures and sigma the 95 % bound 3/N on zero failures; {cpu_minutes() - start:.0f} CPU min")
+
+
 def write_csv(name, rows, about):
     OUT.mkdir(parents=True, exist_ok=True)
     path = OUT / name
@@ -152,12 +456,13 @@ def write_csv(name, rows, about):
 
 
 def main(argv):
-    sweeps = {"leakage": leakage, "standby": standby}
-    if len(argv) not in (2, 3) or argv[1] not in sweeps:
+    sweeps = {"leakage": leakage, "standby": standby, "access": access, "power": power, "yield": read_yield}
+    if len(argv) not in (2, 3) or argv[1] not in [*sweeps, "all"]:
         raise SystemExit(__doc__)
     jobs = int(argv[2]) if len(argv) == 3 else 2
     try:
-        sweeps[argv[1]](jobs)
+        for name in sweeps if argv[1] == "all" else [argv[1]]:
+            sweeps[name](jobs)
     except (SweepError, OSError, subprocess.CalledProcessError) as error:
         print(f"make sweeps: {error}", file=sys.stderr)
         return 1
