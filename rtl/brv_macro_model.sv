@@ -58,24 +58,24 @@ module brv_macro_model #(
   int  read_failures;
   int  sequence_errors;
 
-  // one offset a column, drawn once, Box-Muller
+  // one offset a column, drawn once, Box-Muller on all 32 bits of each draw, so the tails reach 6.6 sigma
   initial begin
     int state;
     real u1, u2;
     state = SEED;
     for (int column = 0; column < BITS; column++) begin
-      u1 = ($urandom(state) % 1000000 + 1) / 1000001.0;
+      u1 = (real'($urandom(state)) + 1.0) / 4294967297.0;
       state = state + 7919;
-      u2 = ($urandom(state) % 1000000) / 1000000.0;
+      u2 = real'($urandom(state)) / 4294967296.0;
       state = state + 7919;
       offset_mv[column] = OFFSET_MEAN_MV + OFFSET_SIGMA_MV * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     end
 
     // read currents after the offsets, so a seed keeps its offsets; both halves of each Box-Muller pair
     for (int index = 0; index < WORDS * BITS; index++) begin
-      u1 = ($urandom(state) % 1000000 + 1) / 1000001.0;
+      u1 = (real'($urandom(state)) + 1.0) / 4294967297.0;
       state = state + 7919;
-      u2 = ($urandom(state) % 1000000) / 1000000.0;
+      u2 = real'($urandom(state)) / 4294967296.0;
       state = state + 7919;
       read0_ua[index] = READ0_UA + READ0_SIGMA_UA * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
       read1_ua[index] = READ1_UA + READ1_SIGMA_UA * $sqrt(-2.0 * $ln(u1)) * $sin(2.0 * PI * u2);

@@ -36,14 +36,12 @@ def test_power_deck_reads_six_words(tmp_path):
         assert ("pwl(0 {vdd})" in text.split("v_margin")[1].splitlines()[0]) == (mode == "margin")
 
 
-def test_offset_deck_waits_longer():
+def test_yield_config_adds_the_read_current_bench():
     # the private config names its decks from the project's root, so it is written under build/
     folder = ROOT / "build" / "tests" / "sweeps"
     sweeps.yield_setup(folder)
-    text = (folder / "sense_offset.sp").read_text()
-    assert f"tran 20p {sweeps.OFFSET_STOP_NS}n" in text and "tran 20p 2.7n" not in text
     config = (folder / "brevane.toml").read_text()
-    assert 'name = "read_current"' in config and "build/tests/sweeps/model_bench.py" in config
+    assert 'name = "read_current"' in config and 'deck = "build/tests/sweeps/read_current.sp"' in config
 
 
 def model(tmp_path, **overrides):

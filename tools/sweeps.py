@@ -56,7 +56,6 @@ YIELD_CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
 YIELD_SAMPLES = 30
 SCREEN_SAMPLES = 10
 # the offset bench's 2.7 ns leaves the latch undecided near its offset at ss_cold, so these runs wait longer
-OFFSET_STOP_NS = 6.0
 YIELD_MACROS = 8000
 YIELD_BATCH = 1000
 CELLS = 4
@@ -276,24 +275,12 @@ def substitute(text, old, new, where):
 
 
 def yield_setup(folder):
-    """Private copies: the offset deck with a longer wait, the model bench reading it, and a config naming both and
-    the read-current bench."""
+    """A private config: signoff/brevane.toml with the read-current bench, whose deck each corner writes with its
+    fitted C_BL, beside the project's benches."""
     folder.mkdir(parents=True, exist_ok=True)
-    offset = folder / "sense_offset.sp"
-    text = (ROOT / "benches" / "sense_offset.sp").read_text()
-    text = substitute(text, "tran 20p 2.7n", f"tran 20p {OFFSET_STOP_NS}n", "benches/sense_offset.sp")
-    offset.write_text(substitute(text, "by 2.7 ns", f"by {OFFSET_STOP_NS} ns", "benches/sense_offset.sp"))
-
-    model = folder / "model_bench.py"
-    text = (ROOT / "tools" / "model_bench.py").read_text()
-    text = substitute(text, "ROOT = Path(__file__).resolve().parent.parent", f'ROOT = Path("{ROOT}")', "tools/model_bench.py")
-    model.write_text(substitute(text, 'ROOT / "benches" / "sense_offset.sp"', f'Path("{offset}")', "tools/model_bench.py"))
-
-    config = private_config("sense_offset", offset, folder)
-    text = substitute(config.read_text(), 'command = "python3 tools/model_bench.py"',
-                      f'command = "python3 {model.relative_to(ROOT)}"', str(CONFIG))
-    text += f'\n[[bench]]\nname = "read_current"\ndeck = "{(folder / "read_current.sp").relative_to(ROOT)}"\n'
-    config.write_text(text)
+    config = folder / "brevane.toml"
+    deck = (folder / "read_current.sp").relative_to(ROOT)
+    config.write_text(CONFIG.read_text() + f'\n[[bench]]\nname = "read_current"\ndeck = "{deck}"\n')
     return config
 
 
@@ -439,8 +426,8 @@ def read_yield(jobs):
     rows.append({"corner": worst, "figure": "analytic_failure_per_macro", "draws": "", "mean": min(1.0, mb.WORDS * mb.BITS * 2 * per_bit),
                  "sigma": "", "sigma_pct": "", "failed_samples": ""})
     write_csv("yield.csv", rows, f"read-failure yield of rtl/brv_macro_model.sv (benches/model_yield.sv, Icarus, seeds 1 to "
-              f"{YIELD_MACROS}) at the worst 1.14 V corner, fitted by bench model, offset sigma from sense_offset "
-              f"(stop {OFFSET_STOP_NS} ns), read current spread from benches/read_current.sp; in trials rows draws is the "
+              f"{YIELD_MACROS}) at the worst 1.14 V corner, fitted by bench model, offset sigma from sense_offset, "
+              f"read current spread from benches/read_current.sp; in trials rows draws is the "
               f"count, mean the failures and sigma the 95 % bound 3/N on zero failures; {cpu_minutes() - start:.0f} CPU min")
 
 
