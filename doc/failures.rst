@@ -196,6 +196,26 @@ Transmission gate against the isolation line's energy
    sense amplifiers took 39 fJ more and the access time at ss_cold rose from 2.707 to 2.804 ns (501.6 uW),
    and it was not kept. A per-column inverter for the NMOS gates, tried before, cost 35 uW more.
 
+The wordline window shut with the routed sequencer
+   With the routed gates as transistors in macro_access in place of d_cosim, CLK to the wordline at ss_cold
+   came 0.59 ns later and CLK fall to SAE only 0.41 ns later, so the wordline was open 0.19 ns before SAE
+   against 0.38 ns, and the split fell to 39.8 mV against the 60 mV row. The WLEN driver's pull-up went from
+   1.0 to 1.5 um, which gives 81.2 mV and an access of 3.20 ns at ss_cold. A 2.0 um pull-up gave 102.0 mV
+   for 104 fJ more a read on the bitlines at tt.
+
+Clock latency of the routed sequencer
+   The clock tree builder balanced the latch windows against the registers with 16 delay buffers, 1.1 to
+   1.4 ns of latency at the slow corner, and setup missed by 1.25 ns. The tree is built without insertion
+   delay and on the write-data clock only, which leaves the phase registers and gates on CLK itself. The
+   resizer also removed the WLEN delay cell as a buffer until it was marked dont_touch.
+
+Read power with the routed netlist
+   The routed netlist took 43 fJ a read more than the synthesized one, a first move of the write-data gate
+   onto CLK 48 fJ more, and the stronger WLEN pull-up 71 fJ more on the bitlines (short power deck at tt,
+   510.3 and then 519.1 uW). The write-data gate went back behind the capture gate, with DIN_Q allowed half
+   the access because the write driver takes it until 2R, and the sense amplifier's four reset PMOS went
+   from 0.5 to 0.3 um, which gives 507.9 uW on the short deck.
+
 Benches
 -------
 

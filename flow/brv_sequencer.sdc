@@ -20,6 +20,10 @@ set_driving_cell -lib_cell sg13g2_buf_2 [all_inputs]
 set_max_delay 1.0 -to [all_outputs]
 set_min_delay 0 -to [all_outputs]
 
+# DIN_Q comes from behind two clock gates; the write driver takes it until the wordline closes at 2R, so it
+# has half the access
+set_max_delay 2.5 -to [get_ports {DIN_Q[*]}]
+
 # The mode latches move only in the last phase, where the phase terms hold every output they feed and keep the
 # sense and extend windows shut. WDEN takes the mode at the capture edge, half a period after the latches open,
 # while WLEN, SAE and ISO take it only when phase[1] rises one period later. The windows open one period after

@@ -59,12 +59,12 @@ module brv_sequencer (
     else        ADDR_Q <= ADDR;
   end
 
-  // Write data, loaded by writes only. Its gate runs on CLK beside the capture
-  // gate: behind it, DIN_Q came 0.6 ns late at the slow corner. Its latch now
-  // follows every CLK edge, for about 48 fJ more a read at tt.
+  // Write data, loaded by writes only. Its gate runs on the capture clock, so
+  // its latch moves once an access rather than at every CLK edge (48 fJ a read
+  // at tt); DIN_Q then leaves later, which the write driver has until 2R to take.
   brv_clock_gate data_gate (
-    .CLK  (CLK),
-    .EN   ((start && WE) || !RST_N),
+    .CLK  (capture_clk),
+    .EN   (WE || !RST_N),
     .GCLK (data_clk)
   );
 

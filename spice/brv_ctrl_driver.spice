@@ -60,7 +60,7 @@ XMP_A3O A3 A3_X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMN_LI WLEN_X WLEN_IN VSS VSS sg13_lv_nmos w=0.7u l=0.13u $ input inverter, fan-out 2 into the line driver
 XMP_LI WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 65 fF line, ends the pulse at the wordline drivers
-XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ weak pull-up, so the wordline opens later and the replica stays behind the address lines
+XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ light pull-up: the wordline opens early enough for the split at ss_cold behind the routed sequencer, and the replica stays behind the address lines
 
 * write data, one write driver each
 XMN_D0I D0_X D0_IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ input inverter of every data bit

@@ -30,10 +30,10 @@ XMP_LP OUT_N OUT_P VDD VDD sg13_lv_pmos w=2.0u l=0.2u ng=1 $ read energy against
 XMP_LN OUT_P OUT_N VDD VDD sg13_lv_pmos w=2.0u l=0.2u ng=1 $ read energy against latch mismatch
 
 * reset while sae is low: outputs and both inner nodes to vdd
-XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch decides, no offset term
-XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch decides, no offset term
-XMP_RDP DI_P SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch decides, no offset term
-XMP_RDN DI_N SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off while the latch decides, no offset term
+XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
+XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
+XMP_RDP DI_P SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
+XMP_RDN DI_N SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
 
 * output inverters: equal loads on both latch outputs whatever the sr latch holds.
 * twice the widths of the first cut took sae to dout at ss_cold from 1329 to 1080 ps, for 10 fJ more a
