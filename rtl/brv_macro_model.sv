@@ -117,7 +117,10 @@ module brv_macro_model #(
     if (WDEN) memory[row] <= bitlines_ready && PRE_N === 1'b1 ? DIN_Q : 'x;
   end
 
+  // each read is judged when SAE reaches the tails, which may come after the wordline opens although the
+  // sequencer's SAE edge comes before
   always @(posedge SAE) begin
+    #(SAE_NS);
     if (!WDEN && !(bitlines_ready && PRE_N === 1'b1)) sequence_errors++;
   end
 
@@ -127,9 +130,10 @@ module brv_macro_model #(
     logic stored, decided;
 
     always @(posedge SAE) begin
+      #(SAE_NS);
       if (!WDEN) begin
         stored = memory[row][column];
-        tails_ns = $realtime + SAE_NS;
+        tails_ns = $realtime;
         developed_ns = (wordline_off_ns < tails_ns ? wordline_off_ns : tails_ns) - wordline_on_ns;
         if (developed_ns < 0.0) developed_ns = 0.0;
 
@@ -143,7 +147,7 @@ module brv_macro_model #(
         if (input_mv < 1.0e-3) input_mv = 1.0e-3;
         sense_ns = SENSE_NS + TAU_NS * $ln(SENSE_REF_MV / input_mv);
         if (sense_ns < 0.0) sense_ns = 0.0;
-        DOUT[column] <= #(SAE_NS + sense_ns + (decided ? OUTPUT1_NS : OUTPUT0_NS)) decided;
+        DOUT[column] <= #(sense_ns + (decided ? OUTPUT1_NS : OUTPUT0_NS)) decided;
       end
     end
   end

@@ -6,7 +6,7 @@ A command bench of signoff: it reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIS
 decks into SIGNOFF_DIR and prints each fitted parameter and model.access_error_pct as "name = value".
 
 Blocks, each its own run:
-  front   sequencer by d_cosim, control driver, row decoder and wordline drivers, one column as the netlist
+  front   the routed sequencer as gates, control driver, row decoder and wordline drivers, one column as the netlist
           gives it and the other 15 columns as their gate and wire loads; five reads, two in margin mode
   bitline the column alone with the precharge off: a 5 uA pull on BL for 1 ns gives C_BL
   offset  the sense path's offset bench at nominal
@@ -129,8 +129,12 @@ def node(instance, net, extracted):
 
 
 def header(environment):
+    # the kit's cells come from its own netlist, since the routed sequencer uses whichever ones the flow chose
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not kit.is_file():
+        raise BenchError(f"{kit} is missing")
     lines = Path(environment["SIGNOFF_HEADER"]).read_text().rstrip("\n").splitlines()
-    return lines + [f".include {Path(environment['SIGNOFF_NETLIST']).resolve()}"]
+    return lines + [f".include {Path(environment['SIGNOFF_NETLIST']).resolve()}", f".include {kit}"]
 
 
 def supply(environment):
@@ -144,12 +148,12 @@ def front_deck(environment, loads, extracted):
     signals["margin"] = [(0.0, 0)] + [(open_ns - mb.PHASE / 2, margin) for open_ns, (_, margin, _) in zip(opens, FRONT_READS)]
     stop = opens[-1] + 4 * mb.PHASE + 1.0
     lines = ["model bench: front end with one column"] + header(environment)
-    lines += ["vdd VDD 0 {vdd}", "vbench vbench 0 {vdd}",
+    lines += ["vdd VDD 0 {vdd}", "vdd_seq vdd_seq 0 {vdd}", "vbench vbench 0 {vdd}",
               f"v_clk clk_src 0 pulse(0 {{vdd}} {mb.FIRST_EDGE - mb.EDGE / 2:.3f}n {mb.EDGE}n {mb.EDGE}n {mb.PHASE / 2 - mb.EDGE:.3f}n {mb.PHASE}n)",
               "x_clk_drive clk clk_src vbench 0 sg13g2_buf_2"]
     for name in mb.INPUTS[1:]:
         lines += mb.pwl(name, signals[name])
-    lines += [line.replace("$ROOT", str(ROOT)) for line in mb.sequencer_cosim()]
+    lines += [line.replace("$ROOT", str(ROOT)) for line in mb.sequencer_gates()]
     data = " ".join(f"d{bit}_q" for bit in range(mb.BITS))
     lines += [f"XCTRL pre_n_q wlen_q iso_q sae_q wden_q a0_q a1_q a2_q a3_q {data}",
               f"+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN {' '.join(f'D{bit}' for bit in range(mb.BITS))} VDD 0 brv_ctrl_driver",
@@ -274,7 +278,7 @@ def macro_deck(environment):
         return [f"wrdata macro.txt {' '.join(f'v({name})' for name in saved)}"]
 
     stop = mb.edge_time(mb.FIRST_ACCESS + 4 * len(accesses)) + 1.0
-    text, opens = mb.deck("model bench: transistor access", accesses, MACRO_WORDS, control, stop, saved, gates=False)
+    text, opens = mb.deck("model bench: transistor access", accesses, MACRO_WORDS, control, stop, saved, gates=True)
     body = [line.replace("$ROOT", str(ROOT)) for line in text.splitlines()[1:]]
     # the column comes from the sign-off netlist, extracted or not
     body = [line for line in body if not line.startswith(".include") or "brv_column" not in line]
