@@ -154,3 +154,49 @@ fix the supply at 1.14 V, so ff_cold_wcs runs there too. Every read returned its
 
 The access time at ss_hot_bcs misses the 2.5 ns stretch row, as at ss_cold. At ff_cold_wcs the cells
 drain the low bitline almost to ground before SAE, which costs bitline energy but no margin.
+
+After the read-power rework
+---------------------------
+
+The sense amplifier, the isolation pair, the precharge and the control drivers were resized and redrawn
+for read power (Design failures, Sequencer), so the column's and the macro's benches ran again at the three
+crossings, with ``--samples 0``, on the tree of commit d5449f6. In that tree macro_access still ran the
+sequencer through d_cosim, the WLEN driver's pull-up was 1.0 um and the sense amplifier's resets 0.5 um. The
+later changes (the routed sequencer as gates in macro_access, the 1.5 um pull-up and the 0.3 um resets) were
+run at the sign-off corners only, not at these crossings. The cell is unchanged, so its benches were not
+run again, and the leakage bench gave the figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - column_rw, split of the read of 1 and of 0 (mV)
+     - 893.1, 450.1
+     - 1069.8, 790.0
+     - 736.3, 275.6
+   * - column_balance, C_BL against C_BLB (%)
+     - 0.90
+     - 0.92
+     - 0.70
+   * - sense_offset, nominal offset (mV)
+     - 0.61
+     - 0.76
+     - 0.74
+   * - sense_offset, SAE to DOUT at a 100 mV split (ps)
+     - 590
+     - 454
+     - 986
+   * - macro_access at 1.14 V, access time (ns)
+     - 2.199
+     - 2.180
+     - 2.741
+   * - macro_access at 1.14 V, bitline split at SAE (mV)
+     - 250.3
+     - 333.5
+     - 79.5
+
+column_rw wrote and read its two cells at every crossing. macro_access sets its supply to 1.14 V at every
+corner, so ff_cold_wcs ran it at 1.14 V.

@@ -169,10 +169,9 @@ README, is printed by ``python3 tools/plots.py rows --markdown``.
 .. include:: rows.rst
    :end-before: .. energy split
 
-macro_access runs the sequencer's RTL through d_cosim, whose outputs follow CLK by about 0.1 ns, while
-macro_pattern runs its synthesized gates. The access time from the CLK pin is therefore longer than the
-table gives, by the sequencer's own delay from CLK to WLEN less about 0.1 ns. The routed sequencer's
-output delays are not yet in macro_access.
+macro_access, macro_pattern and the model bench run the routed sequencer (``make flow``), clock tree
+included, as the kit's transistors, so the access time is taken from the CLK pin through the sequencer's
+own delay. The routed netlist carries no wiring capacitance of its own.
 
 The design contains no feedback amplifier and no self-biased block, so no stability or start-up result is
 shown. The sense amplifier is a clocked latch that is reset in every access.
@@ -181,8 +180,8 @@ Standby current
 ~~~~~~~~~~~~~~~
 
 The whole macro idle, with CEN high after reset and zeros87 stored, draws the currents below at the
-typical process corner (``make sweeps``, standby record, extracted column, sequencer as the kit's gates,
-run at commit 4601e60 with uncommitted changes). With the clock running, the sequencer's clocked cells
+typical process corner (``make sweeps``, standby record, extracted column, the routed sequencer as the
+kit's gates, run at commit 8a04a08). With the clock running, the sequencer's clocked cells
 draw nearly all of it. With CLK stopped low, the array, the periphery and the sequencer together draw well
 under 1 uA.
 
@@ -194,16 +193,18 @@ under 1 uA.
      - 25 C, 1.26 V
      - 85 C, 1.26 V
    * - running at 400 MHz
-     - 5.31 uA
-     - 5.37 uA
-     - 5.79 uA
+     - 19.41 uA
+     - 19.54 uA
+     - 20.30 uA
    * - stopped low
-     - 0.020 uA
-     - 0.055 uA
-     - 0.41 uA
+     - 0.19 uA
+     - 0.33 uA
+     - 0.79 uA
 
-Of the 0.41 uA at 85 C with CLK stopped, the sequencer draws 0.135 uA, the decoder 0.099 uA, the
-control drivers 0.062 uA, the sense amplifiers 0.054 uA, the bitlines 0.033 uA and the array 0.024 uA.
+Of the 0.79 uA at 85 C with CLK stopped, the sequencer draws 0.55 uA (its routed netlist carries 329 decap
+cells), the decoder 0.096 uA, the sense amplifiers 0.049 uA, the control drivers 0.032 uA, the bitlines
+0.032 uA and the array 0.024 uA. With the clock running, the two phase flip-flops and the capture gate see
+every CLK edge and draw about 19 uA.
 
 Read energy
 ~~~~~~~~~~~
@@ -293,15 +294,15 @@ Curves
 
 .. figure:: plots/read.png
 
-   The slowest read of ``signoff sim signoff/brevane.toml macro_access --corner ss_cold`` at commit
-   e5d09b7 (1.14 V, -40 C, extracted column): the wordline, SAE, the bitlines of the slowest column and
-   its DOUT. That run gives an access time of 2.707 ns and a smallest split at SAE of 98.5 mV.
+   The slowest read of macro_access at ss_cold in the CI run of commit 0d27105 (1.14 V, -40 C, extracted
+   column, routed sequencer as gates): the wordline, SAE, the bitlines of the slowest column and its DOUT.
+   That run gives an access time of 3.202 ns and a smallest split at SAE of 81.2 mV.
 
 .. figure:: plots/offset.png
 
-   Input offset of the sense path at the bitlines, 30 mismatch samples at ff_hot (1.26 V, 85 C), from
-   ``signoff sim signoff/brevane.toml sense_offset --corner ff_hot`` at commit e5d09b7 (extracted column,
-   untrimmed). The samples give a mean of -0.48 mV and a sigma of 5.64 mV. The sign-off run holds the
+   Input offset of the sense path at the bitlines, 30 mismatch samples at ff_hot (1.26 V, 85 C), from the
+   CI run of commit 0d27105 (extracted column, untrimmed). The samples give a mean of -0.44 mV and a sigma
+   of 5.69 mV. The sign-off run holds the
    other four corners to the same rows.
 
 .. figure:: plots/leakage.png

@@ -54,8 +54,9 @@ and its part stands in ``signoff/pending``.
        hides it.
      - medium
      - RST_N clears every register, and each output's value after reset is stated.
-     - ``macro_access`` starts with a read of word 15 after reset. The Icarus reset test
-       (``sequencer_reset``) is not built yet (pending ``sequencer_benches``).
+     - ``macro_access`` starts with a read of word 15 after reset. ``sequencer_reset`` (the Icarus reset
+       test: RST_N held from power-up with no RST_N edge, and asserted in a read and in a write) counts every
+       output bit that is unknown after reset.
    * - R6
      - The first CPU estimate of CI came to 266 CPU minutes against 240.
      - medium
@@ -113,8 +114,8 @@ and its part stands in ``signoff/pending``.
        delays. An instantiated kit delay cell on WLEN's rising path gives ADDR_Q a lead of about 0.14 ns
        at tt in the synthesized gates.
      - ``flow_addr_q_lead`` (bench flow: the earliest WLEN rise less the latest ADDR_Q change of the routed
-       sequencer, worse of the slow and fast Liberty corners). The routed delays in macro_access are still
-       open (pending ``sequencer_flow``).
+       sequencer, worse of the slow and fast Liberty corners). macro_access runs the routed sequencer as
+       gates, so ``access_time`` and ``bitline_split`` see its delays.
 
 Review of the first cut
 -----------------------
@@ -139,7 +140,7 @@ finding below was shown by a simulation of the first cut at the corner named, an
      - The sequencer is synthesized to the kit's cells (``make gates``) and runs as transistors in
        macro_pattern on a supply of its own. DIN_Q loads on writes only, through a clock gate of its own,
        and two flip-flops run on the 400 MHz clock. Budget 425 uW at tt. Three attempts were needed
-       (Design failures, Sequencer), and the row reads 488.9 uW at tt.
+       (Design failures, Sequencer), and the row reads 497.3 uW at tt with the routed sequencer.
      - ``read_power`` (macro_pattern at tt), which prints the energy a read of the array, the
        bitlines, the sense amplifiers, the control lines, the decoder and wordlines, and the sequencer.
    * - D2

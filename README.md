@@ -31,69 +31,62 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
 
 ## Results
 
-The figures come from `signoff run signoff/brevane.toml` in the CI run of commit 63fb6c7 on a clean clone
-(8 cores), at the corner named. The column is drawn, and every bench that holds brv_column simulates its
-extraction with wiring capacitance. The row and control drivers, the decoder, the sequencer and the kit's
+The figures come from `signoff run signoff/brevane.toml` in the CI run of commit 0d27105 on a clean clone
+(8 cores, empty HOME), at the corner named. The column is drawn, and every bench that holds brv_column
+simulates its extraction with wiring capacitance. The macro benches and the model bench run the routed
+sequencer (`make flow`) as the kit's transistors. The row and control drivers, the decoder and the kit's
 cells are simulated from their netlists. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, and mismatch
-rows take 30 samples at each corner.
+rows take 30 samples at each corner. signoff labels every row of this configuration "on the schematic",
+although the benches named below hold the extracted column.
 
 | Row | Limit | Worst figure | At | Netlist | Status |
 |---|---|---|---|---|---|
 | macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | extracted column | met |
 | full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | extracted column | met |
-| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 2.588 ns | ss_cold | extracted column | met (2.361 ns at tt) |
-| access_time_stretch | at most 2.5 ns | 2.588 ns | ss_cold | extracted column | missed, stretch |
-| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 218.8 mV | ss_cold | extracted column | met |
-| sense_offset_sigma, untrimmed | at most 10 mV | 8.31 mV | ff_hot | extracted column | met (7.26 mV at tt) |
-| read_snm_0, mean minus 3 sigma | at least 50 mV | 259.5 mV | ff_hot | cell schematic | met (309.9 mV at tt) |
-| read_snm_1, mean minus 3 sigma | at least 50 mV | 184.8 mV | fs_hot | cell schematic | met (242.7 mV at tt) |
+| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 3.202 ns | ss_cold | extracted column, routed sequencer | met (2.415 ns at tt) |
+| access_time_stretch | at most 2.5 ns | 3.202 ns | ss_cold | extracted column | missed, stretch |
+| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 81.2 mV | ss_cold | extracted column, routed sequencer | met |
+| sense_offset_sigma, untrimmed | at most 10 mV | 5.69 mV | ff_hot | extracted column | met |
+| read_snm_0, mean minus 3 sigma | at least 50 mV | 259.5 mV | ff_hot | cell schematic | met |
+| read_snm_1, mean minus 3 sigma | at least 50 mV | 184.8 mV | fs_hot | cell schematic | met |
 | leakage_cut: per-bit standby leakage of zeros87 below an all-sg13_lv cell, 1.26 V, 85 C | at least 40 % | 99.67 % | ff_hot | cell schematic | met |
 | leakage_cut_stretch | at least 60 % | 99.67 % | ff_hot | cell schematic | met |
-| read_power: continuous reads at 100 MHz, the sequencer's gates included | at most 500 uW | 752.1 uW | tt | extracted column | missed (pending) |
-| model_agreement | at most 10 % | - | - | - | not built (pending) |
-| sequencer_bench, sequencer_reset | 0 | - | - | - | not built (pending) |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | - | - | - | not built (pending) |
+| read_power: continuous reads at 100 MHz, the routed sequencer included | at most 500 uW | 497.3 uW | tt | extracted column | met |
+| model_agreement: model against transistors on access time, 1.14 V | at most 10 % | 0.84 % | sf_cold | model and extracted column | met |
+| sequencer_bench: Verilator bench around the model | 0 | 0 | - | RTL | met |
+| sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 | - | RTL | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.0069 ns, 0.0765 ns | slow, fast Liberty | routed gates | met |
 
 The project's own rows, run in the same sign-off:
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| bitline_balance: C_BL against C_BLB in the read state, extracted | at most 2 % | 0.90 % | ff_hot |
+| bitline_balance: C_BL against C_BLB in the read state, extracted | at most 2 % | 0.91 % | ff_hot |
 | leakage_cut_plain_6t: zeros87 below a plain minimum-size sg13_lv 6T cell, 1.26 V, 85 C | at least 75 % | 86.63 % | ff_hot |
-| sense_offset_high, sense_offset_low: offset mean plus and minus 3 sigma, extracted | within plus and minus 30 mV | 25.08, -24.76 mV | ff_hot |
-| sense_offset_nominal: offset without mismatch, extracted | within plus and minus 6 mV | 0.57 mV | sf_cold |
+| read_current_0: stored-0 read current, fitted by the model bench | at least 8 uA | 17.5 uA | ss_cold |
+| flow_addr_q_lead: earliest WLEN rise less the latest ADDR_Q change, routed | at least 0 ns | 0.020 ns | worse Liberty corner |
+| sense_offset_high, sense_offset_low: offset mean plus and minus 3 sigma, extracted | within plus and minus 30 mV | 16.63, -17.50 mV | ff_hot |
+| sense_offset_nominal: offset without mismatch, extracted | within plus and minus 6 mV | 0.91 mV | ss_cold |
 | read_snm_0_lvfast, read_snm_1_lvfast: sg13_lv ff, sg13_hv ss | at least 50 mV | 397.2, 98.5 mV | fs_hot |
 | read_snm_0_lvslow, read_snm_1_lvslow: sg13_lv ss, sg13_hv ff | at least 50 mV | 183.0, 310.6 mV | fs_hot |
-| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 358.5, 575.9 ps | fs_hot, ss_cold |
+| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 358.5, 576.0 ps | fs_hot, ss_cold |
 | cell_write_0_skew_*, cell_write_1_skew_*: the same with the oxides apart | at most 1000 ps | 447.1, 531.0 ps | fs_hot, sf_cold |
 | column_rw (signoff/brv_column.toml): the drawn column written and read, errors of 4 | 0 | 0 | all five |
 
 The drawn column passes the kit's KLayout DRC with no error, and its LVS matches, in `make layout` of the
 same CI run. The project's rule script finds no LU.b violation and no wide-metal spacing violation on
-Metal1 to Metal5 and TopMetal2.
-
-macro_access runs the sequencer's RTL through d_cosim, whose outputs follow CLK by about 0.1 ns, while
-macro_pattern runs its synthesized gates. The gates take 0.52 ns at tt and 0.70 ns at ss_cold from CLK to
-WLEN (the gates alone in a bench run by hand, not in the project), so the access time from the CLK pin is about 0.6 ns longer than
-printed, about 3.2 ns at ss_cold. That is an estimate, not a simulation. The routed sequencer's output
-delays will go into macro_access (pending `sequencer_flow`).
+Metal1 to Metal5 and TopMetal2. The planted faults are caught: one_finger_pull_down, long_pass_gate and
+phase_count_binary in signoff/brevane.toml, sense_amp_ties and tied_input_gate in signoff/brv_column.toml.
+The read power meets its row by 2.7 uW, so it has little margin at tt.
 
 ### Schematic against extracted
 
-The three rows that the specification sets on the extracted column, against the same design with the
-schematic column (`signoff sim --schematic` at commit 35d9556, whose schematics are those of the CI run).
-
-| Row | Schematic | Extracted (CI run) |
-|---|---|---|
-| access_time at ss_cold | 1.999 ns | 2.588 ns |
-| bitline_split at ss_cold | 475.5 mV | 218.8 mV |
-| sense_offset_sigma, worst | 6.20 mV at ff_hot | 8.31 mV at ff_hot |
-
-In the read state the drawn column carries 64.7 fF on BL at tt (column_balance of the CI run), against
-29.7 fF for the schematic column (`signoff sim --schematic` at commit 63fb6c7), so the split at SAE is smaller,
-and the drawn wire in the sense amplifier slows its decision. The balance device was sized on the
-extracted column, so the schematic column alone is 8.5 % out of balance and reads a nominal offset of
--13.1 mV at ff_hot.
+The three rows that the specification sets on the extracted column were last run on the schematic column
+at commit 35d9556, before the read-power rework, with the sequencer by d_cosim: access 1.999 ns against
+2.588 ns extracted at ss_cold, split 475.5 mV against 218.8 mV at ss_cold, and offset sigma 6.20 mV against
+8.31 mV at ff_hot. They were not run on the schematic again. In the read state the drawn column carries
+61 fF on BL at 1.14 V (the model bench's fit), against 29.7 fF for the schematic column, so the split at
+SAE is smaller on the drawn column.
 
 ### Read power
 
@@ -102,15 +95,16 @@ in the bench.
 
 | Part | Energy a read | Power at 100 MHz |
 |---|---|---|
-| Sense amplifiers, 16 | 2899 fJ | 289.9 uW |
-| Sequencer, synthesized gates | 1868 fJ | 186.8 uW |
-| Control lines and their drivers | 1751 fJ | 175.1 uW |
-| Bitlines (precharge supply) | 563 fJ | 56.3 uW |
-| Decoder and wordlines | 441 fJ | 44.1 uW |
-| Array | -2 fJ | 0 uW |
-| Total | 7521 fJ | 752.1 uW |
+| Sense amplifiers, 16 | 1928 fJ | 192.8 uW |
+| Control lines and their drivers | 1104 fJ | 110.4 uW |
+| Sequencer, routed gates | 1046 fJ | 104.6 uW |
+| Bitlines (precharge supply) | 464 fJ | 46.4 uW |
+| Decoder and wordlines | 429 fJ | 42.9 uW |
+| Array | 1 fJ | 0.1 uW |
+| Total | 4973 fJ | 497.3 uW |
 
-The read power misses the specification's 500 uW and is listed in `signoff/pending` with its attempts.
+It took three attempts, recorded in doc/failures.rst (Sequencer): from 752.1 uW in the CI run of commit
+63fb6c7 to 497.3 uW.
 
 ### Layout
 
@@ -119,30 +113,31 @@ The read power misses the specification's 500 uW and is listed in `signoff/pendi
 | Cell | Size | Area |
 |---|---|---|
 | brv_bitcell | 8.64 x 6.34 um | 65.06 um2 |
-| brv_sense_amp | 8.64 x 48.42 um | 414.46 um2 |
-| brv_column | 8.64 x 197.68 um | 1711.6 um2 |
+| brv_sense_amp | 8.64 x 46.50 um | 401.76 um2 |
+| brv_column | 8.64 x 196.63 um | 1698.9 um2 |
 
-The areas are signoff's CELL.area_um2 figures. The array of 16 columns is about 138 by 198 um before the
+The areas are signoff's CELL.area_um2 figures. The array of 16 columns is about 138 by 197 um before the
 row drivers, decoder and sequencer are placed.
 
 ### CPU time
 
-CPU minutes of the CI run of commit 63fb6c7 on 8 cores, read from the times of each run's files in the
-sign-off folder, against the plan's table.
+CPU minutes of the CI run of commit 0d27105 on 8 cores, read from the times of each run's files in the
+sign-off folder, against the plan's table. The command benches (model, sequencer, flow, snm_skew,
+cell_write_skew) are not all in this count, and the model bench took about 4 CPU minutes a corner in the
+runs made while designing.
 
-| Runs | Plan, each | Plan, all | This run, tt | This run, all |
-|---|---|---|---|---|
-| macro_pattern, 5 corners | 15 | 75 | 20.5 | 101.6 |
-| macro_access, 5 corners | 3 | 15 | 4.2 | 21.3 |
-| model, 5 corners | 4 | 20 | not built | - |
-| snm, 150 samples, and snm_skew, 120 runs | 0.05 | 8 | 0.006 a sample | 1.5 |
-| sense_offset, 155 runs | 0.2 | 30 | 0.24 a sample | 38.8 |
-| leakage (ff_hot), cell_write, cell_write_skew, column_balance; sequencer and flow not built | | 15 | | 0.5 |
-| planted faults | | 20 | | 1.7 |
-| Total | | 183, about 25 minutes wall | | 166, 21.5 minutes wall for the sign-off and 22.4 for the whole .ci/run |
+| Runs | Plan, all | This run, tt | This run, all |
+|---|---|---|---|
+| macro_pattern, 5 corners, routed sequencer as gates | 75 | 31.4 | 151.5 |
+| macro_access, 5 corners, routed sequencer as gates | 15 | 9.5 | 50.4 |
+| sense_offset, 155 runs | 30 | 0.30 | 59.6 |
+| snm, 150 samples | 8 | | 1.3 |
+| leakage, cell_write, column_balance, the skew benches | 15 | | 0.9 |
+| planted faults (files of the run folders) | 20 | | 0.8 |
+| Total counted | 183, about 25 minutes wall | | 266.7 |
 
-make layout, with the drawn column's own sign-off and the rule script, took 0.4 minutes wall. The fault
-``tied_input_gate`` moved to that configuration after this run.
+make layout took 1.3 minutes wall. The whole .ci/run took longer than the plan's 25 minutes, because the
+macro benches now run the routed sequencer as transistors (see the CI log of the closing run).
 
 ## Ports
 
@@ -223,7 +218,7 @@ the typical corner, then pass the tests:
 | `make test` | the unit tests of the measurement code and generators |
 | `make signoff` | the whole sign-off run |
 | `make crossings` | each block's shortest bench at the crossing corners of benches/crossings.toml, by hand |
-| `make sweeps` | not built yet |
+| `make sweeps` | leakage against pattern, temperature and supply, the idle macro's standby current, access time and read power against supply and temperature, and the read-failure yield on the model, into doc/sweeps/ (about 150 CPU minutes; `JOBS=` sets the parallel runs) |
 
 Every figure of the specification is judged by `signoff run signoff/brevane.toml`, which runs the benches
 below at the corners and mismatch samples of each row.
