@@ -137,7 +137,7 @@ runs made while designing.
 | Total counted | 183, about 25 minutes wall | | 266.7 |
 
 make layout took 1.3 minutes wall. The whole .ci/run took longer than the plan's 25 minutes, because the
-macro benches now run the routed sequencer as transistors (see the CI log of the closing run).
+macro benches now run the routed sequencer as transistors: 49.6 minutes wall for the whole .ci/run, of which 46.6 for the sign-off of the macro (SIGNOFF PASS for both configurations).
 
 ## Ports
 
@@ -218,7 +218,7 @@ the typical corner, then pass the tests:
 | `make test` | the unit tests of the measurement code and generators |
 | `make signoff` | the whole sign-off run |
 | `make crossings` | each block's shortest bench at the crossing corners of benches/crossings.toml, by hand |
-| `make sweeps` | leakage against pattern, temperature and supply, the idle macro's standby current, access time and read power against supply and temperature, and the read-failure yield on the model, into doc/sweeps/ (about 150 CPU minutes; `JOBS=` sets the parallel runs) |
+| `make sweeps` | leakage against pattern, temperature and supply, the idle macro's standby current, access time and read power against supply and temperature, and the read-failure yield on the model, into doc/sweeps/ (about 150 CPU minutes; `JOBS=` sets the parallel runs). The committed records are the leakage and standby ones; the others are listed in signoff/pending |
 
 Every figure of the specification is judged by `signoff run signoff/brevane.toml`, which runs the benches
 below at the corners and mismatch samples of each row.
