@@ -41,6 +41,11 @@ FRONT_READS = [(15, 0, 1), (0, 0, 0), (5, 0, 1), (0, 1, 0), (15, 1, 1)]
 MACRO_WORDS = {15: 0x5555, 0: 0xAAAA, 5: 0x5555}
 MACRO_READS = [15, 0, 5]
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
+# each fitted parameter of brv_macro_model, by the name the bench prints it under
+MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
+                    "READ0_UA": "read0_ua", "READ1_UA": "read1_ua", "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns",
+                    "TAU_NS": "tau_ns", "OUTPUT0_NS": "output0_ns", "OUTPUT1_NS": "output1_ns",
+                    "OFFSET_MEAN_MV": "offset_mean_mv", "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
 
 
 class BenchError(RuntimeError):
@@ -295,11 +300,7 @@ def macro_access(folder, saved, opens, vdd):
 
 
 def run_model(folder, parameters):
-    names = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns", "READ0_UA": "read0_ua", "READ1_UA": "read1_ua",
-             "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns", "TAU_NS": "tau_ns", "OUTPUT0_NS": "output0_ns",
-             "OUTPUT1_NS": "output1_ns",
-             "OFFSET_MEAN_MV": "offset_mean_mv", "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
-    overrides = [f".{name}({parameters[key]:.6g})" for name, key in names.items()]
+    overrides = [f".{name}({parameters[key]:.6g})" for name, key in MODEL_PARAMETERS.items()]
     overrides += [f".SENSE_REF_MV({SENSE_REF_MV})", ".OFFSET_SIGMA_MV(0.0)"]
     (folder / "model_parameters.svh").write_text(",\n".join(overrides) + "\n")
     vvp = folder / "model_access.vvp"
@@ -354,8 +355,7 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    for key in ("wordline_ns", "wordline_off_ns", "sae_ns", "read0_ua", "read1_ua", "c_bl_ff", "sense_ns", "tau_ns", "output0_ns", "output1_ns",
-                "offset_mean_mv", "leak0_pa", "leak1_pa"):
+    for key in MODEL_PARAMETERS.values():
         print(f"{key} = {parameters[key]:.6g}")
     print(f"access_model_ns = {model:.4f}")
     print(f"access_transistor_ns = {transistor:.4f}")

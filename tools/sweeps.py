@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import macro_bench as mb  # noqa: E402
+from model_bench import MODEL_PARAMETERS  # noqa: E402
 from oxide_skew import figures  # noqa: E402
 
 OUT = ROOT / "doc" / "sweeps"
@@ -55,16 +56,10 @@ POWER = [f"energy_{part}_fj" for _, part in mb.SUPPLIES] + ["read_power_uw", "bi
 YIELD_CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
 YIELD_SAMPLES = 30
 SCREEN_SAMPLES = 10
-# the offset bench's 2.7 ns leaves the latch undecided near its offset at ss_cold, so these runs wait longer
 YIELD_MACROS = 8000
 YIELD_BATCH = 1000
 CELLS = 4
-MODEL_FIGURES = ["wordline_ns", "wordline_off_ns", "sae_ns", "read0_ua", "read1_ua", "c_bl_ff", "sense_ns", "tau_ns",
-                 "output_ns", "offset_mean_mv", "leak0_pa", "leak1_pa"]
-MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
-                    "READ0_UA": "read0_ua", "READ1_UA": "read1_ua", "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns",
-                    "TAU_NS": "tau_ns", "OUTPUT_NS": "output_ns", "OFFSET_MEAN_MV": "offset_mean_mv",
-                    "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
+MODEL_FIGURES = list(MODEL_PARAMETERS.values())
 
 
 class SweepError(RuntimeError):
