@@ -10,14 +10,7 @@ module sequencer_reset;
   logic [3:0]  ADDR = 4'd0;
   logic [15:0] DIN = 16'd0;
 
-  logic        PRE_N, WLEN, ISO, SAE, WDEN;
-  logic [3:0]  ADDR_Q;
-  logic [15:0] DIN_Q;
-
-  brv_sequencer dut (
-    .CLK (CLK), .RST_N (RST_N), .CEN (CEN), .WE (WE), .ADDR (ADDR), .DIN (DIN), .MARGIN (MARGIN),
-    .PRE_N (PRE_N), .WLEN (WLEN), .ADDR_Q (ADDR_Q), .ISO (ISO), .SAE (SAE), .WDEN (WDEN), .DIN_Q (DIN_Q)
-  );
+`include "sequencer_dut.svh"
 
   always #1.25 CLK = ~CLK;
 

@@ -42,14 +42,14 @@ def main(argv):
 
     build = out / "verilator"
     run(["verilator", "--binary", "--timing", "-Wall", "--timescale", "1ns/1ps", "--top-module", "sequencer_bench",
-         "-Mdir", str(build), *rtl, MODEL, "benches/sequencer_bench.sv"], out / "verilator_build.log")
+         "-Mdir", str(build), "-Ibenches", *rtl, MODEL, "benches/sequencer_bench.sv"], out / "verilator_build.log")
     text = run([str(build / "Vsequencer_bench"), f"+pattern={PATTERN}", "+seed=1"], out / "sequencer_bench.log")
     failures = figure(text, "failures", "sequencer_bench")
     reads = figure(text, "reads", "sequencer_bench")
     writes = figure(text, "writes", "sequencer_bench")
 
     vvp = out / "sequencer_reset.vvp"
-    run(["iverilog", "-g2012", "-o", str(vvp), *rtl, "benches/sequencer_reset.sv"], out / "iverilog.log")
+    run(["iverilog", "-g2012", "-I", "benches", "-o", str(vvp), *rtl, "benches/sequencer_reset.sv"], out / "iverilog.log")
     text2 = run(["vvp", "-n", str(vvp)], out / "sequencer_reset.log")
     unknown = figure(text2, "reset_unknown_outputs", "sequencer_reset")
     mismatches = figure(text2, "reset_idle_mismatches", "sequencer_reset")

@@ -34,25 +34,17 @@ import macro_bench  # noqa: E402
 from brevane import access as access_waves  # noqa: E402
 from brevane import snm  # noqa: E402
 from brevane.waves import WaveError, crossings, read_wrdata  # noqa: E402
+# a run is named by its commit as make sweeps names it: a change outside doc/ marks it
+from sweeps import SweepError, commit  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 SWEEPS = ROOT / "doc" / "sweeps"
 CONFIGS = [ROOT / "signoff" / "brevane.toml", ROOT / "signoff" / "brv_column.toml"]
-DESIGN_PATHS = ["benches", "spice", "rtl", "signoff", "python", "tools", "Makefile"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class PlotError(RuntimeError):
     pass
-
-
-def commit():
-    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise PlotError("not a git checkout, so the run cannot be named")
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no", "--", *DESIGN_PATHS],
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("+changes" if dirty else "")
 
 
 def run_folder_label(folder):
@@ -196,21 +188,10 @@ def plot_access(path, out):
 
 def lobe_squares(a_forced, b_of_a, b_forced, a_of_b):
     """The largest square of each lobe as (x, y, side) in volts, (stored 0, stored 1), by the construction of brevane.snm."""
-    a_forced, b_of_a = np.asarray(a_forced, float), np.asarray(b_of_a, float)
-    b_forced, a_of_b = np.asarray(b_forced, float), np.asarray(a_of_b, float)
-    offset_f = b_of_a - a_forced
-    offset_g = b_forced - a_of_b
-    low = max(offset_f.min(), offset_g.min())
-    high = min(offset_f.max(), offset_g.max())
-    offsets = np.linspace(low, high, 4001)
-    a_on_f = np.interp(offsets, offset_f[::-1], a_forced[::-1])
-    b_on_g = np.interp(offsets, offset_g, b_forced)
-    a_on_g = b_on_g - offsets
-    side = a_on_f - a_on_g
-    rising = np.flatnonzero((side[:-1] < 0) & (side[1:] >= 0))
-    if not rising.size:
+    offsets, a_on_f, a_on_g, b_on_g, side = snm.diagonals(a_forced, b_of_a, b_forced, a_of_b)
+    split = snm.metastable_offset(offsets, side)
+    if split is None:
         raise PlotError("the butterfly has one lobe, so no square is drawn")
-    split = offsets[rising[np.argmin(np.abs(offsets[rising]))]]
     upper = np.flatnonzero(offsets > split)
     lower = np.flatnonzero(offsets <= split)
     zero = upper[np.argmax(side[upper])]
@@ -746,7 +727,7 @@ def main(argv=None):
             plot_access(arguments.csv, arguments.out)
         else:
             print_area(arguments.gds, arguments.synth)
-    except (PlotError, WaveError, snm.SweepError, OSError, KeyError, ValueError) as error:
+    except (PlotError, SweepError, WaveError, snm.SweepError, OSError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

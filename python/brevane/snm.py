@@ -70,13 +70,12 @@ def read_sweep(path, forced, recorded):
     return forced_v, recorded_v
 
 
-def lobes(a_forced, b_of_a, b_forced, a_of_b):
-    """Largest square in each lobe of the butterfly, as (stored 0, stored 1) in volts.
+def diagonals(a_forced, b_of_a, b_forced, a_of_b):
+    """Both curves cut by the lines B = A + c, as (c, A on f, A on g, B on g, side) on a grid of 4001 offsets.
 
-    Curve f is B against forced A and curve g is A against forced B. Both are cut by
-    every line B = A + c, and the distance between the two cuts along that line is the
-    diagonal of a square with one corner on each curve. Stored 0 (A low, B high) is the
-    upper-left lobe, where the cut on f lies right of the cut on g.
+    Curve f is B against forced A and curve g is A against forced B. The distance between the
+    two cuts along each line is the diagonal of a square with one corner on each curve, whose
+    side is A on f less A on g.
     """
     a_forced, b_of_a = np.asarray(a_forced, float), np.asarray(b_of_a, float)
     b_forced, a_of_b = np.asarray(b_forced, float), np.asarray(a_of_b, float)
@@ -92,12 +91,27 @@ def lobes(a_forced, b_of_a, b_forced, a_of_b):
     a_on_f = np.interp(offsets, offset_f[::-1], a_forced[::-1])
     b_on_g = np.interp(offsets, offset_g, b_forced)
     a_on_g = b_on_g - offsets
-    side = a_on_f - a_on_g
+    return offsets, a_on_f, a_on_g, b_on_g, a_on_f - a_on_g
 
-    # the lobes meet at the metastable point, where the side turns from negative to positive
+
+def metastable_offset(offsets, side):
+    """The offset where the lobes meet (the side turns from negative to positive nearest c = 0), or None
+    when only one state is left."""
     rising = np.flatnonzero((side[:-1] < 0) & (side[1:] >= 0))
-    if rising.size:
-        split = offsets[rising[np.argmin(np.abs(offsets[rising]))]]
+    if not rising.size:
+        return None
+    return offsets[rising[np.argmin(np.abs(offsets[rising]))]]
+
+
+def lobes(a_forced, b_of_a, b_forced, a_of_b):
+    """Largest square in each lobe of the butterfly, as (stored 0, stored 1) in volts.
+
+    Stored 0 (A low, B high) is the upper-left lobe, where the cut on f lies right of the cut
+    on g (diagonals).
+    """
+    offsets, _, _, _, side = diagonals(a_forced, b_of_a, b_forced, a_of_b)
+    split = metastable_offset(offsets, side)
+    if split is not None:
         return float(side[offsets > split].max()), float((-side[offsets <= split]).max())
 
     # only one state is left: the other lobe is given as minus the narrowest gap of its own half,
