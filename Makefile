@@ -84,11 +84,14 @@ layout: gds
 CROSSINGS := ff_hot_low,ff_cold_wcs,ss_hot_bcs
 CROSSING_BENCHES := snm snm_skew cell_write cell_write_skew leakage column_rw column_balance sense_offset macro_access
 
+# every bench runs even when one misses a row at a crossing; the target then names them and fails
 crossings: all
-	for bench in $(CROSSING_BENCHES); do \
+	missed=""; for bench in $(CROSSING_BENCHES); do \
 	  echo "make crossings: $$bench"; \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) || exit 1; \
-	done
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench -j $(JOBS) \
+	    || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "make crossings: a row missed or a run failed in:$$missed"; exit 1; fi
 
 # the long records of doc/sweeps/, which CI does not run
 sweeps: all

@@ -162,8 +162,8 @@ The sense amplifier, the isolation pair, the precharge and the control drivers w
 for read power (Design failures, Sequencer), so the column's and the macro's benches ran again at the three
 crossings, with ``--samples 0``, on the tree of commit d5449f6. In that tree macro_access still ran the
 sequencer through d_cosim, the WLEN driver's pull-up was 1.0 um and the sense amplifier's resets 0.5 um. The
-later changes (the routed sequencer as gates in macro_access, the 1.5 um pull-up and the 0.3 um resets) were
-run at the sign-off corners only, not at these crossings. The cell is unchanged, so its benches were not
+later changes (the routed sequencer as gates in macro_access, the 1.5 um pull-up and the 0.3 um resets) ran
+at these crossings in the section that follows. The cell is unchanged, so its benches were not
 run again, and the leakage bench gave the figures above.
 
 .. list-table::
@@ -200,3 +200,63 @@ run again, and the leakage bench gave the figures above.
 
 column_rw wrote and read its two cells at every crossing. macro_access sets its supply to 1.14 V at every
 corner, so ff_cold_wcs ran it at 1.14 V.
+
+On the final design
+-------------------
+
+The column's and the macro's benches ran once more at the three crossings, with ``--samples 0``, on the
+tree of commit d86e15a: the routed sequencer as the kit's gates in macro_access, the 1.5 um WLEN pull-up
+and the 0.3 um resets of the sense amplifier. The cell benches (snm, snm_skew, cell_write,
+cell_write_skew and leakage) ran again as well and gave the figures of the first table. ``make crossings``
+then stopped at the leakage bench's listed miss of ``leakage_cut_plain_6t``, so the four benches below were
+run by the same ``signoff sim`` command one by one; the target now runs every bench and names those that
+missed at the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff_hot_low
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - column_rw, split of the read of 1 and of 0 (mV)
+     - 893.1, 450.2
+     - 1069.6, 790.0
+     - 737.0, 275.9
+   * - column_balance, C_BL against C_BLB (%)
+     - 0.90
+     - 0.92
+     - 0.70
+   * - sense_offset, nominal offset (mV)
+     - 0.61
+     - 0.75
+     - 0.87
+   * - sense_offset, SAE to DOUT at a 100 mV split (ps)
+     - 588
+     - 452
+     - 982
+   * - macro_access at 1.14 V, access time (ns)
+     - 2.415
+     - 2.398
+     - 3.196
+   * - macro_access at 1.14 V, bitline split at SAE (mV)
+     - 235.6
+     - 314.3
+     - 67.4
+   * - macro_access at 1.14 V, low bitline's minimum (mV)
+     - 230.7
+     - 139.9
+     - 689.7
+   * - macro_access at 1.14 V, wordline fall after SAE (ps)
+     - 170.5
+     - 170.8
+     - 259.1
+   * - macro_access at 1.14 V, worst unselected wordline (mV)
+     - 2.0
+     - 1.7
+     - 1.3
+
+Every block worked at every crossing, and macro_access read back every bit (``bit_errors`` 0). The split at
+ss_hot_bcs, 67.4 mV, is the smallest seen at any corner or crossing: it meets the 60 mV of
+``bitline_split`` by 7.4 mV, against 81.2 mV at ss_cold in the sign-off run.
+The access time there, 3.196 ns, misses the 2.5 ns stretch row as at ss_cold and meets the 4 ns row.

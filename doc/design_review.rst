@@ -41,7 +41,8 @@ and its part stands in ``signoff/pending``.
      - SAE rises while the isolation pair conducts and ISO opens one buffer delay later. C_BL and C_BLB
        balanced within 2 %. Offset budgeted at the bitlines.
      - ``sense_offset_sigma`` (sense path with the control driver's order and balanced loads, five
-       corners) and ``bitline_split``.
+       corners), ``bitline_split`` and ``bitline_balance`` (column_balance on the extracted column, five
+       corners), which the planted layout fault ``near_bitline_shield`` makes fail.
    * - R4
      - ADDR_Q and WLEN switch on one edge and the complement predecode lines lag by one inverter, so on a
        step from word 0 to word 15 every row NOR rises for a moment.
