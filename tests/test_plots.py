@@ -24,9 +24,14 @@ def step(threshold):
 # sweeps CSV
 
 ACCESS_CSV = """# written by tools/sweeps.py (make sweeps) at commit abc1234: bench macro_access
-mode,temp_c,vdd_v,access_ns,split_mv,read_power_uw
-default,-40,1.14,2.7,98.5,410
-default,-40,1.26,2.3,140.0,480
+mode,temp_c,vdd_v,access_ns,split_mv
+default,-40,1.14,2.7,98.5
+default,-40,1.26,2.3,140.0
+"""
+POWER_CSV = """# written by tools/sweeps.py (make sweeps) at commit abc1234: bench macro_pattern
+mode,temp_c,vdd_v,read_power_uw,failure
+default,25,1.14,410,
+default,25,1.26,480,
 """
 
 
@@ -55,16 +60,29 @@ def test_garbled_sweep_csv_fails(tmp_path, text):
         plots.read_sweep_csv(path, plots.ACCESS, text_columns={"mode"})
 
 
-def test_missing_access_sweep_fails(tmp_path):
-    assert plots.main(["access", str(tmp_path / "access.csv"), "--out", str(tmp_path / "access.png")]) == 1
+@pytest.mark.parametrize("missing", ["access.csv", "power.csv"])
+def test_missing_access_or_power_sweep_fails(tmp_path, missing):
+    for name, text in (("access.csv", ACCESS_CSV), ("power.csv", POWER_CSV)):
+        if name != missing:
+            (tmp_path / name).write_text(text)
+    assert plots.main(["access", str(tmp_path / "access.csv"), "--power", str(tmp_path / "power.csv"),
+                       "--out", str(tmp_path / "access.png")]) == 1
     assert not (tmp_path / "access.png").exists()
 
 
 def test_access_plot_from_a_known_sweep(tmp_path):
-    path = tmp_path / "access.csv"
-    path.write_text(ACCESS_CSV)
-    assert plots.main(["access", str(path), "--out", str(tmp_path / "access.png")]) == 0
+    (tmp_path / "access.csv").write_text(ACCESS_CSV)
+    (tmp_path / "power.csv").write_text(POWER_CSV)
+    assert plots.main(["access", str(tmp_path / "access.csv"), "--power", str(tmp_path / "power.csv"),
+                       "--out", str(tmp_path / "access.png")]) == 0
     assert (tmp_path / "access.png").stat().st_size > 1000
+
+
+def test_access_plot_fails_on_a_power_record_without_power(tmp_path):
+    (tmp_path / "access.csv").write_text(ACCESS_CSV)
+    (tmp_path / "power.csv").write_text(POWER_CSV.replace("read_power_uw", "power"))
+    assert plots.main(["access", str(tmp_path / "access.csv"), "--power", str(tmp_path / "power.csv"),
+                       "--out", str(tmp_path / "access.png")]) == 1
 
 
 # butterfly squares

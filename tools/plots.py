@@ -125,7 +125,8 @@ def series(rows, key, x, y, **match):
 LEAKAGE = ["pattern", "temp_c", "vdd_v", "leak_asym_pa", "leak_lv_pa", "leak_plain_pa", "cut_pct", "cut_plain_pct"]
 STANDBY_PARTS = ["array", "bitlines", "sense", "control", "decoder", "sequencer"]
 STANDBY = ["clock", "temp_c", "vdd_v"] + [f"standby_{part}_ua" for part in STANDBY_PARTS] + ["standby_macro_ua"]
-ACCESS = ["mode", "temp_c", "vdd_v", "access_ns", "split_mv", "read_power_uw"]
+ACCESS = ["mode", "temp_c", "vdd_v", "access_ns", "split_mv"]
+POWER = ["mode", "temp_c", "vdd_v", "read_power_uw"]
 
 
 def plot_leakage(path, out):
@@ -163,25 +164,22 @@ def plot_standby(path, out):
     save(figure, out, run)
 
 
-def plot_access(path, out):
+def plot_access(path, power_path, out):
+    """Access time and split against supply from the access record, read power from the power record."""
     rows, run = read_sweep_csv(path, ACCESS, text_columns={"mode"})
+    power_rows, power_run = read_sweep_csv(power_path, POWER, text_columns={"mode"})
     plt = pyplot()
     figure, (left, middle, right) = plt.subplots(1, 3, figsize=(10.0, 3.4))
-    groups = sorted({(row["mode"], row["temp_c"]) for row in rows})
-    for mode, temp in groups:
-        chosen = sorted((row for row in rows if row["mode"] == mode and row["temp_c"] == temp), key=lambda row: row["vdd_v"])
-        vdd = [row["vdd_v"] for row in chosen]
-        label = f"{mode}, {temp:g} C"
-        left.plot(vdd, [row["access_ns"] for row in chosen], "o-", label=label)
-        middle.plot(vdd, [row["split_mv"] for row in chosen], "o-", label=label)
-        right.plot(vdd, [row["read_power_uw"] for row in chosen], "o-", label=label)
+    for axes, found, name in ((left, rows, "access_ns"), (middle, rows, "split_mv"), (right, power_rows, "read_power_uw")):
+        for mode, temp in sorted({(row["mode"], row["temp_c"]) for row in found}):
+            chosen = sorted((row for row in found if row["mode"] == mode and row["temp_c"] == temp), key=lambda row: row["vdd_v"])
+            axes.plot([row["vdd_v"] for row in chosen], [row[name] for row in chosen], "o-", label=f"{mode}, {temp:g} C")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
     left.set(xlabel="supply (V)", ylabel="access time (ns)")
     middle.set(xlabel="supply (V)", ylabel="bitline split at SAE (mV)")
     right.set(xlabel="supply (V)", ylabel="read power at 100 MHz (uW)")
-    for axes in (left, middle, right):
-        axes.grid(alpha=0.3)
-    left.legend(fontsize=7)
-    save(figure, out, run)
+    save(figure, out, f"access and split: {run}; read power: {power_run}")
 
 
 # butterfly
@@ -700,10 +698,11 @@ def main(argv=None):
     offset = commands.add_parser("offset")
     offset.add_argument("folder")
     offset.add_argument("--out", default=str(PLOTS / "offset.png"))
-    for name in ("leakage", "standby", "access"):
-        sweep = commands.add_parser(name)
+    sweeps = {name: commands.add_parser(name) for name in ("leakage", "standby", "access")}
+    for name, sweep in sweeps.items():
         sweep.add_argument("csv", nargs="?", default=str(SWEEPS / f"{name}.csv"))
         sweep.add_argument("--out", default=str(PLOTS / f"{name}.png"))
+    sweeps["access"].add_argument("--power", default=str(SWEEPS / "power.csv"), help="the power record, for the read power")
     area = commands.add_parser("area")
     area.add_argument("--gds", default=str(ROOT / "build" / "layout" / "brv_column.gds"))
     area.add_argument("--synth", default=str(ROOT / "build" / "flow" / "reports" / "ihp-sg13g2" / "brv_sequencer" / "base" / "synth_stat.txt"))
@@ -724,7 +723,7 @@ def main(argv=None):
         elif arguments.command == "standby":
             plot_standby(arguments.csv, arguments.out)
         elif arguments.command == "access":
-            plot_access(arguments.csv, arguments.out)
+            plot_access(arguments.csv, arguments.power, arguments.out)
         else:
             print_area(arguments.gds, arguments.synth)
     except (PlotError, SweepError, WaveError, snm.SweepError, OSError, KeyError, ValueError) as error:

@@ -226,7 +226,7 @@ def access(jobs):
     grid_sweep("access", "macro_access", access_deck, ACCESS_PLAN, jobs)
     rows = grid_rows("access", "macro_access", ACCESS, ACCESS_PLAN)
     write_csv("access.csv", rows, f"bench macro_access (tools/macro_bench.py access, MARGIN held high in margin mode), "
-              f"corner tt, extracted column, sequencer RTL by d_cosim; {cpu_minutes() - start:.0f} CPU min")
+              f"corner tt, extracted column, sequencer as the kit's gates; {cpu_minutes() - start:.0f} CPU min")
 
 
 def power_deck(mode, folder):
