@@ -176,12 +176,90 @@ own delay. The routed netlist carries no wiring capacitance of its own.
 The design contains no feedback amplifier and no self-biased block, so no stability or start-up result is
 shown. The sense amplifier is a clocked latch that is reset in every access.
 
+Standby leakage per bit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Mean standby leakage a bit of the array at 1.26 V and the typical process corner, from ``make sweeps``
+(leakage record, schematic cells, run from a fresh clone of commit d86e15a, doc/sweeps/leakage.csv). The
+cuts compare the same pattern held in the specification's all-sg13_lv reference cell and in a plain
+minimum-size sg13_lv 6T cell. The row ``leakage_cut`` is judged at ff_hot, 1.26 V, where the sign-off run
+gives 99.67 %; the plain-cell cut falls below 75 % when cold, where no row judges it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Temperature
+     - Leakage a bit
+     - Cut against all-sg13_lv
+     - Cut against plain 6T
+   * - zeros
+     - -40 C
+     - 3.99 pA
+     - 88.71 %
+     - 37.8 %
+   * - zeros
+     - 25 C
+     - 6.85 pA
+     - 99.56 %
+     - 69.2 %
+   * - zeros
+     - 85 C
+     - 26.28 pA
+     - 99.88 %
+     - 88.3 %
+   * - zeros87
+     - -40 C
+     - 3.54 pA
+     - 97.66 %
+     - 44.8 %
+   * - zeros87
+     - 25 C
+     - 7.08 pA
+     - 99.55 %
+     - 68.2 %
+   * - zeros87
+     - 85 C
+     - 41.24 pA
+     - 99.79 %
+     - 81.6 %
+   * - checkerboard
+     - -40 C
+     - 2.24 pA
+     - 99.54 %
+     - 65.1 %
+   * - checkerboard
+     - 25 C
+     - 7.73 pA
+     - 99.50 %
+     - 65.2 %
+   * - checkerboard
+     - 85 C
+     - 84.31 pA
+     - 99.30 %
+     - 62.3 %
+   * - ones
+     - -40 C
+     - 0.49 pA
+     - 99.95 %
+     - 92.4 %
+   * - ones
+     - 25 C
+     - 8.62 pA
+     - 99.45 %
+     - 61.2 %
+   * - ones
+     - 85 C
+     - 142.34 pA
+     - 94.14 %
+     - 36.4 %
+
 Standby current
 ~~~~~~~~~~~~~~~
 
 The whole macro idle, with CEN high after reset and zeros87 stored, draws the currents below at the
 typical process corner (``make sweeps``, standby record, extracted column, the routed sequencer as the
-kit's gates, run at commit 8a04a08). With the clock running, the sequencer's clocked cells
+kit's gates, run from a fresh clone of commit d86e15a). With the clock running, the sequencer's clocked cells
 draw nearly all of it. With CLK stopped low, the array, the periphery and the sequencer together draw well
 under 1 uA.
 
@@ -215,6 +293,225 @@ from the macro_pattern run at tt of the sign-off run that the characteristics ta
 
 .. include:: rows.rst
    :start-after: .. energy split
+
+The read power depends on the order of the addresses. macro_pattern reads the 16 words in order, so an access
+steps 1.7 address bits on average. ``make sweeps`` (power record, run from a fresh clone of
+commit 1746e1b, doc/sweeps/power.csv) reads zeros87 at addresses 0, 15, 5, 10, 3 and 12, where each
+access steps two to four address bits (3.2 on average over the five reads measured), and takes the
+energy over the last five reads. At tt, 1.2 V and 25 C that order reads 507.9 uW, 10.6 uW more than the sign-off bench and 7.9 uW above the 500 uW of
+``read_power``: the decoder draws 72 fJ a read more, the control lines 35 fJ and the sequencer 29 fJ. The
+row is judged on macro_pattern's order and is met there; the higher figure of the stepping order is an open
+item (``signoff/pending``, read_power_address_order). Every read of the sweep returned its data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Temperature
+     - Supply
+     - Sense amplifiers
+     - Control
+     - Sequencer
+     - Bitlines
+     - Decoder
+     - Read power
+   * - default
+     - 25 C
+     - 1.14 V
+     - 1723 fJ
+     - 1026 fJ
+     - 965 fJ
+     - 324 fJ
+     - 454 fJ
+     - 449.2 uW
+   * - default
+     - 25 C
+     - 1.2 V
+     - 1916 fJ
+     - 1139 fJ
+     - 1075 fJ
+     - 447 fJ
+     - 501 fJ
+     - 507.9 uW
+   * - default
+     - 25 C
+     - 1.26 V
+     - 2115 fJ
+     - 1257 fJ
+     - 1196 fJ
+     - 588 fJ
+     - 566 fJ
+     - 572.3 uW
+   * - default
+     - -40 C
+     - 1.2 V
+     - 1863 fJ
+     - 1137 fJ
+     - 1066 fJ
+     - 520 fJ
+     - 498 fJ
+     - 508.6 uW
+   * - default
+     - 85 C
+     - 1.2 V
+     - 1968 fJ
+     - 1141 fJ
+     - 1095 fJ
+     - 403 fJ
+     - 509 fJ
+     - 511.7 uW
+   * - margin
+     - 25 C
+     - 1.2 V
+     - 1747 fJ
+     - 1133 fJ
+     - 1116 fJ
+     - 1052 fJ
+     - 505 fJ
+     - 555.4 uW
+
+The energies are those of each block's supply divided by the reads; the array's own supply draws less than
+2 fJ a read either way and is left out. In margin mode SAE rises half a period later, so the bitlines
+discharge further and draw more than twice the energy.
+
+Access against supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` (access record, run from a fresh clone of commit 1746e1b, doc/sweeps/access.csv) runs
+macro_access at the typical process corner over the supply range at 25 C and at both ends of the
+temperature range at 1.2 V, in the default mode and with MARGIN held high. Every read returned its data.
+The access time of the default mode at 1.14 V, 2.738 ns, equals that of the sign-off run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Temperature
+     - Supply
+     - Access time
+     - Split at SAE
+     - Low bitline's minimum
+     - Wordline fall after SAE
+   * - default
+     - 25 C
+     - 1.14 V
+     - 2.738 ns
+     - 158.1 mV
+     - 416.5 mV
+     - 213 ps
+   * - default
+     - 25 C
+     - 1.2 V
+     - 2.564 ns
+     - 226.9 mV
+     - 316.8 mV
+     - 190 ps
+   * - default
+     - 25 C
+     - 1.26 V
+     - 2.410 ns
+     - 296.4 mV
+     - 222.4 mV
+     - 174 ps
+   * - default
+     - -40 C
+     - 1.2 V
+     - 2.510 ns
+     - 272.1 mV
+     - 266.7 mV
+     - 187 ps
+   * - default
+     - 85 C
+     - 1.2 V
+     - 2.588 ns
+     - 199.2 mV
+     - 365.2 mV
+     - 194 ps
+   * - margin
+     - 25 C
+     - 1.14 V
+     - 4.010 ns
+     - 563.8 mV
+     - -90.5 mV
+     - 173 ps
+   * - margin
+     - 25 C
+     - 1.2 V
+     - 3.837 ns
+     - 680.3 mV
+     - -96.2 mV
+     - 158 ps
+   * - margin
+     - 25 C
+     - 1.26 V
+     - 3.679 ns
+     - 793.6 mV
+     - -107.6 mV
+     - 142 ps
+   * - margin
+     - -40 C
+     - 1.2 V
+     - 3.790 ns
+     - 768.0 mV
+     - -97.8 mV
+     - 154 ps
+   * - margin
+     - 85 C
+     - 1.2 V
+     - 3.847 ns
+     - 609.9 mV
+     - -90.6 mV
+     - 158 ps
+
+In margin mode SAE rises half a period later, so the access takes about 1.27 ns longer: 4.010 ns at
+1.14 V and 25 C, just over the 4 ns of ``access_time``, which is judged in the default mode only. In margin
+mode the low bitline's minimum reads about -0.1 V, below ground, in every run of the sweep; its cause was
+not looked into, and no row judges the margin mode.
+
+Read-failure yield
+~~~~~~~~~~~~~~~~~~
+
+``make sweeps`` (yield record, run from a fresh clone of commit 1746e1b, doc/sweeps/yield.csv) puts the
+spread of the drawn column into the real-number model at the three corners with the 1.14 V supply. The
+model bench fits the model at each of them on the extracted column. benches/read_current.sp gives the
+spread of the cell's read current (30 mismatch samples of four cells, 120 draws a value and corner), and
+sense_offset gives the offset's (30 samples at ss_cold, 10 at sf_cold and fs_hot). The margin of a read
+is its split at SAE, less the mean offset, over the root sum of squares of the offset's sigma and the
+split's own spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read current, stored 0 and 1
+     - Offset sigma
+     - Split at SAE, stored 0 and 1
+     - Margin, stored 0 and 1
+   * - ss_cold
+     - 19.17 uA (4.4 %), 46.01 uA (6.2 %)
+     - 4.20 mV
+     - 84.0 mV, 213.7 mV
+     - 15.1, 15.2 sigma
+   * - sf_cold
+     - 22.45 uA (4.1 %), 51.62 uA (5.6 %)
+     - 5.56 mV
+     - 163.6 mV, 403.5 mV
+     - 18.8, 17.2 sigma
+   * - fs_hot
+     - 22.61 uA (3.3 %), 55.85 uA (3.7 %)
+     - 6.37 mV
+     - 163.1 mV, 446.3 mV
+     - 19.5, 25.1 sigma
+
+The percentages are the read current's sigma over its mean. ss_cold has the smallest margin. There the
+transistor macro (macro_access, extracted column, the routed sequencer as gates) gives a smallest split of
+81.2 mV, against the model's 84.0 mV for a stored 0. 8000 model macros with those spreads (seeds 1 to
+8000), each reading every word holding all zeros and then all ones, made 4,096,000 bit reads over 128,000
+columns with no read failure. With no failure in N trials the 95 % upper bound on the rate is 3/N:
+7.3e-7 a bit read and 3.8e-4 a macro. The Gaussian tail at the two margins gives 3.7e-52 a bit read and
+1.9e-49 a macro. The model's random draws reach about 6.6 sigma, so at a margin of 15 sigma none of its
+trials can fail: the count bounds the rate and shows that the model's reads hold across the 8000 macros,
+while the analytic figure rests on Gaussian offset and read current. The sweep took 42 CPU minutes.
 
 Area
 ~~~~
@@ -318,8 +615,9 @@ Curves
 
 .. figure:: plots/access.png
 
-   Access time, bitline split at SAE and read power against supply, from ``make sweeps`` (access record).
-   The caption line of the plot names its run.
+   Access time, bitline split at SAE and read power against supply, at 25 C and at -40 and 85 C at 1.2 V,
+   typical process, from ``make sweeps`` (access and power records); the dotted lines are the limits of
+   access_time, bitline_split and read_power. The caption line of the plot names both runs.
 
 Each plot is made by ``tools/plots.py`` from a run folder or a record of ``make sweeps``:
 
@@ -335,6 +633,7 @@ Each plot is made by ``tools/plots.py`` from a run folder or a record of ``make 
    * - plots/offset.png
      - ``python3 tools/plots.py offset RUN/spec/sense_offset``
    * - plots/leakage.png, plots/standby.png, plots/access.png
-     - ``python3 tools/plots.py leakage``, ``standby`` and ``access``, which read doc/sweeps/
+     - ``python3 tools/plots.py leakage``, ``standby`` and ``access``, which read doc/sweeps/ (the access
+       plot reads access.csv and power.csv)
    * - rows.rst
      - ``python3 tools/plots.py rows`` after ``signoff run`` on both configurations

@@ -216,6 +216,13 @@ Read power with the routed netlist
    the access because the write driver takes it until 2R, and the sense amplifier's four reset PMOS went
    from 0.5 to 0.3 um, which gives 507.9 uW on the short deck.
 
+Read power above its limit when the address steps far
+   The sign-off bench reads the words in order, so an access steps 1.7 address bits on average, and it
+   reads 497.3 uW at tt. The power record of make sweeps (commit 1746e1b) reads addresses 0, 15, 5, 10, 3
+   and 12, two to four bits a step, and reads 507.9 uW at 1.2 V and 25 C: the decoder, the sequencer
+   and the control lines draw 136 fJ a read more. Not mended: the row stays met on its bench, and
+   the stepping order is listed in signoff/pending as read_power_address_order.
+
 Benches
 -------
 
@@ -244,3 +251,8 @@ A planted fault that no longer applied
    The cell fault ``short_pass_gate`` drew PG_B at minimum length, which the cell rebalance for leakage made
    the design itself, so its patch no longer applied. It was replaced by ``one_finger_pull_down``, PD_B with
    one of its two fingers, which takes ``read_snm_1_lvfast`` at fs_hot to 24.6 mV against 50 mV.
+
+An access plot that no sweep could feed
+   tools/plots.py took the read power from the access record, which holds none; make sweeps writes it to
+   the power record. The plot's test used a made-up record with both in one file, so it passed. The plot
+   now reads both records, and its tests give it each.

@@ -170,12 +170,19 @@ def plot_access(path, power_path, out):
     power_rows, power_run = read_sweep_csv(power_path, POWER, text_columns={"mode"})
     plt = pyplot()
     figure, (left, middle, right) = plt.subplots(1, 3, figsize=(10.0, 3.4))
+    # one colour a mode and temperature in all three panels
+    groups = sorted({(row["mode"], row["temp_c"]) for row in rows + power_rows})
+    colours = {group: f"C{index}" for index, group in enumerate(groups)}
     for axes, found, name in ((left, rows, "access_ns"), (middle, rows, "split_mv"), (right, power_rows, "read_power_uw")):
         for mode, temp in sorted({(row["mode"], row["temp_c"]) for row in found}):
             chosen = sorted((row for row in found if row["mode"] == mode and row["temp_c"] == temp), key=lambda row: row["vdd_v"])
-            axes.plot([row["vdd_v"] for row in chosen], [row[name] for row in chosen], "o-", label=f"{mode}, {temp:g} C")
+            axes.plot([row["vdd_v"] for row in chosen], [row[name] for row in chosen], "o-", color=colours[(mode, temp)],
+                      label=f"{mode}, {temp:g} C")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
+    # the specification's limits on the default-mode figures: 4 ns, 60 mV, 500 uW
+    for axes, limit in ((left, 4.0), (middle, 60.0), (right, 500.0)):
+        axes.axhline(limit, color="0.3", linestyle=":", linewidth=1)
     left.set(xlabel="supply (V)", ylabel="access time (ns)")
     middle.set(xlabel="supply (V)", ylabel="bitline split at SAE (mV)")
     right.set(xlabel="supply (V)", ylabel="read power at 100 MHz (uW)")

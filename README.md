@@ -43,7 +43,7 @@ although the benches named below hold the extracted column.
 |---|---|---|---|---|---|
 | macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | extracted column | met |
 | full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | extracted column | met |
-| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 3.202 ns | ss_cold | extracted column, routed sequencer | met (2.415 ns at tt) |
+| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 3.202 ns | ss_cold | extracted column, routed sequencer | met (2.738 ns at tt, 2.415 ns at ff_hot) |
 | access_time_stretch | at most 2.5 ns | 3.202 ns | ss_cold | extracted column | missed, stretch |
 | bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 81.2 mV | ss_cold | extracted column, routed sequencer | met |
 | sense_offset_sigma, untrimmed | at most 10 mV | 5.69 mV | ff_hot | extracted column | met |
@@ -75,18 +75,25 @@ The project's own rows, run in the same sign-off:
 
 The drawn column passes the kit's KLayout DRC with no error, and its LVS matches, in `make layout` of the
 same CI run. The project's rule script finds no LU.b violation and no wide-metal spacing violation on
-Metal1 to Metal5 and TopMetal2. The planted faults are caught: one_finger_pull_down, long_pass_gate and
-phase_count_binary in signoff/brevane.toml, sense_amp_ties and tied_input_gate in signoff/brv_column.toml.
+Metal1 to Metal5 and TopMetal2. The planted faults are caught: one_finger_pull_down, long_pass_gate,
+phase_count_binary and near_bitline_shield in signoff/brevane.toml, sense_amp_ties and tied_input_gate in
+signoff/brv_column.toml.
 The read power meets its row by 2.7 uW, so it has little margin at tt.
 
 ### Schematic against extracted
 
-The three rows that the specification sets on the extracted column were last run on the schematic column
-at commit 35d9556, before the read-power rework, with the sequencer by d_cosim: access 1.999 ns against
+The three rows that the specification sets on the extracted column were run on the schematic column at
+commit 35d9556, before the read-power rework, with the sequencer by d_cosim: access 1.999 ns against
 2.588 ns extracted at ss_cold, split 475.5 mV against 218.8 mV at ss_cold, and offset sigma 6.20 mV against
-8.31 mV at ff_hot. They were not run on the schematic again. In the read state the drawn column carries
-61 fF on BL at 1.14 V (the model bench's fit), against 29.7 fF for the schematic column, so the split at
-SAE is smaller on the drawn column.
+8.31 mV at ff_hot. On the final design (commit d86e15a, `signoff sim ... --schematic`), sense_offset at
+ff_hot with 30 samples gives a sigma of 4.78 mV on the schematic against 5.69 mV extracted, but a nominal
+offset of -7.14 mV, outside the plus and minus 6 mV of sense_offset_nominal, against 0.91 mV (ss_cold,
+worst) extracted. The cause of that shift was not looked into; the row is judged on the extracted column,
+where it is met. macro_access could not run on the schematic column: its deck sets the cells' starting
+state through the extracted column's flat net names (such as xcell0_a), which the schematic column does
+not have, so ngspice stops on the .ic line. In the read state the drawn column carries 61 fF on BL at
+1.14 V (the model bench's fit), against 29.7 fF for the schematic column, so the split at SAE is smaller
+on the drawn column.
 
 ### Read power
 
@@ -105,6 +112,8 @@ in the bench.
 
 It took three attempts, recorded in doc/failures.rst (Sequencer): from 752.1 uW in the CI run of commit
 63fb6c7 to 497.3 uW.
+macro_pattern reads the words in order. Reads that step two to four address bits each draw 507.9 uW
+at 1.2 V and 25 C (make sweeps, power record), above the limit; that case stays open in signoff/pending.
 
 ### Layout
 
@@ -139,6 +148,25 @@ runs made while designing.
 make layout took 1.3 minutes wall. The whole .ci/run took longer than the plan's 25 minutes, because the
 macro benches now run the routed sequencer as transistors: 49.6 minutes wall for the whole .ci/run, of which 46.6 for the sign-off of the macro (SIGNOFF PASS for both configurations).
 
+### Sweeps
+
+`make sweeps` records, typical process, each run from a fresh clone (leakage and standby at commit d86e15a,
+access, power and yield at commit 1746e1b; the design is the same in both). The datasheet has the tables.
+
+- Leakage a bit of zeros87 at 1.26 V: 3.5, 7.1 and 41.2 pA at -40, 25 and 85 C. The cut against the
+  specification's all-sg13_lv cell is 97.66, 99.55 and 99.79 %, against the plain minimum-size 6T cell
+  44.8, 68.2 and 81.6 %.
+- Whole macro idle at 1.26 V: 0.19, 0.33 and 0.79 uA with CLK stopped, 19.4 to 20.3 uA with the 400 MHz
+  clock running.
+- Access time at 25 C: 2.738, 2.564 and 2.410 ns at 1.14, 1.2 and 1.26 V; margin mode about 1.27 ns longer
+  (4.010 ns at 1.14 V).
+- Read power at 25 C with every read stepping two to four address bits: 449.2, 507.9 and 572.3 uW at 1.14,
+  1.2 and 1.26 V. At 1.2 V that is 7.9 uW over the 500 uW of read_power, which macro_pattern's reads in
+  word order meet (signoff/pending, read_power_address_order).
+- Read-failure yield at ss_cold, 1.14 V, on the model: no failure in 4,096,000 bit reads of 8000 macros,
+  a 95 % bound of 7.3e-7 a bit read; the margins are 15.1 and 15.2 sigma, and the Gaussian tail gives
+  3.7e-52 a bit read.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -149,7 +177,7 @@ macro benches now run the routed sequencer as transistors: 49.6 minutes wall for
 | WE | input | Write when high, read when low, sampled with CEN |
 | ADDR[3:0] | input | Word address, row 0 nearest the periphery |
 | DIN[15:0] | input | Write data, bit j in column j |
-| MARGIN | input | Static. High fires the sense amplifiers half a phase later, for a larger bitline split |
+| MARGIN | input | Static. High fires the sense amplifiers half a CLK period later, for a larger bitline split |
 | DOUT[15:0] | output | Read data, held until the next read, unknown from power-up until the first read |
 | VDD, VSS | supply | 1.14 V to 1.26 V, -40 C to 85 C |
 
@@ -218,7 +246,7 @@ the typical corner, then pass the tests:
 | `make test` | the unit tests of the measurement code and generators |
 | `make signoff` | the whole sign-off run |
 | `make crossings` | each block's shortest bench at the crossing corners of benches/crossings.toml, by hand |
-| `make sweeps` | leakage against pattern, temperature and supply, the idle macro's standby current, access time and read power against supply and temperature, and the read-failure yield on the model, into doc/sweeps/ (about 150 CPU minutes; `JOBS=` sets the parallel runs). The committed records are the leakage and standby ones; the others are listed in signoff/pending |
+| `make sweeps` | leakage against pattern, temperature and supply, the idle macro's standby current, access time and read power against supply and temperature, and the read-failure yield on the model, into doc/sweeps/ (about 200 CPU minutes; `JOBS=` sets the parallel runs, and `python3 tools/sweeps.py PART JOBS` runs one part). The committed records name the commit of their run; the datasheet gives their figures |
 
 Every figure of the specification is judged by `signoff run signoff/brevane.toml`, which runs the benches
 below at the corners and mismatch samples of each row.
