@@ -591,16 +591,15 @@ Curves
 
 .. figure:: plots/read.png
 
-   The slowest read of macro_access at ss_cold in the CI run of commit 0d27105 (1.14 V, -40 C, extracted
+   The slowest read of macro_access at ss_cold in the CI run of commit e35e099 (1.14 V, -40 C, extracted
    column, routed sequencer as gates): the wordline, SAE, the bitlines of the slowest column and its DOUT.
    That run gives an access time of 3.202 ns and a smallest split at SAE of 81.2 mV.
 
 .. figure:: plots/offset.png
 
    Input offset of the sense path at the bitlines, 30 mismatch samples at ff_hot (1.26 V, 85 C), from the
-   CI run of commit 0d27105 (extracted column, untrimmed). The samples give a mean of -0.44 mV and a sigma
-   of 5.69 mV. The sign-off run holds the
-   other four corners to the same rows.
+   CI run of commit e35e099 (extracted column, untrimmed). The samples give a mean of -0.44 mV and a sigma
+   of 5.69 mV. The sign-off run holds the other four corners to the same rows.
 
 .. figure:: plots/leakage.png
 

@@ -31,8 +31,9 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
 
 ## Results
 
-The figures come from `signoff run signoff/brevane.toml` in the CI run of commit 0d27105 on a clean clone
-(8 cores, empty HOME), at the corner named. The column is drawn, and every bench that holds brv_column
+The figures come from `signoff run signoff/brevane.toml` in the CI run of commit e35e099 on a clean clone
+(8 cores, empty HOME), at the corner named. The circuits, RTL, layout script and decks are those of commit
+0d27105, whose CI run gave the same figures. The column is drawn, and every bench that holds brv_column
 simulates its extraction with wiring capacitance. The macro benches and the model bench run the routed
 sequencer (`make flow`) as the kit's transistors. The row and control drivers, the decoder and the kit's
 cells are simulated from their netlists. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, and mismatch
@@ -75,9 +76,11 @@ The project's own rows, run in the same sign-off:
 
 The drawn column passes the kit's KLayout DRC with no error, and its LVS matches, in `make layout` of the
 same CI run. The project's rule script finds no LU.b violation and no wide-metal spacing violation on
-Metal1 to Metal5 and TopMetal2. The planted faults are caught: one_finger_pull_down, long_pass_gate,
-phase_count_binary and near_bitline_shield in signoff/brevane.toml, sense_amp_ties and tied_input_gate in
-signoff/brv_column.toml.
+Metal1 to Metal5 and TopMetal2. The planted faults are all caught in that run. In signoff/brevane.toml:
+one_finger_pull_down (a circuit slip: read_snm_1_lvfast 24.56 mV at fs_hot), long_pass_gate (a circuit
+slip that moves the model: the fitted read current 4.27 uA at ss_cold, read_current_0), phase_count_binary
+(a logic slip: 201 failed checks in the Verilator bench) and near_bitline_shield (a layout slip: bitline
+imbalance 6.66 % at ss_cold). In signoff/brv_column.toml: sense_amp_ties and tied_input_gate.
 The read power meets its row by 2.7 uW, so it has little margin at tt.
 
 ### Schematic against extracted
@@ -130,23 +133,26 @@ row drivers, decoder and sequencer are placed.
 
 ### CPU time
 
-CPU minutes of the CI run of commit 0d27105 on 8 cores, read from the times of each run's files in the
+CPU minutes of the CI run of commit e35e099 on 8 cores, read from the times of each run's files in the
 sign-off folder, against the plan's table. The command benches (model, sequencer, flow, snm_skew,
-cell_write_skew) are not all in this count, and the model bench took about 4 CPU minutes a corner in the
-runs made while designing.
+cell_write_skew) are not all in this count. The model bench's files span 5.3 to 6.2 minutes a corner in
+that run, against an aim of 4 CPU minutes; it ran beside seven other simulations.
 
 | Runs | Plan, all | This run, tt | This run, all |
 |---|---|---|---|
-| macro_pattern, 5 corners, routed sequencer as gates | 75 | 31.4 | 151.5 |
-| macro_access, 5 corners, routed sequencer as gates | 15 | 9.5 | 50.4 |
-| sense_offset, 155 runs | 30 | 0.30 | 59.6 |
-| snm, 150 samples | 8 | | 1.3 |
-| leakage, cell_write, column_balance, the skew benches | 15 | | 0.9 |
-| planted faults (files of the run folders) | 20 | | 0.8 |
-| Total counted | 183, about 25 minutes wall | | 266.7 |
+| macro_pattern, 5 corners, routed sequencer as gates | 75 | 23.1 | 111.9 |
+| macro_access, 5 corners, routed sequencer as gates | 15 | 7.3 | 36.1 |
+| sense_offset, 155 runs | 30 | 0.20 | 41.8 |
+| snm, 150 samples | 8 | | 1.2 |
+| leakage, cell_write, column_balance, the skew benches | 15 | | 1.2 |
+| planted faults, four (files of the run folders) | 20 | | 7.0 |
+| brv_column's own sign-off (column_rw, faults) | | | 4.5 |
+| Total counted | 183, about 25 minutes wall | | 203.7 |
 
-make layout took 1.3 minutes wall. The whole .ci/run took longer than the plan's 25 minutes, because the
-macro benches now run the routed sequencer as transistors: 49.6 minutes wall for the whole .ci/run, of which 46.6 for the sign-off of the macro (SIGNOFF PASS for both configurations).
+The whole .ci/run took 38.3 minutes wall and 233.4 CPU minutes (user time of all it ran, from `time`),
+of which make layout 1.2 minutes wall and the sign-off of the macro 35.3. That is longer than the plan's
+25 minutes and the specification's aim of 30, because the macro benches run the routed sequencer as
+transistors and the longest macro_pattern run sets the wall time. Both configurations give SIGNOFF PASS.
 
 ### Sweeps
 
