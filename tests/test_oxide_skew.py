@@ -58,3 +58,38 @@ def test_deck_body_takes_root(tmp_path):
     deck.write_text("title\n.include $ROOT/spice/brv_macro.spice\n.model m d_cosim(simulation=\"${ROOT}/lib.so\")\n.end\n")
     body = oxide_skew.deck_body(deck, Path("/project"))
     assert body == [".include /project/spice/brv_macro.spice", ".model m d_cosim(simulation=\"/project/lib.so\")"]
+
+
+def include_case(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "column.spice").write_text(".subckt brv_column a b\n.ends\n")
+    (tmp_path / "spice" / "macro.spice").write_text(".SUBCKT brv_macro a b\nxc a b brv_column\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/spice/macro.spice\n.include $ROOT/spice/column.spice\nx1 a b brv_macro\n.end\n")
+    return deck
+
+
+def test_include_of_a_provided_cell_is_left_out(tmp_path):
+    deck = include_case(tmp_path)
+    body = oxide_skew.deck_body(deck, tmp_path, frozenset({"brv_column", "brv_ctrl_driver"}))
+    assert body == [f".include {tmp_path}/spice/macro.spice", "x1 a b brv_macro"]
+
+
+def test_include_kept_without_provided_cells(tmp_path):
+    deck = include_case(tmp_path)
+    assert len(oxide_skew.deck_body(deck, tmp_path)) == 3
+    assert len(oxide_skew.deck_body(deck, tmp_path, frozenset({"brv_ctrl_driver"}))) == 3
+
+
+def test_missing_include_fails(tmp_path):
+    deck = include_case(tmp_path)
+    (tmp_path / "spice" / "column.spice").unlink()
+    with pytest.raises(oxide_skew.SkewError):
+        oxide_skew.deck_body(deck, tmp_path, frozenset({"brv_column"}))
+
+
+def test_missing_kit_cells_fail(tmp_path):
+    with pytest.raises(oxide_skew.SkewError):
+        oxide_skew.kit_cells({"PDK_ROOT": str(tmp_path)})
+    with pytest.raises(oxide_skew.SkewError):
+        oxide_skew.kit_cells({})

@@ -7,7 +7,7 @@ models at ss (lvfast) and then the other way round (lvslow), and runs the deck a
 command for each. Every figure comes back with the skew in its name, before the unit:
 read_snm1_mv becomes read_snm1_lvfast_mv.
 
-Usage: oxide_skew.py DECK [--post COMMAND] [--expect NAME ...]
+Usage: oxide_skew.py DECK [--post COMMAND] [--expect NAME ...] [--kit-cells]
 """
 
 import argparse
@@ -20,6 +20,9 @@ from pathlib import Path
 SKEWS = {"lvfast": ("ff", "ss"), "lvslow": ("ss", "ff")}
 MOS_LIB = re.compile(r"^(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+)mos_\w+?(_mismatch)?\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
+KIT_CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 ERROR = re.compile(r"^\s*(error\b|.*\btimestep too small\b|.*\bsimulation\(s\) aborted\b)", re.IGNORECASE)
 
 
@@ -44,12 +47,30 @@ def skewed_header(text, lv, hv):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(path, root):
-    """Deck lines after the title, without the closing .end, with $ROOT as the sign-off tool reads it."""
+def subcircuits(text):
+    return {match.group(1).lower() for match in SUBCKT.finditer(text)}
+
+
+def deck_body(path, root, provided=frozenset()):
+    """Deck lines after the title, without the closing .end, with $ROOT as the sign-off tool reads it.
+
+    An .include whose subcircuits are all in provided (the names that $SIGNOFF_NETLIST defines) is left
+    out, as the sign-off tool leaves it out of a deck bench, so that the extracted view is the one run.
+    """
     lines = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), Path(path).read_text()).splitlines()
     if not lines:
         raise SkewError(f"{path}: empty deck")
-    body = lines[1:]
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and provided:
+            included = Path(match.group(1))
+            if not included.is_file():
+                raise SkewError(f"{path}: {included} is missing")
+            names = subcircuits(included.read_text())
+            if names and names <= provided:
+                continue
+        body.append(line)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     return body
@@ -74,7 +95,15 @@ def check_startup():
         raise SkewError(f"{init} does not load the PSP OSDI model")
 
 
-def run_skew(skew, deck, post, environment):
+def kit_cells(environment):
+    """The kit's standard-cell netlist, for a deck that holds the routed sequencer, whose cells the flow chose."""
+    path = Path(environment.get("PDK_ROOT", "")) / KIT_CELLS
+    if not environment.get("PDK_ROOT") or not path.is_file():
+        raise SkewError(f"the kit's standard-cell netlist is missing ({path})")
+    return path
+
+
+def run_skew(skew, deck, post, environment, with_kit_cells=False):
     lv, hv = SKEWS[skew]
     folder = Path(environment["SIGNOFF_DIR"]) / skew
     folder.mkdir(parents=True, exist_ok=True)
@@ -82,7 +111,9 @@ def run_skew(skew, deck, post, environment):
     header = skewed_header(Path(environment["SIGNOFF_HEADER"]).read_text(), lv, hv)
     netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
     lines = [f"{Path(deck).name} at lv {lv}, hv {hv}", header.rstrip("\n"), f".include {netlist}"]
-    lines += deck_body(deck, Path.cwd())
+    if with_kit_cells:
+        lines.append(f".include {kit_cells(environment)}")
+    lines += deck_body(deck, Path.cwd(), frozenset(subcircuits(netlist.read_text())))
     lines += [f".param vdd={environment['SIGNOFF_VDD']}", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
@@ -110,6 +141,8 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--post", default="")
     parser.add_argument("--expect", nargs="*", default=[], help="figures that every skew must print")
+    parser.add_argument("--kit-cells", action="store_true",
+                        help="include the kit's standard-cell netlist (for the routed sequencer's gates)")
     arguments = parser.parse_args(argv)
 
     environment = dict(os.environ)
@@ -118,7 +151,7 @@ def main(argv=None):
             if not environment.get(key):
                 raise SkewError(f"{key} is not set")
         check_startup()
-        results = {skew: run_skew(skew, arguments.deck, arguments.post, environment) for skew in SKEWS}
+        results = {skew: run_skew(skew, arguments.deck, arguments.post, environment, arguments.kit_cells) for skew in SKEWS}
     except (SkewError, OSError) as error:
         print(f"oxide_skew: {error}", file=sys.stderr)
         return 1
