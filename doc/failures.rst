@@ -256,3 +256,14 @@ An access plot that no sweep could feed
    tools/plots.py took the read power from the access record, which holds none; make sweeps writes it to
    the power record. The plot's test used a made-up record with both in one file, so it passed. The plot
    now reads both records, and its tests give it each.
+
+macro_pattern_skew stopped on the routed sequencer
+   The bench runs by hand only, so nothing ran it after the macro benches took the routed sequencer. Its
+   cell list held the kit's two buffers and no other kit cell, so ngspice stopped on the first gate that
+   the flow had chosen (unknown subckt). Its deck's include of the schematic column also stayed in beside
+   the extracted one. tools/oxide_skew.py now includes the kit's standard-cell netlist when asked
+   (--kit-cells) and leaves out an include whose cells the sign-off netlist already holds, as the sign-off
+   tool does for a deck bench. Run by hand after the change, cell_write_skew at sf_cold gave the figures of the CI
+   run of commit e35e099, and snm_skew at fs_hot without mismatch those of Crossings (Cell and column) at
+   the same supply and temperature.
+

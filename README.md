@@ -276,7 +276,8 @@ signoff/brevane.toml hold no row, so `signoff run` does not run them; they run b
 signoff/brevane.toml NAME`: column_rw (the same bench, for design work), sequencer_cosim (the
 sequencer by d_cosim driving the decoder and wordline drivers, for the ADDR_Q lag that the replica
 tolerates) and macro_pattern_skew (the whole macro with the oxides at opposite corners, skipped in CI for
-its CPU time and listed in `signoff/pending`).
+its CPU time and listed in `signoff/pending`; its last run, at commit f0a4c2e with the extracted column and
+the routed sequencer, read back all 256 bits in each of its four runs).
 
 The design review's findings and the runs that cover them are in doc/design_review.rst, and the design
 failures met on the way in doc/failures.rst. The runs at the crossing corners are in doc/crossings.rst.
