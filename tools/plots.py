@@ -174,10 +174,9 @@ def plot_access(path, power_path, out):
     groups = sorted({(row["mode"], row["temp_c"]) for row in rows + power_rows})
     colours = {group: f"C{index}" for index, group in enumerate(groups)}
     for axes, found, name in ((left, rows, "access_ns"), (middle, rows, "split_mv"), (right, power_rows, "read_power_uw")):
-        for mode, temp in sorted({(row["mode"], row["temp_c"]) for row in found}):
-            chosen = sorted((row for row in found if row["mode"] == mode and row["temp_c"] == temp), key=lambda row: row["vdd_v"])
-            axes.plot([row["vdd_v"] for row in chosen], [row[name] for row in chosen], "o-", color=colours[(mode, temp)],
-                      label=f"{mode}, {temp:g} C")
+        for mode in sorted({row["mode"] for row in found}):
+            for temp, (vdd, value) in sorted(series(found, "temp_c", "vdd_v", name, mode=mode).items()):
+                axes.plot(vdd, value, "o-", color=colours[(mode, temp)], label=f"{mode}, {temp:g} C")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
     # the specification's limits on the default-mode figures: 4 ns, 60 mV, 500 uW
