@@ -54,7 +54,10 @@ benches:
 	$(PYTHON) tools/macro_netlist.py spice/brv_macro.spice
 	$(PYTHON) tools/leakage_array.py tests/cases/zeros87.txt benches/leakage.sp
 	$(PYTHON) tools/macro_bench.py pattern tests/cases/zeros87.txt benches/macro_pattern.sp
+	$(PYTHON) tools/macro_bench.py power benches/macro_power.sp
 	$(PYTHON) tools/macro_bench.py access benches/macro_access.sp
+	$(PYTHON) tools/macro_bench.py margin benches/macro_access_margin.sp
+	$(PYTHON) tools/macro_bench.py idle tests/cases/zeros87.txt benches/macro_idle.sp
 
 macro: $(GATES) gds
 	mkdir -p build/benches
@@ -81,7 +84,7 @@ layout: gds
 	$(PYTHON) tools/layout_rules.py $(LAYOUT)
 
 # each block's shortest bench once at the crossings beyond the sign-off corners, by hand (doc/crossings.rst)
-CROSSINGS := ff_hot_low,ff_cold_wcs,ss_hot_bcs
+CROSSINGS := ff_hot_low,ff_cold_wcs,ss_hot_bcs,ss_hot_wcs
 CROSSING_BENCHES := snm snm_skew cell_write cell_write_skew leakage column_rw column_balance sense_offset macro_access
 
 # every bench runs even when one misses a row at a crossing; the target then names them and fails

@@ -176,3 +176,108 @@ finding below was shown by a simulation of the first cut at the corner named, an
        failures, Bit cell). The plain cell is a reference subcircuit beside the specification's, never
        placed in the macro.
      - ``leakage_cut_plain_6t`` (leakage at ff_hot, at least 75 %), with the snm, oxide-skew and write rows.
+
+Review of the landed macro (phase clock)
+----------------------------------------
+
+The macro of commit 902fbcf was read with its recorded figures, and E1 and E2 were run on it. Revision 2 of
+the plan (one access clock and a self-timed read) answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - SAE was launched by the CLK fall and the wordline by the CLK rise, so the read window was the CLK
+       high time. At ss_cold with CLK high 45 % of the period the split at SAE was 43.1 mV against 60 mV.
+     - high
+     - SAE fires when the replica bitline (brv_replica) crosses its trip point, and the wordline ends at
+       the same trip. The CLK fall only resets. The datasheet states CLK high from 40 % to 60 %.
+     - ``macro_access`` runs with CLK high 40 % at every corner: ``bitline_split``,
+       ``split_every_corner`` (100 mV) and ``access_bit_errors``. ``macro_pattern`` runs with CLK high
+       60 %, the shortest precharge.
+   * - E2
+     - ``read_power`` held only on in-order reads of mostly-zero data. Checkerboard words read with far
+       address steps drew 559.4 uW at tt.
+     - high
+     - The row is judged on macro_power, checkerboard words each read stepping three or four address
+       bits so that every DOUT changes. Budget 450 uW.
+     - ``read_power`` and ``read_power_budget`` (macro_power at tt), which print the energy a read of each
+       supply.
+   * - E3
+     - The idle macro drew 0.26 uA at 25 C with CLK stopped, mostly the sequencer's decap cells, and
+       23 uW with CLK running and CEN high.
+     - medium
+     - No decap cells in the routed sequencer, one master clock gate ahead of the others. The sleep mode is
+       later work and stands in ``signoff/pending``.
+     - ``idle_running`` (5 uW) and ``idle_stopped`` (40 nA), bench macro_idle at tt, which ``make sweeps``
+       also runs over temperature and supply.
+   * - E4
+     - MARGIN fired SAE half a period later: 4.010 ns at tt, 1.14 V, and the drained bitline floated below
+       ground.
+     - medium
+     - MARGIN selects a later replica tap, and the wordline ends at that trip as in the default read.
+     - ``margin_bit_errors``, ``margin_access_time`` (4 ns) and ``margin_bitline_low`` (-20 mV), bench
+       macro_access_margin at ss_cold and ff_hot.
+   * - E5
+     - CI took 38 to 40 minutes against the aim of 30.
+     - low
+     - One access a CLK period cuts the routed gates' events fourfold, and the short bitline swing shortens
+       each read.
+     - The CPU table in the README, from the closing CI run.
+
+Review of revision 2
+--------------------
+
+Revision 2 of the plan was read with the landed netlists, and a replica cell and one sleeping column were
+simulated. The plan was changed before the blocks were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit's clock gate has no reset and its latch is shut while CLK is high. RST_N asserted 1 ns into
+       a write of word 9 would clear ADDR_Q and DIN_Q while WLEN and WDEN stay high, so word 0 is
+       overwritten. Enables from a captured WE would act one access late.
+     - high
+     - Gate enables are decoded from the CEN and WE pins, and WLEN, WDEN and SENSE_ARM are ANDed with
+       RST_N behind the gates.
+     - ``reset_in_write`` (macro_access: the reset of a write of word 9, then word 0 read back),
+       ``sequencer_bench`` (resets at every position of the period), ``sequencer_reset``.
+   * - F2
+     - Flip-flops at R would change ADDR_Q 0.31 to 0.37 ns after R at the slow Liberty corner, behind WLEN.
+     - medium
+     - ADDR_Q and DIN_Q come from latches open while CLK is low in a request.
+     - ``flow_addr_q_lead``, ``wordline_peak`` (macro_access).
+   * - F3
+     - Sleep headers sized for the wake alone droop in an access, and the write drivers and isolation pairs
+       left on the always-on rail leak more than the cells.
+     - medium
+     - The sleep mode is later work.
+     - Not built. It stands in ``signoff/pending``.
+   * - F4
+     - Revision 2 was first budgeted at 400 uW of read power. Recomputed from the landed energy split it
+       reads about 465 uW on checkerboard reads, and four disabled clock gates draw about 37 uW with CEN
+       high.
+     - medium
+     - Read power budget 450 uW with the cut named in the sense amplifiers, one master clock gate ahead of
+       the others, idle budget 40 nA with CLK stopped.
+     - ``read_power_budget``, ``idle_running``, ``idle_stopped``.
+   * - F5
+     - A replica cell with node A tied low leaves PD_A out of its path and draws 26.2 uA against the real
+       cell's 19.2 uA at ss_cold, so the split at the trip falls to about 80 mV.
+     - medium
+     - Replica cells hold node B high with node A free, with k and the trip set by simulation at both oxide
+       skews.
+     - ``split_every_corner`` and the replica's own rows, and the planted fault that ties node A low.

@@ -9,7 +9,10 @@ ROOT = Path(__file__).parent.parent
 
 GENERATED = [
     (["tools/macro_bench.py", "pattern", "tests/cases/zeros87.txt"], "benches/macro_pattern.sp"),
+    (["tools/macro_bench.py", "power"], "benches/macro_power.sp"),
     (["tools/macro_bench.py", "access"], "benches/macro_access.sp"),
+    (["tools/macro_bench.py", "margin"], "benches/macro_access_margin.sp"),
+    (["tools/macro_bench.py", "idle", "tests/cases/zeros87.txt"], "benches/macro_idle.sp"),
     (["tools/macro_netlist.py"], "spice/brv_macro.spice"),
     (["tools/leakage_array.py", "tests/cases/zeros87.txt"], "benches/leakage.sp"),
 ]
@@ -20,8 +23,8 @@ def test_committed_file_is_generated(tmp_path, command, committed):
     out = tmp_path / Path(committed).name
     subprocess.run([sys.executable, *command, str(out)], cwd=ROOT, check=True)
     assert out.read_text() == (ROOT / committed).read_text()
-    if committed == "benches/macro_access.sp":
-        assert out.with_suffix(".json").read_text() == (ROOT / "benches/macro_access.json").read_text()
+    if committed in ("benches/macro_access.sp", "benches/macro_access_margin.sp"):
+        assert out.with_suffix(".json").read_text() == (ROOT / committed).with_suffix(".json").read_text()
 
 
 KIT = """* two cells

@@ -14,26 +14,20 @@ SOURCES = [ROOT / "rtl" / name for name in ("brv_clock_gate.sv", "brv_sequencer.
 PARAMETERS = {"READ0_UA": 10.0, "READ1_UA": 12.0, "C_BL_FF": 65.0, "OFFSET_MEAN_MV": 1.0}
 
 
-def test_margin_mode_raises_margin_once():
-    text = "title\nv_margin margin_src 0 pwl(0 0)\nx_margin_drive margin margin_src vbench 0 sg13g2_buf_2\n"
-    assert "v_margin margin_src 0 pwl(0 {vdd})" in sweeps.margin_mode(text)
-    with pytest.raises(sweeps.SweepError):
-        sweeps.margin_mode(text.replace("pwl(0 0)", "pwl(0 {vdd})"))
+def test_access_decks_are_the_committed_ones(tmp_path):
+    for mode, name in sweeps.ACCESS_BENCHES.items():
+        sweeps.access_deck(mode, tmp_path)
+        assert (tmp_path / f"{name}.sp").read_text() == (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-def test_default_access_deck_is_the_committed_one(tmp_path):
-    sweeps.access_deck("default", tmp_path)
-    assert (tmp_path / "macro_access.sp").read_text() == (ROOT / "benches" / "macro_access.sp").read_text()
-    sweeps.access_deck("margin", tmp_path)
-    assert "v_margin margin_src 0 pwl(0 {vdd})" in (tmp_path / "macro_access.sp").read_text()
-
-
-def test_power_deck_reads_six_words(tmp_path):
+def test_power_deck_reads_the_checkerboard_in_both_modes(tmp_path):
     for mode in ("default", "margin"):
         sweeps.power_deck(mode, tmp_path)
-        text = (tmp_path / "macro_pattern.sp").read_text()
-        assert text.count("meas tran sae_r") == len(sweeps.POWER_ORDER)
+        text = (tmp_path / "macro_power.sp").read_text()
+        assert text.count("meas tran sae_r") == len(sweeps.mb.POWER_READS)
         assert ("pwl(0 {vdd})" in text.split("v_margin")[1].splitlines()[0]) == (mode == "margin")
+    sweeps.power_deck("default", tmp_path)
+    assert (tmp_path / "macro_power.sp").read_text() == (ROOT / "benches" / "macro_power.sp").read_text()
 
 
 def test_yield_config_adds_the_read_current_bench():

@@ -5,11 +5,12 @@ Usage: sweeps.py leakage|standby|access|power|yield|all [JOBS]
 
 leakage: per-bit standby leakage of the Brevane cell and of both reference cells, and the cut against each, for
 four patterns at -40, 25 and 85 C and 1.14, 1.2 and 1.26 V, tt process, on the schematic cells.
-standby: the whole macro idle (CEN high after reset, zeros87 stored), each supply apart, with the clock running
-at 400 MHz and with it stopped low, at the same temperatures and supplies, extracted column, sequencer as gates.
-access: macro_access (access time and bitline split) in default and margin mode, tt, 1.14 to 1.26 V at 25 C and
--40 and 85 C at 1.2 V.
-power: continuous reads of zeros87 (six reads, the cells preset), energy a read by supply and read power, on the same
+standby: the whole macro idle (bench macro_idle: CEN high after reset, zeros87 stored), each supply apart, with the
+clock running at 100 MHz and then stopped low, at the same temperatures and supplies, extracted column, sequencer
+as gates.
+access: macro_access and macro_access_margin (access time and bitline split), tt, 1.14 to 1.26 V at 25 C and -40
+and 85 C at 1.2 V.
+power: macro_power (checkerboard reads, every DOUT changing), energy a read by supply and read power, on the same
 grid in default mode and at 1.2 V and 25 C in margin mode.
 yield: the read-failure yield of brv_macro_model at the worst 1.14 V corner, with the sense offset sigma and the
 cell's read current spread measured at each corner.
@@ -39,8 +40,8 @@ PATTERNS = ["zeros", "zeros87", "checkerboard", "ones"]
 TEMPERATURES = [-40, 25, 85]
 SUPPLIES = [1.14, 1.2, 1.26]
 LEAKAGE = ["leak_asym_pa", "leak_lv_pa", "leak_plain_pa", "cut_pct", "cut_plain_pct"]
-STANDBY_WINDOW = (20.0, 40.0)
-STANDBY = [f"standby_{part}_ua" for _, part in mb.SUPPLIES] + ["standby_macro_ua"]
+STANDBY = ([f"energy_{part}_fj" for _, part in mb.SUPPLIES] + ["idle_running_uw"]
+           + [f"stopped_{part}_na" for _, part in mb.SUPPLIES] + ["idle_stopped_na"])
 # the supply line at 25 C and the temperature line at 1.2 V, tt; signoff names each run after its conditions
 SUPPLY_LINE = (["--at", "vdd=1.14,1.2,1.26"], [(25, supply, f"tt_vdd_{supply}") for supply in SUPPLIES])
 TEMPERATURE_LINE = (["--at", "temp=-40,85", "--at", "vdd=1.2"],
@@ -50,7 +51,6 @@ ACCESS_PLAN = [("default", SUPPLY_LINE), ("default", TEMPERATURE_LINE), ("margin
 # the margin mode's power is taken at nominal alone, to keep the sweeps within about 100 CPU minutes
 POWER_PLAN = [("default", SUPPLY_LINE), ("default", TEMPERATURE_LINE), ("margin", NOMINAL)]
 ACCESS = ["access_ns", "split_mv", "bitline_low_mv", "wl_off_after_sae_ns", "bit_errors"]
-POWER_ORDER = [0, 15, 5, 10, 3, 12]
 POWER = [f"energy_{part}_fj" for _, part in mb.SUPPLIES] + ["read_power_uw", "bit_errors"]
 # the 1.14 V corners, where the read current is weakest; the offset sigma takes its 30 samples at the worst of them
 YIELD_CORNERS = ["ss_cold", "sf_cold", "fs_hot"]
@@ -132,46 +132,23 @@ def leakage(jobs):
     write_csv("leakage.csv", rows, "bench leakage (tools/leakage_array.py per pattern), corner tt, schematic cells")
 
 
-def standby_deck(clock, out):
-    words = mb.read_pattern(ROOT / "tests" / "cases" / "zeros87.txt")
-    start = {address: words[address] for address in range(mb.WORDS)}
-
-    def control(opens):
-        begin, end = STANDBY_WINDOW
-        lines = ["let total = 0"]
-        for name, part in mb.SUPPLIES:
-            lines += [f"meas tran current_{part} avg i({name}) from={begin}n to={end}n",
-                      f"let standby_{part}_ua = -current_{part} * 1e6", f'echo "standby_{part}_ua = $&standby_{part}_ua"',
-                      f"let total = total + standby_{part}_ua"]
-        return lines + ['echo "standby_macro_ua = $&total"']
-
-    text, _ = mb.deck(f"standby: the macro idle, clock {clock}", [], start, control, STANDBY_WINDOW[1], ["vdd"], gates=True)
-    if clock == "stopped":
-        lines = text.splitlines()
-        index = next(number for number, line in enumerate(lines) if line.startswith("v_clk "))
-        lines[index] = "v_clk clk_src 0 0"
-        text = "\n".join(lines) + "\n"
-    out.write_text(text)
-
-
 def standby(jobs):
+    print("make sweeps: standby, the idle macro with the clock running and then stopped", flush=True)
+    folder = WORK / "standby"
+    folder.mkdir(parents=True, exist_ok=True)
+    mb.idle_deck(ROOT / "tests" / "cases" / "zeros87.txt", folder / "macro_idle.sp")
+    runs = signoff_sim(CONFIG, "macro_idle", folder / "runs",
+                       ["--corner", "tt", "-D", f"stimulus={folder.relative_to(ROOT)}",
+                        "--at", f"temp={','.join(map(str, TEMPERATURES))}",
+                        "--at", f"vdd={','.join(map(str, SUPPLIES))}"], jobs)
     rows = []
-    for number, clock in enumerate(("running", "stopped"), 1):
-        print(f"make sweeps: standby {number} of 2, clock {clock}", flush=True)
-        folder = WORK / "standby" / clock
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "macro_pattern.sp"
-        standby_deck(clock, deck)
-        runs = signoff_sim(CONFIG, "macro_pattern", folder / "runs",
-                           ["--corner", "tt", "-D", f"stimulus={folder.relative_to(ROOT)}",
-                            "--at", f"temp={','.join(map(str, TEMPERATURES))}",
-                            "--at", f"vdd={','.join(map(str, SUPPLIES))}"], jobs)
-        for temperature in TEMPERATURES:
-            for supply in SUPPLIES:
-                found = run_figures(runs / f"tt_temp_{float(temperature)}_vdd_{supply}", STANDBY)
-                rows.append({"clock": clock, "temp_c": temperature, "vdd_v": supply, **found})
-    write_csv("standby.csv", rows, "the macro idle (bench macro_pattern with the deck of tools/sweeps.py standby), "
-              "corner tt, extracted column, sequencer as the kit's gates; clock at 400 MHz or stopped low")
+    for temperature in TEMPERATURES:
+        for supply in SUPPLIES:
+            found = run_figures(runs / f"tt_temp_{float(temperature)}_vdd_{supply}", STANDBY)
+            rows.append({"temp_c": temperature, "vdd_v": supply, **found})
+    write_csv("standby.csv", rows, "the macro idle (bench macro_idle, tools/macro_bench.py idle), corner tt, extracted "
+              "column, sequencer as the kit's gates; energy of one clock cycle at 100 MHz with CEN high, then the "
+              "current with the clock stopped low")
 
 
 def cpu_minutes():
@@ -179,30 +156,22 @@ def cpu_minutes():
     return (usage.children_user + usage.children_system) / 60
 
 
-def margin_mode(text):
-    """Raise MARGIN for the whole run, so every read is a margin read."""
-    line = "v_margin margin_src 0 pwl(0 0)"
-    if text.count(line) != 1:
-        raise SweepError("the deck holds no single MARGIN source held low")
-    return text.replace(line, "v_margin margin_src 0 pwl(0 {vdd})")
-
-
-def grid_sweep(name, bench, make_deck, plan, jobs):
+def grid_sweep(name, benches, make_deck, plan, jobs):
     for step, (mode, (arguments, _)) in enumerate(plan, 1):
         folder = WORK / name / mode
         folder.mkdir(parents=True, exist_ok=True)
         make_deck(mode, folder)
         print(f"make sweeps: {name} {step} of {len(plan)}, {mode} mode, {' '.join(arguments[1::2])}, "
               f"{cpu_minutes():.1f} CPU min so far", flush=True)
-        signoff_sim(CONFIG, bench, folder / f"runs{step}", ["--corner", "tt", "-D", f"stimulus={folder.relative_to(ROOT)}",
+        signoff_sim(CONFIG, benches[mode], folder / f"runs{step}", ["--corner", "tt", "-D", f"stimulus={folder.relative_to(ROOT)}",
                     *arguments], jobs)
 
 
-def grid_rows(name, bench, figures_wanted, plan):
+def grid_rows(name, benches, figures_wanted, plan):
     """One row a point, from the run folders; a run that printed no figure keeps its reason."""
     rows = []
     for step, (mode, (_, points)) in enumerate(plan, 1):
-        out = WORK / name / mode / f"runs{step}" / "spec" / bench
+        out = WORK / name / mode / f"runs{step}" / "spec" / benches[mode]
         for temperature, supply, run in points:
             try:
                 found, failure = run_figures(out / run, figures_wanted), ""
@@ -212,55 +181,42 @@ def grid_rows(name, bench, figures_wanted, plan):
     return rows
 
 
+ACCESS_BENCHES = {"default": "macro_access", "margin": "macro_access_margin"}
+
+
 def access_deck(mode, folder):
-    deck = folder / "macro_access.sp"
-    mb.access_deck(deck)
-    if deck.with_suffix(".json").read_text() != (ROOT / "benches" / "macro_access.json").read_text():
-        raise SweepError("the generated schedule differs from benches/macro_access.json, which the post reads")
-    if mode == "margin":
-        deck.write_text(margin_mode(deck.read_text()))
+    deck = folder / f"{ACCESS_BENCHES[mode]}.sp"
+    mb.access_deck(deck, margin=int(mode == "margin"))
+    if deck.with_suffix(".json").read_text() != (ROOT / "benches" / deck.with_suffix(".json").name).read_text():
+        raise SweepError(f"the generated schedule differs from benches/{deck.with_suffix('.json').name}, which the post reads")
 
 
 def access(jobs):
     start = cpu_minutes()
-    grid_sweep("access", "macro_access", access_deck, ACCESS_PLAN, jobs)
-    rows = grid_rows("access", "macro_access", ACCESS, ACCESS_PLAN)
-    write_csv("access.csv", rows, f"bench macro_access (tools/macro_bench.py access, MARGIN held high in margin mode), "
+    grid_sweep("access", ACCESS_BENCHES, access_deck, ACCESS_PLAN, jobs)
+    rows = grid_rows("access", ACCESS_BENCHES, ACCESS, ACCESS_PLAN)
+    write_csv("access.csv", rows, f"benches macro_access and macro_access_margin (tools/macro_bench.py access and margin), "
               f"corner tt, extracted column, sequencer as the kit's gates; {cpu_minutes() - start:.0f} CPU min")
 
 
 def power_deck(mode, folder):
-    words = mb.read_pattern(ROOT / "tests" / "cases" / "zeros87.txt")
-    accesses = [("r", address, None) for address in POWER_ORDER]
-    start = {address: words[address] for address in range(mb.WORDS)}
-    expected = mb.expected_reads(accesses, start)
-    first = mb.FIRST_ACCESS + 4
-
-    def control(opens):
-        lines = mb.check_reads(accesses, opens, expected)
-        begin, end = mb.edge_time(first), mb.edge_time(first + 4 * (len(accesses) - 1))
-        lines.append("let read_power = 0")
-        for name, part in mb.SUPPLIES:
-            lines += [f"meas tran current_{part} avg i({name}) from={begin:.3f}n to={end:.3f}n",
-                      f"let power_{part} = -current_{part} * v(vdd)[0]",
-                      f"let energy_{part}_fj = power_{part} * {4 * mb.PHASE:g}e-9 * 1e15",
-                      f'echo "energy_{part}_fj = $&energy_{part}_fj"',
-                      f"let read_power = read_power + power_{part} * 1e6"]
-        return lines + ['echo "read_power_uw = $&read_power"', 'echo "bit_errors = $&errors"']
-
-    # the first read starts from reset, so the power is taken over the five after it
-    stop = mb.edge_time(mb.FIRST_ACCESS + 4 * len(accesses)) + 1.0
-    saved = ["vdd", "xmacro.sae"] + [f"dout{bit}" for bit in range(mb.BITS)]
-    text, _ = mb.deck(f"read power: six reads of zeros87, {mode} mode", accesses, start, control, stop, saved, gates=True)
-    (folder / "macro_pattern.sp").write_text(margin_mode(text) if mode == "margin" else text)
+    deck = folder / "macro_power.sp"
+    mb.power_deck(deck)
+    if mode == "margin":
+        text = deck.read_text()
+        held_low = "v_margin margin_src 0 pwl(0 0)"
+        if text.count(held_low) != 1:
+            raise SweepError("the power deck holds no single MARGIN source held low")
+        deck.write_text(text.replace(held_low, "v_margin margin_src 0 pwl(0 {vdd})"))
 
 
 def power(jobs):
     start = cpu_minutes()
-    grid_sweep("power", "macro_pattern", power_deck, POWER_PLAN, jobs)
-    rows = grid_rows("power", "macro_pattern", POWER, POWER_PLAN)
-    write_csv("power.csv", rows, f"bench macro_pattern with the deck of tools/sweeps.py power (six reads of zeros87, "
-              f"cells preset, energy over the last five), corner tt, extracted column, sequencer as the kit's gates; "
+    benches = {"default": "macro_power", "margin": "macro_power"}
+    grid_sweep("power", benches, power_deck, POWER_PLAN, jobs)
+    rows = grid_rows("power", benches, POWER, POWER_PLAN)
+    write_csv("power.csv", rows, f"bench macro_power (tools/macro_bench.py power: checkerboard reads stepping three or "
+              f"four address bits, every DOUT changing), corner tt, extracted column, sequencer as the kit's gates; "
               f"{cpu_minutes() - start:.0f} CPU min")
 
 
