@@ -58,6 +58,7 @@ benches:
 	$(PYTHON) tools/macro_bench.py access benches/macro_access.sp
 	$(PYTHON) tools/macro_bench.py margin benches/macro_access_margin.sp
 	$(PYTHON) tools/macro_bench.py idle tests/cases/zeros87.txt benches/macro_idle.sp
+	$(PYTHON) tools/macro_bench.py cosim benches/sequencer_cosim.sp
 
 macro: $(GATES) gds
 	mkdir -p build/benches

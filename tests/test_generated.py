@@ -13,6 +13,7 @@ GENERATED = [
     (["tools/macro_bench.py", "access"], "benches/macro_access.sp"),
     (["tools/macro_bench.py", "margin"], "benches/macro_access_margin.sp"),
     (["tools/macro_bench.py", "idle", "tests/cases/zeros87.txt"], "benches/macro_idle.sp"),
+    (["tools/macro_bench.py", "cosim"], "benches/sequencer_cosim.sp"),
     (["tools/macro_netlist.py"], "spice/brv_macro.spice"),
     (["tools/leakage_array.py", "tests/cases/zeros87.txt"], "benches/leakage.sp"),
 ]
@@ -23,7 +24,7 @@ def test_committed_file_is_generated(tmp_path, command, committed):
     out = tmp_path / Path(committed).name
     subprocess.run([sys.executable, *command, str(out)], cwd=ROOT, check=True)
     assert out.read_text() == (ROOT / committed).read_text()
-    if committed in ("benches/macro_access.sp", "benches/macro_access_margin.sp"):
+    if committed in ("benches/macro_access.sp", "benches/macro_access_margin.sp", "benches/sequencer_cosim.sp"):
         assert out.with_suffix(".json").read_text() == (ROOT / committed).with_suffix(".json").read_text()
 
 
