@@ -6,8 +6,9 @@ configuration RAM of a microcontroller. Its bit cell is an asymmetric 6T cell tu
 a RAM holds most of the time, a stored 0 in standby. In that state the B-side pull-down, the A-side pull-up
 and the A-side pass gate are off under bias, and these three devices are thick-oxide sg13_hv. The other
 three stay sg13_lv. A pattern that is mostly zeros therefore leaks far less than a plain sg13_lv array,
-while the macro still reads at 100 MHz. The periphery is static CMOS in sg13_lv, and a synthesizable
-SystemVerilog sequencer times every access from a 400 MHz phase clock.
+while the macro still reads at 100 MHz. The periphery is static CMOS in sg13_lv. A synthesizable
+SystemVerilog sequencer takes one access on each rising edge of CLK, and the read is timed by a replica
+bitline, so the sense amplifiers fire at the same bitline split whatever the clock's duty cycle.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,10 @@ SystemVerilog sequencer times every access from a 400 MHz phase clock.
    * - Temperature
      - -40 C to 85 C
    * - Access rate
-     - one access every 4 CLK periods, 100 MHz at a 400 MHz CLK
+     - one access each CLK period, 100 MHz, CLK high 40 % to 60 % of the period
    * - Read path
-     - precharged bitlines, transmission-gate isolation, StrongARM latch sense amplifier per column
+     - precharged bitlines, a replica bitline that fires the sense amplifiers and ends the wordline,
+       transmission-gate isolation, StrongARM latch sense amplifier per column
    * - Write path
      - cross-coupled inverter write driver per column
 
@@ -41,14 +43,14 @@ Ports
      - Description
    * - CLK
      - input
-     - Phase clock, 4 periods per access (400 MHz for 100 MHz accesses)
+     - Access clock, one access each period, 100 MHz, high 40 % to 60 % of the period
    * - RST_N
      - input
-     - Asynchronous reset of the sequencer, active low. It clears every register and holds the wordlines low.
+     - Asynchronous reset of the sequencer, active low. It clears every register and ends any wordline,
+       write and sense pulse at once. Its release is timed against CLK (recovery and removal).
    * - CEN
      - input
-     - Access request, active low, sampled on a rising edge of CLK while the sequencer is idle or in the last
-       period of an access
+     - Access request, active low, sampled on the rising edge of CLK
    * - WE
      - input
      - Write when high, read when low, sampled with CEN
@@ -57,10 +59,10 @@ Ports
      - Word address, sampled with CEN
    * - DIN[15:0]
      - input
-     - Write data, bit j in column j, loaded on writes only
+     - Write data, bit j in column j, sampled with CEN on writes only
    * - MARGIN
      - input
-     - Static. High fires the sense amplifiers half a period later in reads, for a larger bitline split.
+     - Static. High fires the sense amplifiers on a later replica tap, for a larger bitline split.
    * - DOUT[15:0]
      - output
      - Read data, held until the next read, unknown from power-up until the first read
@@ -69,9 +71,9 @@ Ports
      - 1.14 V to 1.26 V
 
 The transistor netlist (brv_macro) brings VDD out as five pins (VDD for the array, the write drivers and the
-isolation pairs, VDD_PRE, VDD_SA, VDD_CTRL and VDD_DEC), and the sequencer has a pin of its own. The testbenches feed each
-from its own source at the same voltage so that a read's energy can be split by block. An integrator ties
-them together.
+isolation pairs, VDD_PRE, VDD_SA, VDD_CTRL and VDD_DEC), and the sequencer has a pin of its own. The
+testbenches feed each from its own source at the same voltage so that a read's energy can be split by
+block. An integrator ties them together.
 
 A stored 0 means node A low and node B high. BL is on the A side and BLB on the B side, so reading a 0
 discharges BL and reading a 1 discharges BLB.
@@ -79,75 +81,63 @@ discharges BL and reading a 1 discharges BLB.
 Operation
 ---------
 
-Each access takes 4 periods of CLK (2.5 ns each at 400 MHz). Events fall on the rising (R) or falling (F)
-edge of each period, numbered from the rising edge that samples the request (0R). While idle, the bitlines
-are precharged and equalised (PRE_N low), the isolation pair conducts (ISO low), the sense amplifiers are
-reset (SAE low) and every wordline is low. The table gives the sequencer's outputs as brv_sequencer drives
-them.
+Each access takes one period of CLK. While idle, the bitlines and the replica bitline are precharged and
+equalised (PRE_N low), the isolation pair conducts (ISO low), the sense amplifiers are reset (SAE low) and
+every wordline is low. R is the rising edge of CLK that samples the request and F the falling edge after it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 41 41
+   :widths: 22 39 39
 
-   * - Edge
-     - Time
+   * - Event
      - Read
      - Write
-   * - 0R
-     - 0
-     - request sampled, PRE_N high, WLEN high
-     - request sampled, PRE_N high, WLEN high, WDEN high
-   * - 0F
-     - 1.25 ns
-     - SAE high and WLEN low, ISO opens at the columns once SAE has risen
-     - write continues
-   * - 1R
-     - 2.5 ns
-     - PRE_N low
-     - write continues
-   * - 1F
-     - 3.75 ns
-     - SAE and ISO low
-     - write continues
-   * - 2R
-     - 5.0 ns
-     - precharge
-     - WLEN low
-   * - 2F
-     - 6.25 ns
-     - precharge
-     - WDEN low, PRE_N low
-   * - 3R, 3F
-     - 7.5 ns
-     - precharge
-     - precharge
+   * - R
+     - request sampled, PRE_N high, WLEN high after the sequencer's delay cell
+     - request sampled, PRE_N high, WDEN high, WLEN high after the delay cell
+   * - WLEN at the rows
+     - the selected wordline and the replica wordline rise
+     - the selected wordline rises
+   * - replica trip
+     - SAE high, the wordline falls at once, ISO opens once SAE has risen, DOUT follows the decision
+     - (the replica wordline stays low)
+   * - F
+     - SAE and ISO low, PRE_N low
+     - the wordline falls, then WDEN, then PRE_N
 
-In a margin read (MARGIN high) SAE rises at 1R instead of 0F, and WLEN falls with it. PRE_N then falls at
-1F and SAE at 2R, so each later read event moves by half a period and the access grows by 1.25 ns. Writes
-are the same in both modes.
+The sequencer's outputs are copies of CLK from the kit's clock-gate cell (sg13g2_lgcp_1). One master gate,
+enabled by the request, gives PRE_N, and the gates behind it give WLEN, WDEN (enabled by WE) and SENSE_ARM
+(enabled by not WE). Their enables are decoded from the pins, so each pulse belongs to the access that opens
+it. ADDR, DIN (on writes) and MARGIN are taken by flip-flops on the access's own gated edge, and WLEN rises
+through a kit delay cell so that the decoded address settles before any row is enabled.
 
-The wordline rises through a replica of the address predecoder in brv_ctrl_driver, so it always follows
-the decoded address and no other row is selected for a moment when the address changes. The wordline falls
-with SAE through a short path of its own, which keeps the low bitline from discharging further once the
-split has been sensed. DOUT changes only after SAE of a read.
+The replica column (brv_replica) carries a column's bitline load and replica cells of the bit cell's own
+devices, each holding 0 with node A free, on a replica wordline driven like a real one. It discharges several
+times faster than a real bitline, so when it crosses the trip point of a skewed inverter the read bitline has
+moved a set fraction of that swing at every corner. SENSE_ARM and the trip give SAE, and the same trip ends
+the wordline, so the low bitline swings about 150 to 250 mV and never reaches ground. In a margin read
+(MARGIN high) fewer replica cells pull, so the trip and SAE come later and the split is larger.
 
-An access may follow the last one directly. With CEN held low, the rising edge that ends the fourth period
-opens the next access. CEN is not looked at on the rising edges inside an access.
+The wordline rises through a replica of the address predecoder in the row decoder, so it always follows the
+decoded address, and no other row is selected for a moment when the address changes. At the end of a write the
+control driver holds WDEN until a replica of a wordline has fallen, and holds the precharge off until WDEN has
+fallen, also when a reset ends the write.
 
 Input timing
 ~~~~~~~~~~~~
 
-The inputs (CEN, WE, ADDR, DIN and MARGIN) must change at a falling edge of CLK, half a period (1.25 ns at
-400 MHz) before the rising edge that samples them, and must hold until at least the falling edge after it.
-ADDR and DIN are taken by registers on the sampling edge through kit clock gates. WE and MARGIN pass a
-latch that is open from the start of the last period up to that edge, so they need the same setup and
-hold as ADDR. The testbenches change every input at the falling edge before an access and hold it for the
-whole access, with 50 ps edges through kit buffers (sg13g2_buf_2), and load each DOUT with an
-sg13g2_buf_1 input.
+CEN, WE, ADDR, DIN and MARGIN must be stable from 1.0 ns before the rising edge of CLK that samples them until
+1.2 ns after it. These are the windows that the sequencer's flow is timed with, at the slow and fast Liberty
+corners with a 5 % derate and CLK high 40 % and 60 % of the period. RST_N may be asserted at any time. Its
+release must fall outside the same window, from 1.0 ns before a rising edge of CLK to 1.2 ns after it. The
+testbenches change every input exactly at these
+limits, in turn 1.0 ns before the edge that samples it and 1.2 ns after the edge before it, with 50 ps edges
+through kit buffers (sg13g2_buf_2), and load each DOUT with an sg13g2_buf_1 input.
 
-RST_N may be asserted at any time. After reset every sequencer output is at its idle value, with ADDR_Q
-and DIN_Q at 0. The testbenches release RST_N in a low half of CLK and sample the first request on the second
-rising edge after the release.
+After reset every sequencer output is at its idle value, with ADDR_Q and DIN_Q at 0. The testbenches release
+RST_N in a low half of CLK and sample the first request on the second rising edge after the release.
+macro_access asserts RST_N 1.0 ns into a write of word 9 and then reads back word 0, where the cleared address
+points.
 
 Characteristics
 ---------------
