@@ -1,5 +1,5 @@
-.subckt brv_row_decoder A0 A1 A2 A3 WLEN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
-+ SEL12 SEL13 SEL14 SEL15 VDD VSS
+.subckt brv_row_decoder A0 A1 A2 A3 WLEN ARM_B SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
++ SEL12 SEL13 SEL14 SEL15 RSEL VDD VSS
 
 * WLEN reaches the row gates through a copy of the address path from the address line on, so
 * every predecoded line has settled before a row is enabled. The wordline drivers take WLEN
@@ -183,5 +183,14 @@ XMN_R15C SEL15 WLEN_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 XMP_R15A R15P1 HI3_B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XMP_R15B R15P2 LO3_B R15P1 VDD sg13_lv_pmos w=2.0u l=0.13u
 XMP_R15C SEL15 WLEN_B R15P2 VDD sg13_lv_pmos w=2.0u l=0.13u
+
+* replica row for the replica wordline: a row gate with arm_b for its predecoded inputs, so rsel rises
+* with a selected row in a read and stays low in a write
+XMN_RSA RSEL ARM_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMN_RSB RSEL VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMN_RSC RSEL WLEN_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XMP_RSA RSP1 ARM_B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMP_RSB RSP2 VSS RSP1 VDD sg13_lv_pmos w=2.0u l=0.13u
+XMP_RSC RSEL WLEN_B RSP2 VDD sg13_lv_pmos w=2.0u l=0.13u
 
 .ends brv_row_decoder
