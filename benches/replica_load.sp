@@ -1,4 +1,4 @@
-replica bitline load against the extracted column's bitline, both in the read state
+replica bitline load and cell current against the extracted column's bitline and a real cell
 
 * both bitlines start precharged with every cell off, and 5 uA pulls each down for 1 ns
 vdd VDD 0 {vdd}
@@ -20,10 +20,19 @@ i_bl xk.bl 0 pwl(0 0 0.5n 0 0.51n 5u 1.51n 5u 1.52n 0)
 i_rbl xrep.rbl 0 pwl(0 0 0.5n 0 0.51n 5u 1.51n 5u 1.52n 0)
 .ic v(xk.bl)={vdd} v(xk.blb)={vdd} v(xrep.rbl)={vdd}
 
-.save v(xk.bl) v(xrep.rbl)
+* read current of a real cell holding 0 and of the replica's cells, each with its bitline held at the supply
+XCELL cbl cblb high VDD 0 brv_bitcell
+v_cbl cbl 0 {vdd}
+v_cblb cblb 0 {vdd}
+XREPI high high low high tripi VDD VDD VDD 0 brv_replica
+XC_TRIPI tripi 0 cparasitic c=3.4f
+v_rbl xrepi.rbl 0 {vdd}
+.ic v(xcell.a)=0 v(xcell.b)={vdd}
+
+.save v(xk.bl) v(xrep.rbl) i(v_cbl) i(v_rbl)
 .tran 10p 2n
 .control
 run
-wrdata replica_load.txt v(xk.bl) v(xrep.rbl)
+wrdata replica_load.txt v(xk.bl) v(xrep.rbl) i(v_cbl) i(v_rbl)
 .endc
 .end

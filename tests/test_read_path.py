@@ -13,7 +13,10 @@ from brevane import read_path, replica_load  # noqa: E402
 from brevane.waves import WaveError  # noqa: E402
 
 VDD = 1.2
-VECTORS = ["wlen_in", "WLEN", "WL15", "WL0", "xrep.rbl", "TRIP", "SAE", "ISO", "WDEN", "PRE_N", "xk.bl", "xk.blb", "dout"]
+VECTORS = ["wlen_in", "WLEN", "WL15", "WL0", "xrep.rbl", "TRIP", "SAE", "ISO", "WDEN", "PRE_N", "xk.bl", "xk.blb", "dout",
+           "i(vdd)", "i(vdd_pre)", "i(vdd_sa)", "i(vdd_ctrl)", "i(vdd_dec)", "i(vdd_rpre)"]
+# supplies deliver a constant current in the synthetic run (A, negative as ngspice gives a delivering source)
+CURRENTS = {"i(vdd_pre)": -1e-6, "i(vdd_ctrl)": -2.5e-6}
 STEP = 0.005  # ns
 
 
@@ -36,7 +39,7 @@ def waves_for(accesses, splits, gaps, wrong_dout=(), no_sae=()):
     after the given gaps (ns)."""
     stop = 10 * len(accesses) + 10
     time = np.arange(0, stop, STEP)
-    signals = {name: [(0.0, 0.0)] for name in VECTORS}
+    signals = {name: [(0.0, 0.0)] for name in VECTORS if not name.startswith("i(")}
     for name in ("xrep.rbl", "xk.bl", "xk.blb"):
         signals[name] = [(0.0, VDD)]
     signals["dout"] = [(0.0, VDD)]
@@ -64,7 +67,9 @@ def waves_for(accesses, splits, gaps, wrong_dout=(), no_sae=()):
             fall = edge + 4.5
             for name, at in (("WL15", fall), ("WDEN", fall + wden_gap), ("PRE_N", fall + wden_gap + pre_gap)):
                 signals[name] += [(edge + 0.5, 0), (edge + 0.6, VDD), (at - 0.05, VDD), (at + 0.05, 0)]
-    return time, {name: ramp(time, points) for name, points in signals.items()}
+    waves = {name: ramp(time, points) for name, points in signals.items()}
+    waves.update({name: np.full_like(time, CURRENTS.get(name, 0.0)) for name in VECTORS if name.startswith("i(")})
+    return time, waves
 
 
 def write_run(folder, accesses, splits, gaps, **faults):
@@ -109,6 +114,10 @@ def test_known_run(tmp_path):
     assert found["wl_to_wden_reset_ps"] == pytest.approx(250, abs=2)
     assert found["wden_to_pre_n_reset_ps"] == pytest.approx(150, abs=2)
     assert found["read_errors"] == 0
+    # 1.2 V for one 10 ns period
+    assert found["e_bitline_fj"] == pytest.approx(12.0, rel=0.01)
+    assert found["e_control_fj"] == pytest.approx(30.0, rel=0.01)
+    assert found["e_replica_fj"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second", [(0.120, 0.080), (0.080, 0.120)])
@@ -154,27 +163,63 @@ def test_schedule_without_margin_read_fails(tmp_path):
         read_path.measure(tmp_path, schedule)
 
 
-def load_run(folder, column_ff, replica_ff):
+def load_run(folder, column_ff, replica_ff, cell_ua=20.0, replica_ua=200.0):
     time = np.arange(0, 2.0, 0.01) * 1e-9
     pull = np.clip((time - 0.51e-9) / 1e-9, 0, 1) * 1e-9 * 5e-6
     columns = []
     for farad in (column_ff * 1e-15, replica_ff * 1e-15):
         columns += [time, 1.2 - pull / farad]
+    # the sources deliver, so their currents read negative, and settle after a start-up step
+    for microamps in (cell_ua, replica_ua):
+        columns += [time, np.where(time < 0.3e-9, -3 * microamps, -microamps) * 1e-6]
     np.savetxt(folder / "replica_load.txt", np.column_stack(columns))
+
+
+def replica_netlist(folder, cells, off=2):
+    lines = [".subckt brv_replica RBL RWL VSS"]
+    lines += [f"XPG_A{index} RBL RWL{'_M' if index % 2 else ''} A{index} VSS sg13_hv_nmos w=0.80u l=0.45u" for index in range(cells)]
+    lines += [f"XPG_A{cells + index} RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u" for index in range(off)]
+    path = folder / "brv_replica.spice"
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return path
 
 
 def test_load_known(tmp_path):
     load_run(tmp_path, 61.0, 30.5)
-    found = figures(replica_load.measure(tmp_path))
+    found = figures(replica_load.measure(tmp_path, replica_netlist(tmp_path, 10)))
     assert found["c_bl_ff"] == pytest.approx(61.0, rel=0.005)
     assert found["c_rbl_ff"] == pytest.approx(30.5, rel=0.005)
     assert found["rbl_load_error_pct"] == pytest.approx(-50, abs=0.5)
+    assert found["cell_read_ua"] == pytest.approx(20.0, rel=0.001)
+    assert found["replica_cell_read_ua"] == pytest.approx(20.0, rel=0.001)
+    assert found["replica_current_ratio"] == pytest.approx(1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("cells, ratio", [(10, 1.36), (5, 2.72)])
+def test_replica_current_counts_the_cells_on_the_wordline(tmp_path, cells, ratio):
+    load_run(tmp_path, 61.0, 61.0, cell_ua=19.2, replica_ua=261.1)
+    found = figures(replica_load.measure(tmp_path, replica_netlist(tmp_path, cells)))
+    assert found["replica_current_ratio"] == pytest.approx(ratio, rel=0.002)
 
 
 def test_load_rising_node_fails(tmp_path):
     time = np.arange(0, 2.0, 0.01) * 1e-9
-    np.savetxt(tmp_path / "replica_load.txt", np.column_stack([time, 1.2 + time * 1e6, time, 1.2 - time * 1e6]))
-    assert replica_load.main(["replica_load", str(tmp_path)]) == 1
+    current = np.full_like(time, -20e-6)
+    np.savetxt(tmp_path / "replica_load.txt", np.column_stack([time, 1.2 + time * 1e6, time, 1.2 - time * 1e6,
+                                                                time, current, time, current]))
+    assert replica_load.main(["replica_load", str(tmp_path), str(replica_netlist(tmp_path, 10))]) == 1
+
+
+def test_load_without_replica_cells_fails(tmp_path):
+    load_run(tmp_path, 61.0, 61.0)
+    assert replica_load.main(["replica_load", str(tmp_path), str(replica_netlist(tmp_path, 0))]) == 1
+
+
+def test_load_short_run_fails(tmp_path):
+    load_run(tmp_path, 61.0, 61.0)
+    lines = (tmp_path / "replica_load.txt").read_text().splitlines()
+    (tmp_path / "replica_load.txt").write_text("\n".join(lines[:140]) + "\n")
+    assert replica_load.main(["replica_load", str(tmp_path), str(replica_netlist(tmp_path, 10))]) == 1
 
 
 def test_committed_deck_is_generated(tmp_path):

@@ -1,4 +1,4 @@
-"""Split at SAE, replica trip, access, lowest bitline and write-end order of the read path bench.
+"""Split at SAE, replica trip, access, lowest bitline, write-end order and read energy of the read path bench.
 
 Times are given from the CLK edge, taken as the sequencer's outputs rising less the schedule's clock lead.
 
@@ -56,20 +56,41 @@ def write_order(time, waves, half, access, word, lead, period):
     return falls[f"WL{word}"], falls["WDEN"] - falls[f"WL{word}"], falls["PRE_N"] - falls["WDEN"]
 
 
+# supply currents of the bench, by the part of a read that each one feeds; the bitlines and the sense amplifier
+# are column 0's alone
+SUPPLIES = {"i(vdd_pre)": "bitline", "i(vdd_rpre)": "replica", "i(vdd_ctrl)": "control", "i(vdd_dec)": "decoder",
+            "i(vdd_sa)": "sense", "i(vdd)": "array"}
+
+
+def read_energy(time, waves, vdd, edge, period):
+    """Energy drawn from each supply over one access period from the clock edge (J); a source's current is
+    negative while it delivers."""
+    window = (time >= edge) & (time <= edge + period)
+    if np.count_nonzero(window) < 3 or time[-1] < edge + period:
+        raise WaveError(f"the access at {edge:.2f} ns does not lie whole in the run")
+    seconds = time[window] * 1e-9
+    return {part: float(-vdd * np.trapezoid(waves[name][window], seconds)) for name, part in SUPPLIES.items()}
+
+
 def measure(folder, schedule_path):
     schedule = json.loads(Path(schedule_path).read_text())
     waves = read_wrdata(Path(folder, "read_path.txt"), schedule["vectors"])
     time = waves["time"] * 1e9
     half = float(np.max(waves["wlen_in"])) / 2
     word, lead, period = schedule["word"], schedule["clock_lead_ns"], schedule["period_ns"]
+    vdd = 2 * half
     reads = {False: [], True: []}
     orders = {False: [], True: []}
+    energies = []
     errors = 0
     for access in schedule["accesses"]:
         if access["kind"] == "r":
             found = read_figures(time, waves, half, access, word, lead, period)
             errors += found["dout"] != access["value"]
             reads[access["margin"]].append((access, found))
+            if not access["margin"]:
+                edge = clock_edge(time, waves, half, access, lead)
+                energies.append(read_energy(time, waves, vdd, edge, period))
         elif access["kind"] == "w":
             orders[access["reset"]].append(write_order(time, waves, half, access, word, lead, period))
         else:
@@ -92,6 +113,8 @@ def measure(folder, schedule_path):
     for reset, name in ((False, ""), (True, "_reset")):
         lines += [f"wl_to_wden{name}_ps = {min(gap for _, gap, _ in orders[reset]) * 1e3:.1f}",
                   f"wden_to_pre_n{name}_ps = {min(gap for _, _, gap in orders[reset]) * 1e3:.1f}"]
+    for part in SUPPLIES.values():
+        lines.append(f"e_{part}_fj = {np.mean([energy[part] for energy in energies]) * 1e15:.2f}")
     lines.append(f"read_errors = {errors}")
     return lines
 
