@@ -31,8 +31,8 @@ XMP_IB2 ISO_B ISO_B1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XMN_LA WLEN_X WLEN_IN WLEN_S VSS sg13_lv_nmos w=2.0u l=0.13u
 XMN_LB WLEN_S SAE_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XMP_LA WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u
-XMP_LB WLEN_X SAE_X VDD VDD sg13_lv_pmos w=1.4u l=0.13u
-XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ 65 fF line, ends the pulse at the wordline drivers
+XMP_LB WLEN_X SAE_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 $ ends a read's wordline at the trip; the bitline swing runs on until then
+XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 $ about 100 fF line, ends the pulse at the wordline drivers
 XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=4 $ the address lines settle before clk rises, so the rise can be fast
 
 * Write end. wden is set by wden_in and held by an echo of the wordline, so it falls only after the
@@ -42,7 +42,7 @@ XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=4 $ the address lines
 XMN_EA ECHO_M WDEN ECHO_S VSS sg13_lv_nmos w=0.7u l=0.13u
 XMN_EB ECHO_S WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_EA ECHO_M WDEN VDD VDD sg13_lv_pmos w=0.2u l=0.13u
-XMP_EB ECHO_M WLEN VDD VDD sg13_lv_pmos w=0.35u l=0.13u $ the pull-up that ends a wordline
+XMP_EB ECHO_M WLEN VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ the pull-up that ends a wordline
 XMN_EO ECHO ECHO_M VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMP_EO ECHO ECHO_M VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XL_ECHO_PGA VSS ECHO VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=5 $ a third of a row's pass gates

@@ -4,7 +4,7 @@
 XMN1A MID IN MID_S VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 $ select nearest the output, it arrives last; stack at fan-out 4 into the output stage
 XMN1B MID_S EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ the enable arrives first, so it may be the weaker half of the stack
 XMP1A MID IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small, so the weak nor stack sees little load
-XMP1B MID EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ ends the pulse, small because 16 of them load the enable line
+XMP1B MID EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 $ ends the pulse; a read's bitline swing runs on until the wordline falls
 
 * output stage
 XMN2 WL MID VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2 $ holds unselected wl low, ends the pulse within about 70 ps at ss_cold
