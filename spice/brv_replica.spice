@@ -2,7 +2,7 @@
 
 * The replica cells are brv_bitcell's devices at its sizes, each holding 0 with node B tied to VDD and
 * node A free, so the read current flows through PG_A and PD_A in series as in a real cell. Tying node A
-* to VSS instead leaves PD_A out and draws about 35 % more current at ss_cold.
+* to VSS instead leaves PD_A out, and such a cell draws half as much again as a real cell at ss_cold.
 
 * replica wordline
 XRWL RSEL WLEN RWL VDD_DEC VSS brv_wl_driver
