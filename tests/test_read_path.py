@@ -114,6 +114,7 @@ def test_known_run(tmp_path):
     assert found["wl_to_wden_reset_ps"] == pytest.approx(250, abs=2)
     assert found["wden_to_pre_n_reset_ps"] == pytest.approx(150, abs=2)
     assert found["read_errors"] == 0
+    assert found["wl0_peak_mv"] == pytest.approx(0.0, abs=0.1)
     # 1.2 V for one 10 ns period
     assert found["e_bitline_fj"] == pytest.approx(12.0, rel=0.01)
     assert found["e_control_fj"] == pytest.approx(30.0, rel=0.01)
@@ -133,6 +134,16 @@ def test_wden_before_wordline_reads_negative(tmp_path):
     found = figures(read_path.measure(tmp_path, schedule))
     assert found["wl_to_wden_ps"] == pytest.approx(-100, abs=2)
     assert found["wden_to_pre_n_reset_ps"] == pytest.approx(-50, abs=2)
+
+
+def test_unselected_wordline_peak(tmp_path):
+    schedule = write_run(tmp_path, plan(), {0: 0.15, 2: 0.4, 3: 0.3, 4: 0.7}, {1: (0.3, 0.2), 5: (0.3, 0.2)})
+    lines = (tmp_path / "read_path.txt").read_text().splitlines()
+    column = 2 * VECTORS.index("WL0") + 1
+    rows = [line.split() for line in lines]
+    rows[400][column] = "0.2345"
+    (tmp_path / "read_path.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert figures(read_path.measure(tmp_path, schedule))["wl0_peak_mv"] == pytest.approx(234.5, abs=0.1)
 
 
 def test_wrong_output_counts_as_error(tmp_path):

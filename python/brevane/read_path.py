@@ -115,6 +115,9 @@ def measure(folder, schedule_path):
                   f"wden_to_pre_n{name}_ps = {min(gap for _, _, gap in orders[reset]) * 1e3:.1f}"]
     for part in SUPPLIES.values():
         lines.append(f"e_{part}_fj = {np.mean([energy[part] for energy in energies]) * 1e15:.2f}")
+    if word == 0:
+        raise WaveError("the schedule reads word 0, which the bench watches as the unselected row")
+    lines.append(f"wl0_peak_mv = {float(np.max(waves['WL0'])) * 1e3:.1f}")
     lines.append(f"read_errors = {errors}")
     return lines
 
