@@ -28,8 +28,8 @@ XMN_IB2 ISO_B ISO_B1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ about 100 fF of wire 
 XMP_IB2 ISO_B ISO_B1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * wordline enable, wlen = wlen_in and not sae_x, so a read ends its wordline at the replica trip
-XMN_LA WLEN_X WLEN_IN WLEN_S VSS sg13_lv_nmos w=2.0u l=0.13u
-XMN_LB WLEN_S SAE_X VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XMN_LA WLEN_X WLEN_IN WLEN_S VSS sg13_lv_nmos w=4.0u l=0.13u
+XMN_LB WLEN_S SAE_X VSS VSS sg13_lv_nmos w=4.0u l=0.13u
 XMP_LA WLEN_X WLEN_IN VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 XMP_LB WLEN_X SAE_X VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 $ ends a read's wordline at the trip; the bitline swing runs on until then
 XMN_LO WLEN WLEN_X VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 $ about 100 fF line, ends the pulse at the wordline drivers
@@ -40,7 +40,7 @@ XMP_LO WLEN WLEN_X VDD VDD sg13_lv_pmos w=10.0u l=0.13u ng=4 $ the address lines
 
 * wordline echo, a third of a wordline driver and its row, high in a write only
 XMN_EA ECHO_M WDEN ECHO_S VSS sg13_lv_nmos w=0.7u l=0.13u
-XMN_EB ECHO_S WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMN_EB ECHO_S WLEN VSS VSS sg13_lv_nmos w=0.55u l=0.13u
 XMP_EA ECHO_M WDEN VDD VDD sg13_lv_pmos w=0.2u l=0.13u
 XMP_EB ECHO_M WLEN VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ the pull-up that ends a wordline
 XMN_EO ECHO ECHO_M VSS VSS sg13_lv_nmos w=1.0u l=0.13u

@@ -2,7 +2,7 @@
 
 * first stage, a nand of the row select and the enable line
 XMN1A MID IN MID_S VSS sg13_lv_nmos w=2.0u l=0.13u ng=1 $ select nearest the output, it arrives last; stack at fan-out 4 into the output stage
-XMN1B MID_S EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ the enable arrives first, so it may be the weaker half of the stack
+XMN1B MID_S EN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ the enable arrives first, but it still carries the stack's current when the select rises
 XMP1A MID IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ small, so the weak nor stack sees little load
 XMP1B MID EN VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 $ ends the pulse; a read's bitline swing runs on until the wordline falls
 
