@@ -31,8 +31,8 @@ ACCESSES = [("r", 0, False, False), ("w", 1, False, False), ("r", 1, False, Fals
 LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"] + [f"WL{row}" for row in range(WORDS)]
 VECTORS = ["wlen_in", "WLEN", f"WL{WORD}", "WL0", "xrep.rbl", "TRIP", "SAE", "ISO", "WDEN", "PRE_N",
            "xk.bl", "xk.blb", "dout"]
-CURRENTS = [f"i({name})" for name in ("vdd", "vdd_pre", "vdd_sa", "vdd_ctrl", "vdd_dec", "vdd_rpre")]
 SUPPLIES = ["vdd", "vdd_pre", "vdd_sa", "vdd_ctrl", "vdd_dec", "vdd_rpre"]
+CURRENTS = [f"i({name})" for name in SUPPLIES]
 
 
 def loads_from(netlist_path):
