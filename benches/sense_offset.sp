@@ -8,19 +8,19 @@ VDD vdd 0 {vdd}
 VDD_SA vdd_sa 0 {vdd}
 VSS vss 0 0
 
-* control lines from brv_ctrl_driver: the sequencer raises SAE and ISO on one edge, and the
-* driver lets ISO open only after SAE has risen at the columns
-VSAE_SRC sae_src 0 pwl(0 0 0.8n 0 0.85n {vdd})
-VISO_SRC iso_src 0 pwl(0 0 0.8n 0 0.85n {vdd})
+* control lines from brv_ctrl_driver: SENSE_ARM is high from the access's start, the replica's trip
+* fires SAE, and the driver lets ISO open only after SAE has risen at the columns
+VARM_SRC arm_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
+VTRIP_SRC trip_src 0 pwl(0 0 0.8n 0 0.85n {vdd})
 VPRE_SRC pre_src 0 {vdd}
 VLOW_SRC low_src 0 0
-XBSAE sae_in sae_src vdd vss sg13g2_buf_2
-XBISO iso_in iso_src vdd vss sg13g2_buf_2
+XBARM arm_in arm_src vdd vss sg13g2_buf_2
+XBTRIP trip trip_src vdd vss sg13g2_buf_2
 XBPRE pre_in pre_src vdd vss sg13g2_buf_2
 XBLOW low_in low_src vdd vss sg13g2_buf_2
-XCTRL pre_in low_in iso_in sae_in low_in low_in low_in low_in low_in
-+ low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in
-+ pre_n iso iso_b sae wden a0 a1 a2 a3 wlen
+XCTRL pre_in low_in low_in arm_in low_in low_in low_in low_in low_in
++ low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in trip
++ pre_n iso iso_b sae wden a0 a1 a2 a3 wlen arm_b margin
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss brv_ctrl_driver
 
 * the other 15 columns on the control lines: their gates and the wire
@@ -76,8 +76,7 @@ let line = common - 0.05
 set at_blb = "$&line"
 alter @vset_bl[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_bl ]
 alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $at_blb ]
-alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 ]
-alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 ]
+alter @vtrip_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 ]
 tran 20p 2.6n
 set run = $curplot
 meas tran t_sae when v(sae)=$vh rise=1
@@ -92,8 +91,7 @@ let sae_dout_ps = 1e12 * ($delay - $start)
 let sa_energy_fj = -1e15 * vdd_level * $charge
 echo sae_dout_ps = $&sae_dout_ps
 echo sa_energy_fj = $&sa_energy_fj
-alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
-alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
+alter @vtrip_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
 
 * bisection over +-200 mV. eleven halvings leave an interval of 0.2 mV, and the figure is
 * the mean of the splits at its two ends, which both ran unless an end is still a bound.
