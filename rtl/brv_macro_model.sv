@@ -3,15 +3,19 @@
 module brv_macro_model #(
   // bitline: split(t) = read_ua * (t - t_wordline) / c_bl_ff, in V for ns, uA and fF
   parameter real WORDLINE_NS   = 0.45,   // WLEN at the drivers to the wordline on
-  parameter real WORDLINE_OFF_NS = 0.05, // WLEN low to the wordline off
+  parameter real WORDLINE_OFF_NS = 0.05, // replica trip, or WLEN low, to the wordline off
   parameter real READ0_UA      = 18.0,   // stored 0: BL through PG_A and PD_A
   parameter real READ1_UA      = 22.0,   // stored 1: BLB through PG_B and PD_B
   parameter real C_BL_FF       = 65.0,
   parameter real READ0_SIGMA_UA = 0.0,   // cell to cell, one draw a cell and stored value
   parameter real READ1_SIGMA_UA = 0.0,
 
+  // replica bitline: wordline on to its trip, in the default and the margin read
+  parameter real REPLICA_NS    = 0.6,
+  parameter real MARGIN_REPLICA_NS = 1.1,
+
   // sense: decision time of a regenerative latch, t = SENSE_NS + TAU_NS * ln(SENSE_REF_MV / |input|)
-  parameter real SAE_NS        = 0.15,   // SAE at the driver input to the tails
+  parameter real SAE_NS        = 0.15,   // replica trip to SAE at the tails
   parameter real SENSE_NS      = 0.35,
   parameter real TAU_NS        = 0.06,
   parameter real SENSE_REF_MV  = 100.0,
@@ -28,16 +32,17 @@ module brv_macro_model #(
 ) (
   input  logic        PRE_N,
   input  logic        WLEN,
-  input  logic [3:0]  ADDR_Q,
-  input  logic        ISO,
-  input  logic        SAE,
   input  logic        WDEN,
+  input  logic        SENSE_ARM,
+  input  logic        MARGIN_Q,
+  input  logic [3:0]  ADDR_Q,
   input  logic [15:0] DIN_Q,
   output logic [15:0] DOUT
 );
   // an event model: each edge computes from the times of the edges before it, in order
   /* verilator lint_off BLKSEQ */
   /* verilator lint_off ZERODLY */
+  /* verilator lint_off SYNCASYNCNET */
   localparam int WORDS = 16;
   localparam int BITS = 16;
   localparam real PI = 3.141592653589793;
@@ -48,7 +53,12 @@ module brv_macro_model #(
   real read1_ua [WORDS * BITS];
   real wordline_on_ns;
   real wordline_off_ns;
+  real trip_ns;
+  real wordline_rise_ns;
   logic [3:0] row;
+  logic writing;
+  logic reading;
+  logic sensing;
   real precharge_fall_ns;
   real precharge_rise_ns;
   logic bitlines_ready;
@@ -86,6 +96,11 @@ module brv_macro_model #(
     sequence_errors = 0;
     wordline_on_ns = 0.0;
     wordline_off_ns = 0.0;
+    trip_ns = 0.0;
+    wordline_rise_ns = 0.0;
+    writing = 1'b0;
+    reading = 1'b0;
+    sensing = 1'b0;
     precharge_fall_ns = 0.0;
     precharge_rise_ns = 0.0;
     bitlines_ready = 1'b0;
@@ -94,44 +109,77 @@ module brv_macro_model #(
   always @(negedge PRE_N) precharge_fall_ns = $realtime;
   always @(posedge PRE_N) precharge_rise_ns = $realtime;
 
-  // an access needs restored bitlines and the precharge off before the wordline opens
-  // PRE_N and WLEN rise at the same clock edge, so the precharge is judged as the wordline opens
+  // An access needs restored bitlines and the precharge off before the wordline opens. The row decoder
+  // takes ADDR_Q on a replica of WLEN's path, so the row is the one that ADDR_Q names as WLEN rises; the
+  // RTL moves both in one time step, so the row is read a picosecond later.
   always @(posedge WLEN) begin
-    row = ADDR_Q;
+    if (PRE_N !== 1'b1) sequence_errors++;
+    wordline_rise_ns = $realtime;
+    writing = WDEN === 1'b1;
+    reading = SENSE_ARM === 1'b1;
     wordline_on_ns = $realtime + WORDLINE_NS;
     wordline_off_ns = 1.0e9;
     bitlines_ready = 1'b0;
-    #(WORDLINE_NS);
+    #0.001;
+    row = ADDR_Q;
+    #(WORDLINE_NS - 0.001);
     bitlines_ready = PRE_N === 1'b1 && precharge_rise_ns - precharge_fall_ns >= PRECHARGE_NS;
     if (!bitlines_ready) sequence_errors++;
+
+    // the replica wordline rises with the selected one; its bitline's trip, gated by SENSE_ARM, fires
+    // the sense amplifiers and ends the wordline
+    #(MARGIN_Q === 1'b1 ? MARGIN_REPLICA_NS : REPLICA_NS);
+    if (WLEN === 1'b1 && SENSE_ARM === 1'b1 && WDEN !== 1'b1) begin
+      trip_ns = $realtime;
+      sensing = 1'b1;
+      if (wordline_off_ns > trip_ns + WORDLINE_OFF_NS) wordline_off_ns = trip_ns + WORDLINE_OFF_NS;
+    end
   end
 
-  // the control driver opens the isolation pair only once SAE is high
-  always @(posedge ISO) begin
-    if (SAE !== 1'b1) sequence_errors++;
+  // an address that moves under an open wordline opens a second row; in a write both rows take the data
+  always @(ADDR_Q) begin
+    if (WLEN !== 1'b0 && $realtime > wordline_rise_ns) begin
+      sequence_errors++;
+      if (WDEN !== 1'b0) memory[ADDR_Q] = 'x;
+      if (ADDR_Q !== row) memory[row] = 'x;
+    end
   end
 
-  // a write lands as the wordline closes with the write driver still on
+  // The write driver may rise with WLEN or a little after it, and falls after it at the end of the
+  // access; the write lands when the wordline closes if the driver was on while it was open.
+  always @(posedge WDEN) begin
+    if (PRE_N !== 1'b1 || SENSE_ARM === 1'b1) sequence_errors++;
+    if (WLEN === 1'b1) writing = 1'b1;
+  end
+
   always @(negedge WLEN) begin
-    wordline_off_ns = $realtime + WORDLINE_OFF_NS;
-    if (WDEN) memory[row] <= bitlines_ready && PRE_N === 1'b1 ? DIN_Q : 'x;
+    if (wordline_off_ns > $realtime + WORDLINE_OFF_NS) wordline_off_ns = $realtime + WORDLINE_OFF_NS;
+    // PRE_N may fall in the same step as WLEN at the CLK fall, but never earlier
+    if (writing || WDEN === 1'b1)
+      memory[row] = bitlines_ready && (precharge_fall_ns < wordline_rise_ns || precharge_fall_ns == $realtime) ? DIN_Q : 'x;
+    writing = 1'b0;
   end
 
-  // each read is judged when SAE reaches the tails, which may come after the wordline opens although the
-  // sequencer's SAE edge comes before
-  always @(posedge SAE) begin
-    #(SAE_NS);
-    if (!WDEN && !(bitlines_ready && PRE_N === 1'b1)) sequence_errors++;
+  always @(posedge SENSE_ARM) begin
+    if (PRE_N !== 1'b1 || WDEN === 1'b1) sequence_errors++;
+    if (WLEN === 1'b1) reading = 1'b1;
   end
 
-  // one sense amplifier a column
+  // SENSE_ARM falls with CLK and resets the sense amplifiers; a read that has not fired by then fails
+  always @(negedge SENSE_ARM) begin
+    if (reading && !sensing) read_failures += BITS;
+    reading = 1'b0;
+    sensing = 1'b0;
+  end
+
+  // one sense amplifier a column, judged when SAE reaches the tails
   for (genvar column = 0; column < BITS; column++) begin : sense
     real split_mv, input_mv, sense_ns, developed_ns, tails_ns;
     logic stored, decided;
 
-    always @(posedge SAE) begin
+    always @(posedge sensing) begin
       #(SAE_NS);
-      if (!WDEN) begin
+      if (sensing) begin
         stored = memory[row][column];
         tails_ns = $realtime;
         developed_ns = (wordline_off_ns < tails_ns ? wordline_off_ns : tails_ns) - wordline_on_ns;
@@ -160,6 +208,7 @@ module brv_macro_model #(
       end
     end
   end
+  /* verilator lint_on SYNCASYNCNET */
   /* verilator lint_on ZERODLY */
   /* verilator lint_on BLKSEQ */
 endmodule

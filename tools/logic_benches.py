@@ -3,7 +3,7 @@
 
 Usage: logic_benches.py OUT_DIR [RTL_FILE ...]
 
-Prints failures = N and reset_unknown_outputs = N. Any tool that fails, and any figure that a bench does not
+Prints checks = N, failures = N and reset_unknown_outputs = N. Any tool that fails, and any figure that a bench does not
 print, ends the run with a non-zero exit.
 """
 
@@ -44,9 +44,7 @@ def main(argv):
     run(["verilator", "--binary", "--timing", "-Wall", "--timescale", "1ns/1ps", "--top-module", "sequencer_bench",
          "-Mdir", str(build), "-Ibenches", *rtl, MODEL, "benches/sequencer_bench.sv"], out / "verilator_build.log")
     text = run([str(build / "Vsequencer_bench"), f"+pattern={PATTERN}", "+seed=1"], out / "sequencer_bench.log")
-    failures = figure(text, "failures", "sequencer_bench")
-    reads = figure(text, "reads", "sequencer_bench")
-    writes = figure(text, "writes", "sequencer_bench")
+    counts = {name: figure(text, name, "sequencer_bench") for name in ("reads", "writes", "resets", "checks", "failures")}
 
     vvp = out / "sequencer_reset.vvp"
     run(["iverilog", "-g2012", "-I", "benches", "-o", str(vvp), *rtl, "benches/sequencer_reset.sv"], out / "iverilog.log")
@@ -57,9 +55,8 @@ def main(argv):
     for line in (text + text2).splitlines():
         if not re.match(r"^\w+ = \d+$", line) and not line.startswith("- "):
             print(f"* {line}")
-    print(f"reads = {reads}")
-    print(f"writes = {writes}")
-    print(f"failures = {failures}")
+    for name, value in counts.items():
+        print(f"{name} = {value}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"reset_idle_mismatches = {mismatches}")
 
