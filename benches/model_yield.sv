@@ -4,8 +4,8 @@
 module model_yield;
   parameter int INSTANCES = 1000;
   parameter int FIRST_SEED = 1;
-  localparam real PERIOD_NS = 2.5;
-  localparam real FIRST_EDGE_NS = 1.25;
+  localparam real PERIOD_NS = 10.0;
+  localparam real FIRST_EDGE_NS = 5.0;
   localparam int  FIRST_ACCESS = 2;
   localparam int  WORDS = 16;
 
@@ -13,7 +13,7 @@ module model_yield;
   logic        RST_N;
   logic        CEN;
   logic [3:0]  ADDR;
-  logic        PRE_N, WLEN, ISO, SAE, WDEN;
+  logic        PRE_N, WLEN, WDEN, SENSE_ARM, MARGIN_Q;
   logic [3:0]  ADDR_Q;
   logic [15:0] DIN_Q;
   logic [15:0] fill;
@@ -25,7 +25,8 @@ module model_yield;
 
   brv_sequencer sequencer (
     .CLK (CLK), .RST_N (RST_N), .CEN (CEN), .WE (1'b0), .ADDR (ADDR), .DIN (16'h0000), .MARGIN (1'b0),
-    .PRE_N (PRE_N), .WLEN (WLEN), .ADDR_Q (ADDR_Q), .ISO (ISO), .SAE (SAE), .WDEN (WDEN), .DIN_Q (DIN_Q)
+    .PRE_N (PRE_N), .WLEN (WLEN), .WDEN (WDEN), .SENSE_ARM (SENSE_ARM), .MARGIN_Q (MARGIN_Q), .ADDR_Q (ADDR_Q),
+    .DIN_Q (DIN_Q)
   );
 
   for (genvar index = 0; index < INSTANCES; index++) begin : macros
@@ -35,8 +36,8 @@ module model_yield;
 `include "yield_parameters.svh"
       , .SEED (FIRST_SEED + index)
     ) macro (
-      .PRE_N (PRE_N), .WLEN (WLEN), .ADDR_Q (ADDR_Q), .ISO (ISO), .SAE (SAE), .WDEN (WDEN), .DIN_Q (DIN_Q),
-      .DOUT (dout)
+      .PRE_N (PRE_N), .WLEN (WLEN), .WDEN (WDEN), .SENSE_ARM (SENSE_ARM), .MARGIN_Q (MARGIN_Q), .ADDR_Q (ADDR_Q),
+      .DIN_Q (DIN_Q), .DOUT (dout)
     );
 
     always @(filled) begin
@@ -72,7 +73,7 @@ module model_yield;
 
     // the inputs change at the falling edge before each opening edge
     for (int read = 0; read < 2 * WORDS; read++) begin
-      #(FIRST_EDGE_NS + PERIOD_NS * (FIRST_ACCESS + 4 * read) - PERIOD_NS / 2 - $realtime);
+      #(FIRST_EDGE_NS + PERIOD_NS * (FIRST_ACCESS + read) - PERIOD_NS / 2 - $realtime);
       if (read == WORDS) begin
         fill = 16'hFFFF;
         ->filled;
@@ -80,9 +81,9 @@ module model_yield;
       CEN = 1'b0;
       ADDR = 4'(read % WORDS);
     end
-    #(PERIOD_NS * 4);
+    #(PERIOD_NS);
     CEN = 1'b1;
-    #(PERIOD_NS * 4);
+    #(PERIOD_NS * 2);
 
     ->report;
     #1.0;
