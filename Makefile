@@ -36,7 +36,7 @@ $(GATES): $(FLOW) tools/brv_sequencer.ys tools/gate_netlist.py
 	yosys -q -l build/gates/yosys.log -s tools/brv_sequencer.ys
 	$(PYTHON) tools/gate_netlist.py build/gates/brv_sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice brv_sequencer_gates $@ $(ROUTED)/6_final.def
 
-# the stock OpenROAD flow on the sequencer at 400 MHz, slow and fast Liberty (signoff bench flow reports it)
+# the stock OpenROAD flow on the sequencer at 100 MHz, slow and fast Liberty (signoff bench flow reports it)
 flow: $(FLOW)
 
 $(FLOW): rtl/brv_clock_gate.sv rtl/brv_sequencer.sv flow/config.mk flow/brv_sequencer.sdc flow/pre_floorplan.tcl tools/flow.py

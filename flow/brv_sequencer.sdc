@@ -1,36 +1,37 @@
 current_design brv_sequencer
 
-set clk_period 2.5
-create_clock -name clk -period $clk_period [get_ports CLK]
+# One access a period. The flow builds at a 50 % duty cycle; the report reads this file again with
+# BRV_DUTY set to 40 and to 60, the ends of the CLK high time that the macro allows, which move the
+# falling edge that ends every pulse.
+set period 10.0
+set duty 0.5
+if {[info exists ::env(BRV_DUTY)]} {
+  set duty [expr {$::env(BRV_DUTY) / 100.0}]
+}
+create_clock -name clk -period $period -waveform [list 0 [expr {$period * $duty}]] [get_ports CLK]
 set_clock_uncertainty 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# requests change at the falling edge before the rising edge that samples them
-set_input_delay 0.1 -clock clk -clock_fall [get_ports {CEN WE MARGIN ADDR[*] DIN[*]}]
-set_input_delay 0 -clock clk [get_ports RST_N]
-set_false_path -from [get_ports RST_N]
-
-# the macro's input inverters and lines, about a kit buffer input each
-set_load 0.01 [all_outputs]
+# the bench's input buffers, and the macro's input inverters and lines
 set_driving_cell -lib_cell sg13g2_buf_2 [all_inputs]
+set_load 0.01 [all_outputs]
 
-# each event reaches the macro within 80 % of the half period after the edge that launches it, and none
-# moves before that edge; that ADDR_Q leaves no later than WLEN is checked after routing, corner by corner
-set_max_delay 1.0 -to [all_outputs]
-set_min_delay 0 -to [all_outputs]
+# The pins may change from request_hold_ns after R to request_setup_ns before the next R; the gates'
+# latches and the registers must then meet their own setup and hold. RST_N is timed alike, at the
+# registers (recovery and removal) and at the gates' enables; asserted elsewhere it ends an access at
+# once, as intended, and released while CLK is high it waits for the next access.
+set request_setup_ns 1.0
+set request_hold_ns 1.2
+set requests [get_ports {CEN WE MARGIN ADDR[*] DIN[*] RST_N}]
+set_input_delay -max [expr {$period - $request_setup_ns}] -clock clk $requests
+set_input_delay -min $request_hold_ns -clock clk $requests
 
-# DIN_Q comes from behind two clock gates; the write driver takes it until the wordline closes at 2R, so it
-# has half the access
-set_max_delay 2.5 -to [get_ports {DIN_Q[*]}]
+# ADDR_Q and MARGIN_Q reach the macro within 1.0 ns of R; that ADDR_Q also leads WLEN is checked
+# corner by corner after routing
+set_max_delay 1.0 -to [get_ports {ADDR_Q[*] MARGIN_Q}]
+set_min_delay 0 -to [get_ports {ADDR_Q[*] MARGIN_Q DIN_Q[*]}]
 
-# The mode latches move only in the last phase, where the phase terms hold every output they feed and keep the
-# sense and extend windows shut. WDEN takes the mode at the capture edge, half a period after the latches open,
-# while WLEN, SAE and ISO take it only when phase[1] rises one period later. The windows open one period after
-# the latches.
-set mode_latches [get_cells {write_mode* margin_mode*}]
-set window_latches [get_cells {sense* extend*}]
-set_max_delay 1.25 -from $mode_latches -to [get_ports WDEN]
-set_max_delay 3.75 -from $mode_latches -to [get_ports {WLEN SAE ISO}]
-set_multicycle_path -setup 2 -from $mode_latches -to $window_latches
-set_multicycle_path -hold 1 -from $mode_latches -to $window_latches
+# DIN_Q sits behind a second gate. The write drivers reach the cells only once the wordline opens,
+# about 0.8 ns after WLEN, so DIN_Q is given 1.5 ns.
+set_max_delay 1.5 -to [get_ports {DIN_Q[*]}]

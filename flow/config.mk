@@ -20,12 +20,11 @@ export PRE_FLOORPLAN_TCL = $(BREVANE_ROOT)/flow/pre_floorplan.tcl
 # against the 1.0 ns that every output has.
 export DONT_BUFFER_PORTS = 1
 
-# Only data_clk, with the 16 DIN_Q registers, exceeds the kit's fanout limit of 8, so the tree is built on it alone
-# and CLK and capture_clk drive their few sinks unbuffered. Without -no_insertion_delay the tool balanced the latch
-# windows against the registers with 16 delay buffers, 1.1 ns of latency on every output at the slow corner.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-                  -distance_between_buffers $(CTS_BUF_DISTANCE) -no_insertion_delay -clk_nets data_clk
+# Every gate in the sequencer drives eight loads at most, so no clock tree is built. The tree builder
+# takes CLK alone, which has one sink and is skipped; given the other nets it would buffer the gates'
+# outputs and try to move the delay cell on wordline_clk.
+export CTS_ARGS = -clk_nets CLK
 
 export USE_FILL = 1
+# fill cells only: the decaps' gate leakage would set most of the idle macro's current
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

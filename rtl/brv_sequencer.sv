@@ -15,28 +15,38 @@ module brv_sequencer (
   output logic [15:0] DIN_Q
 );
   logic access_clk;
-  logic data_clk;
+  logic data_low_clk;
+  logic data_high_clk;
   logic wordline_clk;
   logic write_clk;
   logic read_clk;
   logic wordline_late;
+  logic [7:0] data_low;
+  logic [7:0] data_high;
 
   // Each enable is decoded from the pins, so every pulse belongs to the access that opens it. The master
-  // gate and the data gate also open in reset, so that a reset held from power-up clears the registers.
+  // gate and the data gates also open in reset, so that a reset held from power-up clears the registers.
+  // Every gate drives eight loads at most, the kit's fanout limit, so no clock tree is built.
   brv_clock_gate access_gate (
     .CLK  (CLK),
     .EN   (!CEN || !RST_N),
     .GCLK (access_clk)
   );
 
-  brv_clock_gate data_gate (
+  brv_clock_gate data_low_gate (
     .CLK  (access_clk),
     .EN   (WE || !RST_N),
-    .GCLK (data_clk)
+    .GCLK (data_low_clk)
   );
 
-  // The pulse gates take RST_N as it stands at R, so a reset released while CLK is high waits for the
-  // next access instead of opening a runt wordline with the registers still cleared.
+  brv_clock_gate data_high_gate (
+    .CLK  (access_clk),
+    .EN   (WE || !RST_N),
+    .GCLK (data_high_clk)
+  );
+
+  // The pulses run behind a gate that takes RST_N as it stands at R, so a reset released while CLK is
+  // high waits for the next access instead of opening a runt wordline with the registers still cleared.
   brv_clock_gate wordline_gate (
     .CLK  (access_clk),
     .EN   (RST_N),
@@ -44,14 +54,14 @@ module brv_sequencer (
   );
 
   brv_clock_gate write_gate (
-    .CLK  (access_clk),
-    .EN   (WE && RST_N),
+    .CLK  (wordline_clk),
+    .EN   (WE),
     .GCLK (write_clk)
   );
 
   brv_clock_gate read_gate (
-    .CLK  (access_clk),
-    .EN   (!WE && RST_N),
+    .CLK  (wordline_clk),
+    .EN   (!WE),
     .GCLK (read_clk)
   );
 
@@ -61,15 +71,22 @@ module brv_sequencer (
     else        {MARGIN_Q, ADDR_Q} <= {MARGIN, ADDR};
   end
 
-  always_ff @(posedge data_clk or negedge RST_N) begin
-    if (!RST_N) DIN_Q <= '0;
-    else        DIN_Q <= DIN;
+  always_ff @(posedge data_low_clk or negedge RST_N) begin
+    if (!RST_N) data_low <= '0;
+    else        data_low <= DIN[7:0];
   end
+
+  always_ff @(posedge data_high_clk or negedge RST_N) begin
+    if (!RST_N) data_high <= '0;
+    else        data_high <= DIN[15:8];
+  end
+
+  assign DIN_Q = {data_high, data_low};
 
   // WLEN rises through a delay cell, so that ADDR_Q leaves its registers before the rows see WLEN, and
   // falls with CLK through one gate
 `ifdef SYNTHESIS
-  sg13g2_dlygate4sd3_1 wordline_delay (
+  sg13g2_dlygate4sd1_1 wordline_delay (
     .A (wordline_clk),
     .X (wordline_late)
   );

@@ -56,3 +56,54 @@ def test_clean_route_reads_zero(tmp_path):
 def test_missing_route_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing"):
         flow.route_violations(tmp_path)
+
+
+def reset_log(addresses, wordline):
+    return "\n".join([path(f"ADDR_Q[{bit}]", value, "min") for bit, value in enumerate(addresses)] +
+                     [path("WLEN", wordline, "max")])
+
+
+@pytest.mark.parametrize("addresses", [[0.80, 0.95, 0.90, 0.85], [0.95, 0.90, 0.85, 0.80]])
+def test_earliest_address_sets_the_reset_lead(addresses):
+    assert flow.reset_lead(reset_log(addresses, 0.6), "slow") == pytest.approx(0.2)
+
+
+def test_address_cleared_before_the_wordline_closes_is_negative():
+    assert flow.reset_lead(reset_log([0.9, 0.5, 0.9, 0.9], 0.6), "slow") == pytest.approx(-0.1)
+
+
+def pin_log(setup, hold, skip=None):
+    lines = ["budget 1.0 1.2"]
+    for name in flow.PINS:
+        if name != skip:
+            lines += [f"pin {name} max {setup[name] if isinstance(setup, dict) else setup}",
+                      f"pin {name} min {hold}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_pin_times_are_budget_less_slack():
+    setup = {name: 0.25 for name in flow.PINS}
+    setup["din"] = -0.1
+    times = flow.pin_times(pin_log(setup, 0.5), "slow")
+    assert times["setup_cen_ns"] == pytest.approx(0.75)
+    assert times["setup_din_ns"] == pytest.approx(1.1)
+    assert times["hold_addr_ns"] == pytest.approx(0.7)
+
+
+def test_pin_without_paths_fails():
+    with pytest.raises(flow.FlowError, match="rst_n"):
+        flow.pin_times(pin_log(0.2, 0.3, skip="rst_n"), "slow")
+    with pytest.raises(flow.FlowError, match="cen"):
+        flow.pin_times(pin_log(0.2, 0.3).replace("pin cen max 0.2", "pin cen max none"), "slow")
+
+
+def test_missing_budget_fails():
+    with pytest.raises(flow.FlowError, match="budget"):
+        flow.pin_times(pin_log(0.2, 0.3).replace("budget 1.0 1.2\n", ""), "slow")
+
+
+def test_slacks_are_read_and_missing_ones_fail():
+    assert flow.slacks("worst slack max 0.1396\nworst slack min 0.3017\n", "slow") == {
+        "setup_slack": pytest.approx(0.1396), "hold_slack": pytest.approx(0.3017)}
+    with pytest.raises(flow.FlowError, match="min"):
+        flow.slacks("worst slack max 0.1396\n", "slow")

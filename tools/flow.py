@@ -2,12 +2,15 @@
 """The sequencer through the kit's stock OpenROAD flow, and its report.
 
 Usage: flow.py build WORK_DIR        runs OpenROAD-flow-scripts on flow/config.mk into WORK_DIR
-       flow.py report WORK_DIR OUT   prints route_violations, setup_slack_ns, hold_slack_ns and addr_q_lead_ns
+       flow.py report WORK_DIR OUT   prints route_violations, the slacks, addr_q_lead_ns and the pins' timing
 
 The report times the routed design with its extracted parasitics one Liberty corner at a time, with the
-project's constraints (flow/brv_sequencer.sdc, 5 % derate). addr_q_lead_ns is the earliest WLEN rise through
-its delay cell less the latest ADDR_Q change, at the worse corner: the decoder must see the address before the
-enable.
+project's constraints (flow/brv_sequencer.sdc, 5 % derate), once with CLK high for 40 % of the period and
+once for 60 %. setup_slack_ns and hold_slack_ns are the worst of the four sessions. addr_q_lead_ns is the
+earliest WLEN rise through its delay cell less the latest ADDR_Q change, at the worse corner: the decoder
+must see the address before the enable. reset_lead_ns is the earliest ADDR_Q change that RST_N makes less
+the latest WLEN fall that it makes. Each pin's setup (before R) and hold (after R) is the SDC's budget
+less the worst slack of the pin's paths.
 """
 
 import os
@@ -19,7 +22,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "brv_sequencer"
 CORNERS = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+DUTIES = (40, 60)
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+# input pins by group
+PINS = {"cen": "CEN", "we": "WE", "margin": "MARGIN", "addr": "ADDR[*]", "din": "DIN[*]", "rst_n": "RST_N"}
 
 
 class FlowError(RuntimeError):
@@ -59,60 +66,104 @@ def route_violations(work):
     return sum(1 for line in report.read_text().splitlines() if line.startswith("violation type:"))
 
 
-def timing(work, corner, out):
-    folder = results(work)
+def liberty(corner):
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / CORNERS[corner]
     if not library.is_file():
         raise FlowError(f"{library} is missing")
-    script = out / f"timing_{corner}.tcl"
+    return library
+
+
+def session(work, corner, duty, out, name, body):
+    """One openroad session on the routed design at one corner and duty cycle; returns its log."""
+    folder = results(work)
+    script = out / f"{name}.tcl"
     script.write_text("\n".join([
-        f"read_liberty {library}",
+        f"read_liberty {liberty(corner)}",
         f"read_db {folder / '6_final.odb'}",
+        f"set ::env(BRV_DUTY) {duty}",
         f"read_sdc {ROOT / 'flow' / 'brv_sequencer.sdc'}",
         f"read_spef {folder / '6_final.spef'}",
         "set_propagated_clock [all_clocks]",
-        "report_worst_slack -max -digits 4",
-        "report_worst_slack -min -digits 4",
+        *body,
         "exit"]) + "\n")
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (out / f"timing_{corner}.log").write_text(log)
+    (out / f"{name}.log").write_text(log)
     if result.returncode != 0:
-        raise FlowError(f"openroad at the {corner} corner exited {result.returncode}; see timing_{corner}.log")
+        raise FlowError(f"openroad exited {result.returncode}; see {name}.log")
+    return log
+
+
+def pin_lines():
+    """Tcl that prints each pin group's worst slack of either kind, and the budgets that the SDC gives."""
+    lines = ['puts "budget $request_setup_ns $request_hold_ns"']
+    for name, ports in PINS.items():
+        for kind in ("max", "min"):
+            lines += [f"set worst none",
+                      f"foreach path [find_timing_paths -from [get_ports {{{ports}}}] -path_delay {kind} -group_path_count 1] {{",
+                      "  set slack [get_property $path slack]",
+                      '  if {$worst == "none" || $slack < $worst} { set worst $slack }',
+                      "}",
+                      f'puts "pin {name} {kind} $worst"']
+    return lines
+
+
+def slacks(log, where):
     figures = {}
     for name, kind in (("setup_slack", "max"), ("hold_slack", "min")):
         found = re.findall(rf"^worst slack {kind} {NUMBER}$", log, re.M)
         if len(found) != 1:
-            raise FlowError(f"{corner}: no worst {kind} slack in the timing report")
+            raise FlowError(f"{where}: no worst {kind} slack in the timing report")
         figures[name] = float(found[0])
-    return figures, log
+    return figures
+
+
+def pin_times(log, where):
+    """Setup and hold of every pin group: the SDC's budget less the worst slack of its paths."""
+    budgets = re.findall(rf"^budget {NUMBER} {NUMBER}$", log, re.M)
+    if len(budgets) != 1:
+        raise FlowError(f"{where}: the SDC gave no pin budgets")
+    times = {}
+    for name in PINS:
+        for check, budget in (("max", budgets[0][0]), ("min", budgets[0][1])):
+            found = re.findall(rf"^pin {name} {check} {NUMBER}$", log, re.M)
+            if len(found) != 1:
+                raise FlowError(f"{where}: no {check} path from the {name} pins")
+            times[f"{'setup' if check == 'max' else 'hold'}_{name}_ns"] = float(budget) - float(found[0])
+    return times
+
+
+def timing(work, corner, duty, out):
+    name = f"timing_{corner}_{duty}"
+    log = session(work, corner, duty, out, name,
+                  ["report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4", *pin_lines()])
+    return slacks(log, name), pin_times(log, name)
 
 
 def arrival(log, port, corner):
     """The data arrival time of the path that report_checks printed to the port."""
-    block = re.search(rf"Endpoint: {re.escape(port)}.*?{NUMBER}\s+data arrival time", log, re.S)
+    block = re.search(rf"Endpoint: {re.escape(port)} .*?{NUMBER}\s+data arrival time", log, re.S)
     if not block:
         raise FlowError(f"{corner}: no path to {port} in the timing report")
     return float(block.group(1))
 
 
 def paths(work, corner, out):
-    folder = results(work)
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / CORNERS[corner]
-    script = out / f"paths_{corner}.tcl"
-    lines = [f"read_liberty {library}", f"read_db {folder / '6_final.odb'}",
-             f"read_sdc {ROOT / 'flow' / 'brv_sequencer.sdc'}", f"read_spef {folder / '6_final.spef'}",
-             "set_propagated_clock [all_clocks]"]
+    # WLEN is a gated clock; an output delay makes it an endpoint, so that its rise can be read. It opens
+    # only through the delay cell, since the AND's other inputs rise while the delay cell holds it low.
+    lines = ["set_output_delay 0 -clock clk [get_ports WLEN]"]
     lines += [f"report_checks -path_delay max -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
-    # WLEN opens only through the delay cell on phase[0]; its other terms rise while phase[0] holds it low
-    lines += ["report_checks -path_delay min -through [get_pins wordline_delay/X] -rise_to [get_ports WLEN] -digits 4", "exit"]
-    script.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (out / f"paths_{corner}.log").write_text(log)
-    if result.returncode != 0:
-        raise FlowError(f"openroad at the {corner} corner exited {result.returncode}; see paths_{corner}.log")
-    return addr_q_lead(log, corner)
+    lines += ["report_checks -path_delay min -through [get_pins wordline_delay/X] -rise_to [get_ports WLEN] -digits 4"]
+    log = session(work, corner, 50, out, f"paths_{corner}", lines)
+
+    # the reset's own paths, through the registers' clear arcs
+    lines = ["set sta_preset_clear_arcs_enabled 1", "set_output_delay 0 -clock clk [get_ports WLEN]",
+             "set_input_delay 0 -clock clk [get_ports RST_N]",
+             "report_checks -path_delay max -from [get_ports RST_N] -fall_to [get_ports WLEN] -digits 4"]
+    lines += [f"report_checks -path_delay min -from [get_ports RST_N] -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4"
+              for bit in range(4)]
+    reset_log = session(work, corner, 50, out, f"reset_{corner}", lines)
+    return addr_q_lead(log, corner), reset_lead(reset_log, corner)
 
 
 def addr_q_lead(log, corner):
@@ -120,20 +171,33 @@ def addr_q_lead(log, corner):
     return arrival(log, "WLEN", corner) - latest
 
 
+def reset_lead(log, corner):
+    earliest = min(arrival(log, f"ADDR_Q[{bit}]", corner) for bit in range(4))
+    return earliest - arrival(log, "WLEN", corner)
+
+
 def report(work, out):
     out.mkdir(parents=True, exist_ok=True)
     figures = {"route_violations": route_violations(work)}
-    leads = []
+    pins = {}
+    addr_leads, reset_leads = [], []
     for corner in CORNERS:
-        found, _ = timing(work, corner, out)
-        figures[f"setup_slack_{corner}_ns"] = found["setup_slack"]
-        figures[f"hold_slack_{corner}_ns"] = found["hold_slack"]
-        leads.append(paths(work, corner, out))
-    figures["setup_slack_ns"] = figures["setup_slack_slow_ns"]
-    figures["hold_slack_ns"] = figures["hold_slack_fast_ns"]
-    figures["addr_q_lead_ns"] = min(leads)
+        found = [timing(work, corner, duty, out) for duty in DUTIES]
+        figures[f"setup_slack_{corner}_ns"] = min(slack["setup_slack"] for slack, _ in found)
+        figures[f"hold_slack_{corner}_ns"] = min(slack["hold_slack"] for slack, _ in found)
+        for _, times in found:
+            for name, value in times.items():
+                pins[name] = max(pins.get(name, value), value)
+        addr, reset = paths(work, corner, out)
+        addr_leads.append(addr)
+        reset_leads.append(reset)
+    figures["setup_slack_ns"] = min(figures[f"setup_slack_{corner}_ns"] for corner in CORNERS)
+    figures["hold_slack_ns"] = min(figures[f"hold_slack_{corner}_ns"] for corner in CORNERS)
+    figures["addr_q_lead_ns"] = min(addr_leads)
+    figures["reset_lead_ns"] = min(reset_leads)
+    figures.update(pins)
     for name, value in figures.items():
-        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main(argv):

@@ -83,7 +83,7 @@ def netlist(module, pins, subckt, physical=(), outputs=None):
             name = spice_name(port if len(entry["bits"]) == 1 else f"{port}{index}")
             ports.append(name)
             if bit in names:
-                # a routed net can reach two output pins (ISO and SAE); the second one hangs on a 0 V source
+                # a routed net can reach two output pins; the second one hangs on a 0 V source
                 shorts.append(f"V{name} {name} {names[bit]} 0")
                 continue
             names[bit] = name
