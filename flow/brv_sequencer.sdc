@@ -1,8 +1,7 @@
 current_design brv_sequencer
 
-# One access a period. The flow builds at a 50 % duty cycle; the report reads this file again with
-# BRV_DUTY set to 40 and to 60, the ends of the CLK high time that the macro allows, which move the
-# falling edge that ends every pulse.
+# One access a period. The flow builds at a 50 % duty cycle, and the report reads this file again with
+# BRV_DUTY set to 40 and to 60, the ends of the CLK high time that the macro allows.
 set period 10.0
 set duty 0.5
 if {[info exists ::env(BRV_DUTY)]} {

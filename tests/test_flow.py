@@ -107,3 +107,17 @@ def test_slacks_are_read_and_missing_ones_fail():
         "setup_slack": pytest.approx(0.1396), "hold_slack": pytest.approx(0.3017)}
     with pytest.raises(flow.FlowError, match="min"):
         flow.slacks("worst slack max 0.1396\n", "slow")
+
+
+def test_worst_pulse_width_is_taken():
+    table = ("Pin                                      Width     Width     Slack\n"
+             "ADDR_Q[0]$_DFF_PN0_/CLK (high)          0.4947    3.9332    3.4384 (MET)\n"
+             "data_low[1]$_DFF_PN0_/CLK (low)         0.5100    0.4000   -0.1100 (VIOLATED)\n")
+    assert flow.pulse_width(table, "slow") == pytest.approx(-0.11)
+    swapped = "\n".join(reversed(table.splitlines()))
+    assert flow.pulse_width(swapped, "slow") == pytest.approx(-0.11)
+
+
+def test_missing_pulse_width_fails():
+    with pytest.raises(flow.FlowError, match="pulse width"):
+        flow.pulse_width("worst slack max 0.1\n", "slow")

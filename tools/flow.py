@@ -6,7 +6,7 @@ Usage: flow.py build WORK_DIR        runs OpenROAD-flow-scripts on flow/config.m
 
 The report times the routed design with its extracted parasitics one Liberty corner at a time, with the
 project's constraints (flow/brv_sequencer.sdc, 5 % derate), once with CLK high for 40 % of the period and
-once for 60 %. setup_slack_ns and hold_slack_ns are the worst of the four sessions. addr_q_lead_ns is the
+once for 60 %. setup_slack_ns, hold_slack_ns and pulse_width_slack_ns are the worst of the four sessions. addr_q_lead_ns is the
 earliest WLEN rise through its delay cell less the latest ADDR_Q change, at the worse corner: the decoder
 must see the address before the enable. reset_lead_ns is the earliest ADDR_Q change that RST_N makes less
 the latest WLEN fall that it makes. Each pin's setup (before R) and hold (after R) is the SDC's budget
@@ -133,11 +133,22 @@ def pin_times(log, where):
     return times
 
 
+def pulse_width(log, where):
+    """The worst slack of the clock pins' minimum pulse widths."""
+    found = re.findall(rf"^\S+ \((?:high|low)\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((?:MET|VIOLATED)\)$", log, re.M)
+    if not found:
+        raise FlowError(f"{where}: no pulse width check in the timing report")
+    return min(float(slack) for _, _, slack in found)
+
+
 def timing(work, corner, duty, out):
     name = f"timing_{corner}_{duty}"
     log = session(work, corner, duty, out, name,
-                  ["report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4", *pin_lines()])
-    return slacks(log, name), pin_times(log, name)
+                  ["report_worst_slack -max -digits 4", "report_worst_slack -min -digits 4",
+                   "report_check_types -min_pulse_width -digits 4", *pin_lines()])
+    figures = slacks(log, name)
+    figures["pulse_width_slack"] = pulse_width(log, name)
+    return figures, pin_times(log, name)
 
 
 def arrival(log, port, corner):
@@ -185,6 +196,7 @@ def report(work, out):
         found = [timing(work, corner, duty, out) for duty in DUTIES]
         figures[f"setup_slack_{corner}_ns"] = min(slack["setup_slack"] for slack, _ in found)
         figures[f"hold_slack_{corner}_ns"] = min(slack["hold_slack"] for slack, _ in found)
+        figures[f"pulse_width_slack_{corner}_ns"] = min(slack["pulse_width_slack"] for slack, _ in found)
         for _, times in found:
             for name, value in times.items():
                 pins[name] = max(pins.get(name, value), value)
@@ -193,6 +205,7 @@ def report(work, out):
         reset_leads.append(reset)
     figures["setup_slack_ns"] = min(figures[f"setup_slack_{corner}_ns"] for corner in CORNERS)
     figures["hold_slack_ns"] = min(figures[f"hold_slack_{corner}_ns"] for corner in CORNERS)
+    figures["pulse_width_slack_ns"] = min(figures[f"pulse_width_slack_{corner}_ns"] for corner in CORNERS)
     figures["addr_q_lead_ns"] = min(addr_leads)
     figures["reset_lead_ns"] = min(reset_leads)
     figures.update(pins)
