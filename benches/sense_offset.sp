@@ -92,6 +92,45 @@ let sae_dout_ps = 1e12 * ($delay - $start)
 let sa_energy_fj = -1e15 * vdd_level * $charge
 echo sae_dout_ps = $&sae_dout_ps
 echo sa_energy_fj = $&sa_energy_fj
+
+* two reads of opposite values and their resets, so that dout rises and then falls, at 100 and at
+* 150 mV of split. the figure is the energy a read when every read changes dout. the bench switches
+* are slow against the bitline, so they take a nanosecond to swap the lines' levels for the second read
+alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 3.3n 0 3.35n $supply 4.4n $supply 4.45n 0 ]
+alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply 1.9n $supply 1.95n 0 3.3n 0 3.35n $supply 4.4n $supply 4.45n 0 ]
+alter @vset_in[pwl] = [ 0 0 0.65n 0 0.7n $supply 2.05n $supply 2.1n 0 3.15n 0 3.2n $supply ]
+foreach split_mv 100 150
+  let line = common + $split_mv / 2000
+  set above = "$&line"
+  let line = common - $split_mv / 2000
+  set below = "$&line"
+  alter @vset_bl[pwl] = [ 0 $supply 0.1n $supply 0.4n $above 2.15n $above 2.45n $below ]
+  alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $below 2.15n $below 2.45n $above ]
+  tran 20p 5.1n
+  set run = $curplot
+  meas tran t_zero when v(dout)=$vh fall=1
+  meas tran toggle_charge integ i(vdd_sa) from=0.6n to=5.1n
+  let last = length(v(dout)) - 1
+  let settled = v(dout)[last]
+  set charge = "$&toggle_charge"
+  set toggled = "$&t_zero"
+  set final = "$&settled"
+  setplot $search
+  destroy $run
+
+  * dout must have risen on the first read, as it does above, and fallen on the second
+  if $toggled gt 3.3e-9 and $final lt $stop_at
+    let energy = -1e15 * vdd_level * $charge / 2
+    if $split_mv eq 100
+      echo sa_energy_toggle_fj = $&energy
+    else
+      echo sa_energy_toggle_150_fj = $&energy
+    end
+  else
+    echo error: dout did not change on both reads at $split_mv mV of split
+  end
+end
+alter @vset_in[pwl] = [ 0 0 0.65n 0 0.7n $supply ]
 alter @vsae_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
 alter @viso_src[pwl] = [ 0 0 0.8n 0 0.85n $supply ]
 
