@@ -2,9 +2,10 @@
 
 * tail
 * a narrower tail lowers the pair's overdrive and divides the latch mismatch further, but is
-* slower. with the nor latch, 0.6 um took sae to dout to 907 ps at ss_cold on the extracted column,
-* and at 0.45 um the latch had not decided by 2.7 ns near zero split there
-XMN_TAIL TAIL SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ gain against latch mismatch, decision at ss_cold
+* slower. at 0.45 um the latch had not decided by 2.7 ns near zero split at ss_cold. with the nand
+* latch and 98 mV of split at ss_cold, 0.6 um took sae to dout to 912 ps on a read of 1 and 0.7 um
+* to 841 ps
+XMN_TAIL TAIL SAE VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ decision at ss_cold against latch mismatch
 
 * input pair, short and wide for gm/id, two fingers each for the abba row. a_vt of 3.8 mV um
 * (make tables) gives 2.2 mV of threshold sigma at 3 um2 a device.
@@ -19,41 +20,38 @@ XMN_INN DI_N SA_N TAIL VSS sg13_lv_nmos w=12.0u l=0.25u ng=2 $ widest pair in th
 * split, so the latch mismatch reaches the bitlines divided only by the pair's gain.
 * the drawn outputs must match closely. in an earlier drawing 0.69 fF more on out_n moved the offset by
 * 5 mV at tt, and out_p and out_n now differ by 0.1 fF.
-* every read charges the inner nodes and one output through the latch gates, so the latch is as small
-* as the 0.6 um tail's gain allows. at tt, 5.0/0.3 nmos with 4.0/0.2 pmos took 18 fJ more a read, and
-* 2.2/0.3 with 1.5/0.2 saved 6 fJ but took the mean plus 3 sigma at ff_hot from 22.3 to 26.0 mV
-XMN_LP OUT_N OUT_P DI_P VSS sg13_lv_nmos w=3.0u l=0.3u ng=1 $ read energy against latch mismatch
-XMN_LN OUT_P OUT_N DI_N VSS sg13_lv_nmos w=3.0u l=0.3u ng=1 $ read energy against latch mismatch
+* every read discharges both inner nodes and one output through the latch, so the latch is as small
+* as the offset allows. 5.0/0.3 nmos with 4.0/0.2 pmos took 18 fJ more a read at tt than 3.0/0.3 with
+* 2.0/0.2. on the extracted column with the nand latch, 2.4/0.3 with 1.6/0.2 took 5 fJ less a read at
+* tt than 3.0/0.3 with 2.0/0.2, for a sigma at ff_hot of 6.5 against 5.8 mV (30 samples)
+XMN_LP OUT_N OUT_P DI_P VSS sg13_lv_nmos w=2.4u l=0.3u ng=1 $ read energy against latch mismatch
+XMN_LN OUT_P OUT_N DI_N VSS sg13_lv_nmos w=2.4u l=0.3u ng=1 $ read energy against latch mismatch
 * the fixed 2 nm length mismatch costs 1.5 % of current at l=0.13, and at l=0.4 the outputs hang
 * near mid-rail
-XMP_LP OUT_N OUT_P VDD VDD sg13_lv_pmos w=2.0u l=0.2u ng=1 $ read energy against latch mismatch
-XMP_LN OUT_P OUT_N VDD VDD sg13_lv_pmos w=2.0u l=0.2u ng=1 $ read energy against latch mismatch
+XMP_LP OUT_N OUT_P VDD VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 $ read energy against latch mismatch
+XMP_LN OUT_P OUT_N VDD VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 $ read energy against latch mismatch
 
-* reset while sae is low: outputs and both inner nodes to vdd
-XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
-XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
-XMP_RDP DI_P SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
-XMP_RDN DI_N SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ narrowest contacted: resets in the low half, least load on sae
+* reset while sae is low. the inner nodes have no reset of their own and charge through the latch
+* nmos to about a threshold below vdd, for 13 fJ less a read at tt than with a reset to vdd.
+* without the equaliser the output that had fallen, which also charges its inner node, was still
+* 150 mV below the other 1.4 ns after sae fell at tt, and the next read repeated the last decision
+XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_n and di_p back up within 1.4 ns at ss_cold
+XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_p and di_n back up within 1.4 ns at ss_cold
+XMP_EQ OUT_N SAE OUT_P VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ evens the outputs before the inner nodes charge
 
-* output inverters: equal loads on both latch outputs whatever the sr latch holds.
-* twice the widths of the first cut took sae to dout at ss_cold from 1329 to 1080 ps, for 10 fJ more a
-* read at tt
-XMP_IP OUT_P_B OUT_P VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ drawn wire on out_p_b, against energy
-XMN_IP OUT_P_B OUT_P VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drawn wire on out_p_b, against energy
-XMP_IN OUT_N_B OUT_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ drawn wire on out_n_b, against energy
-XMN_IN OUT_N_B OUT_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ drawn wire on out_n_b, against energy
-
-* nor sr latch on the inverter outputs, which are both low while the latch outputs are reset high.
-* it replaced set and reset drivers into a nand latch, two stages fewer on a read of 1, for about
-* 400 ps less from sae to dout at ss_cold and 17 fJ less a read at tt
-XMP_Q1 PQ OUT_P_B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ series pair, q rise on a read of 1
-XMP_Q2 Q QB PQ VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ series pair, q rise on a read of 1
-XMN_Q1 Q OUT_P_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMN_Q2 Q QB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMP_QB1 PQB OUT_N_B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ series pair, qb rise on a read of 0
-XMP_QB2 QB Q PQB VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 $ series pair, qb rise on a read of 0
-XMN_QB1 QB OUT_N_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMN_QB2 QB Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+* nand sr latch straight on the latch outputs, which are both high in reset. it replaced output
+* inverters into a nor latch, whose inverter outputs rose on every read, for 14 fJ less a read at tt.
+* a read of 0 takes two stages and a read of 1 three (q, qb, dout), so the devices on that path are
+* wide and those that fight it narrow. the gates on out_p and out_n match, and the nmos on each
+* output sits at vss, so that its gate load is the same whatever the latch holds
+XMP_Q Q OUT_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ q rise on a read of 1
+XMP_QF Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds q only
+XMN_Q1 NQ OUT_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ matches xmn_qb1 on the other output
+XMN_Q2 Q QB NQ VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ q fall is off the dout path, weak against xmp_q
+XMP_QB QB OUT_P VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ matches xmp_q on the other output
+XMP_QBF QB Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds qb only, weak against the qb fall
+XMN_QB1 NQB OUT_P VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ qb fall on a read of 1
+XMN_QB2 QB Q NQB VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 $ qb fall on a read of 1
 
 * output buffer
 XMP_OUT DOUT QB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 $ light load on qb, 17 ps off the sense delay

@@ -656,31 +656,26 @@ def leaves():
         slots={**bitlines, **SENSE}, shields={**near, 4: None, 5: "VSS", 6: None, bitlines["BLB"] + 2: None},
         pairs=[("BL", "BLB"), ("SA_P", "SA_N")])
 
-    # from the foot: the nor latch between the halves of the output buffer, the output inverters, the pmos
-    # latch, both pairs of resets, the sae line, then the nmos latch, the pair and the tail next to the
-    # isolation pair above. each group is its own mirror image with every device across the centre from
-    # its partner, and a pair net's end strip faces a tie or a dummy on both sides.
-    # the resets sit above the pmos latch. below it, the sae gate next to the upper output inverter coupled
-    # 0.17 fF more to that side's output and moved the offset by 4 mV at tt
+    # from the foot: the halves of the nand latch, each above its half of the output buffer, the pmos latch,
+    # the resets and the equaliser, the sae line, then the nmos latch, the pair and the tail next to the
+    # isolation pair above. in each group every device on a latch output is across the centre from its
+    # partner, and a pair net's end strip faces a tie or a dummy on both sides.
+    # the resets sit above the pmos latch. in an earlier drawing the sae gate below it, next to an output
+    # inverter, coupled 0.17 fF more to that side's output and moved the offset by 4 mV at tt
     sa = Leaf("brv_sense_amp", [
+        tie("ptap", "VSS"),
+        chain(sense, ("XMN_OUT", "DOUT", "QB", "VSS")),
+        chain(sense, ("XMN_Q2", "Q", "QB", "NQ"), ("XMN_Q1", "NQ", "OUT_N", "VSS"),
+              ("XMN_QB1", "VSS", "OUT_P", "NQB"), ("XMN_QB2", "NQB", "Q", "QB")),
+        tie("ptap", "VSS"),
         tie("ntap", "VDD"),
         chain(sense, ("XMP_OUT", "DOUT", "QB", "VDD")),
-        chain(sense, ("XMP_Q1", "VDD", "OUT_P_B", "PQ"), ("XMP_Q2", "PQ", "QB", "Q"),
-              ("XMP_QB2", "QB", "Q", "PQB"), ("XMP_QB1", "PQB", "OUT_N_B", "VDD")),
-        chain(sense, ("XMN_Q1", "Q", "OUT_P_B", "VSS"), ("XMN_Q2", "VSS", "QB", "Q"),
-              ("XMN_QB2", "QB", "Q", "VSS"), ("XMN_QB1", "VSS", "OUT_N_B", "QB")),
-        chain(sense, ("XMN_OUT", "DOUT", "QB", "VSS")),
-        tie("ptap", "VSS"),
-        chain(sense, ("XMN_IP", "VSS", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMN_IN", "OUT_N_B", "OUT_N", "VSS")),
-        tie("ptap", "VSS"),
-        tie("ntap", "VDD"),
-        chain(sense, ("XMP_IP", "VDD", "OUT_P", "OUT_P_B")),
-        chain(sense, ("XMP_IN", "OUT_N_B", "OUT_N", "VDD")),
+        chain(sense, ("XMP_QF", "VDD", "QB", "Q"), ("XMP_Q", "Q", "OUT_N", "VDD"),
+              ("XMP_QB", "VDD", "OUT_P", "QB"), ("XMP_QBF", "QB", "Q", "VDD")),
         tie("ntap", "VDD"),
         common_centroid(sense, ("XMP_LP", "OUT_N", "OUT_P", "VDD"), ("XMP_LN", "OUT_P", "OUT_N", "VDD"), "VDD"),
-        chain(sense, ("XMP_ROP", "OUT_N", "SAE", "VDD"), ("XMP_RDP", "VDD", "SAE", "DI_P")),
-        chain(sense, ("XMP_RDN", "DI_N", "SAE", "VDD"), ("XMP_RON", "VDD", "SAE", "OUT_P")),
+        chain(sense, ("XMP_ROP", "OUT_N", "SAE", "VDD"), ("XMP_RON", "VDD", "SAE", "OUT_P")),
+        chain(sense, ("XMP_EQ", "OUT_N", "SAE", "OUT_P")),
         tie("ntap", "VDD"),
         line_across("SAE"),
         common_centroid(sense, ("XMN_LP", "OUT_N", "OUT_P", "DI_P"), ("XMN_LN", "OUT_P", "OUT_N", "DI_N"), "VSS"),
@@ -689,12 +684,13 @@ def leaves():
         tie("ptap", "VSS"),
     ], lines=["DOUT", "VDD", "VSS"], up=["SA_P", "SA_N"],
         slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9,
-               "OUT_P_B": 4, "OUT_N_B": 6, "QB": 2, "Q": 8},
+               "QB": 3, "Q": 7, "DOUT": 4, "VDD": 5},
         # no vss shields beside the latch outputs, which cost 4.7 fF on each. the empty slots put the gate
-        # contacts on the left and the vss track on the right about as far from out_p as from out_n
-        # slots 3 and 7 stay clear beside the inverter outputs, so that the vdd track takes the centre
-        shields={0: None, 3: ("OUT_P_B",), 4: ("SA_P",), 6: ("SA_N",), 7: ("OUT_N_B",), 10: None, 11: None},
-        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N"), ("OUT_P_B", "OUT_N_B")],
+        # contacts on the left and the vss track on the right about as far from out_p as from out_n.
+        # q and qb keep a slot away from the outputs. beside them, each took 1.8 fF of the output that
+        # switches it, a miller load on that output as it falls
+        shields={0: None, 4: ("SA_P",), 6: ("SA_N",), 10: None, 11: None},
+        pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N")],
         balanced=True)
     return cell, bal, pre, wd, iso, sa
 
