@@ -43,7 +43,9 @@ XMP_EQ OUT_N SAE OUT_P VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ evens the outputs 
 * inverters into a nor latch, whose inverter outputs rose on every read, for 14 fJ less a read at tt.
 * a read of 0 takes two stages and a read of 1 three (q, qb, dout), so the devices on that path are
 * wide and those that fight it narrow. the gates on out_p and out_n match, and the nmos on each
-* output sits at vss, so that its gate load is the same whatever the latch holds
+* output sits at vss, so that its gate load is the same whatever the latch holds. q still switches
+* against its output as that output falls, and a stored 1 moved the offset by -0.5 mV at tt and by
+* -1.2 mV at ff_hot against the stored 0 that sense_offset starts from
 XMP_Q Q OUT_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ q rise on a read of 1
 XMP_QF Q QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds q only
 XMN_Q1 NQ OUT_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ matches xmn_qb1 on the other output

@@ -684,12 +684,13 @@ def leaves():
         tie("ptap", "VSS"),
     ], lines=["DOUT", "VDD", "VSS"], up=["SA_P", "SA_N"],
         slots={**SENSE, "TAIL": 5, "DI_P": 2, "DI_N": 8, "OUT_P": 1, "OUT_N": 9,
-               "QB": 3, "Q": 7, "DOUT": 4, "VDD": 5},
+               "QB": 3, "Q": 7, "DOUT": 4, "NQ": 2, "NQB": 2},
         # no vss shields beside the latch outputs, which cost 4.7 fF on each. the empty slots put the gate
         # contacts on the left and the vss track on the right about as far from out_p as from out_n.
         # q and qb keep a slot away from the outputs. beside them, each took 1.8 fF of the output that
-        # switches it, a miller load on that output as it falls
-        shields={0: None, 4: ("SA_P",), 6: ("SA_N",), 10: None, 11: None},
+        # switches it, a miller load on that output as it falls. slots 2 and 8 stay clear beside the vdd
+        # track, so that it takes the centre
+        shields={0: None, 2: ("VDD",), 4: ("SA_P",), 6: ("SA_N",), 8: ("VDD",), 10: None, 11: None},
         pairs=[("SA_P", "SA_N"), ("DI_P", "DI_N"), ("OUT_P", "OUT_N")],
         balanced=True)
     return cell, bal, pre, wd, iso, sa
