@@ -95,12 +95,12 @@ echo sa_energy_fj = $&sa_energy_fj
 
 * two reads of opposite values and their resets, so that dout rises and then falls, at 100 and at
 * 150 mV of split. the figure is the energy a read when every read changes dout. the bench switches
-* are slow against the bitline, so they hold the lines for 1.3 ns before each sae, which leaves the split
-* at sae within 3 mV of the one set at ss_cold. each read is followed by 1.4 ns of reset, so that the
-* charge of a slow reset is counted
-alter @vsae_src[pwl] = [ 0 0 1.7n 0 1.75n $supply 2.8n $supply 2.85n 0 5.0n 0 5.05n $supply 6.1n $supply 6.15n 0 ]
-alter @viso_src[pwl] = [ 0 0 1.7n 0 1.75n $supply 2.8n $supply 2.85n 0 5.0n 0 5.05n $supply 6.1n $supply 6.15n 0 ]
-alter @vset_in[pwl] = [ 0 0 1.55n 0 1.6n $supply 2.95n $supply 3.0n 0 4.85n 0 4.9n $supply ]
+* are slow against the bitline, so they hold the lines for at least 1.3 ns before each sae, which leaves
+* the split at sae within 3 mV of the one set at ss_cold. each read is followed by 3 ns of reset, so that
+* the inner nodes' slow charge through the latch is counted
+alter @vsae_src[pwl] = [ 0 0 1.7n 0 1.75n $supply 2.8n $supply 2.85n 0 5.8n 0 5.85n $supply 6.9n $supply 6.95n 0 ]
+alter @viso_src[pwl] = [ 0 0 1.7n 0 1.75n $supply 2.8n $supply 2.85n 0 5.8n 0 5.85n $supply 6.9n $supply 6.95n 0 ]
+alter @vset_in[pwl] = [ 0 0 1.55n 0 1.6n $supply 2.95n $supply 3.0n 0 5.65n 0 5.7n $supply ]
 foreach split_mv 100 150
   let line = common + $split_mv / 2000
   set above = "$&line"
@@ -108,10 +108,10 @@ foreach split_mv 100 150
   set below = "$&line"
   alter @vset_bl[pwl] = [ 0 $supply 0.1n $supply 0.4n $above 3.0n $above 3.3n $below ]
   alter @vset_blb[pwl] = [ 0 $supply 0.1n $supply 0.4n $below 3.0n $below 3.3n $above ]
-  tran 20p 7.55n
+  tran 20p 9.95n
   set run = $curplot
   meas tran t_zero when v(dout)=$vh fall=1
-  meas tran toggle_charge integ i(vdd_sa) from=1.5n to=7.55n
+  meas tran toggle_charge integ i(vdd_sa) from=1.5n to=9.95n
   let last = length(v(dout)) - 1
   let settled = v(dout)[last]
   set charge = "$&toggle_charge"
@@ -121,7 +121,7 @@ foreach split_mv 100 150
   destroy $run
 
   * dout must have risen on the first read, as it does above, and fallen on the second
-  if $toggled gt 5.0e-9 and $final lt $stop_at
+  if $toggled gt 5.8e-9 and $final lt $stop_at
     let energy = -1e15 * vdd_level * $charge / 2
     if $split_mv eq 100
       echo sa_energy_toggle_fj = $&energy

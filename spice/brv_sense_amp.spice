@@ -23,7 +23,8 @@ XMN_INN DI_N SA_N TAIL VSS sg13_lv_nmos w=12.0u l=0.25u ng=2 $ widest pair in th
 * every read discharges both inner nodes and one output through the latch, so the latch is as small
 * as the offset allows. 5.0/0.3 nmos with 4.0/0.2 pmos took 18 fJ more a read at tt than 3.0/0.3 with
 * 2.0/0.2. on the extracted column with the nand latch, 2.4/0.3 with 1.6/0.2 took 5 fJ less a read at
-* tt than 3.0/0.3 with 2.0/0.2, for a sigma at ff_hot of 6.5 against 5.8 mV (30 samples)
+* tt than 3.0/0.3 with 2.0/0.2 (reads that change dout, each followed by 1.4 ns of reset or more),
+* for a sigma at ff_hot of 6.5 against 5.8 mV (30 samples)
 XMN_LP OUT_N OUT_P DI_P VSS sg13_lv_nmos w=2.4u l=0.3u ng=1 $ read energy against latch mismatch
 XMN_LN OUT_P OUT_N DI_N VSS sg13_lv_nmos w=2.4u l=0.3u ng=1 $ read energy against latch mismatch
 * the fixed 2 nm length mismatch costs 1.5 % of current at l=0.13, and at l=0.4 the outputs hang
@@ -32,15 +33,17 @@ XMP_LP OUT_N OUT_P VDD VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 $ read energy against
 XMP_LN OUT_P OUT_N VDD VDD sg13_lv_pmos w=1.6u l=0.2u ng=1 $ read energy against latch mismatch
 
 * reset while sae is low. the inner nodes have no reset of their own and charge through the latch
-* nmos to about a threshold below vdd, for 13 fJ less a read at tt than with a reset to vdd.
+* nmos to about a threshold below vdd, for 13 fJ less a read at tt than with a reset to vdd (reads
+* that change dout, each followed by 1.4 ns of reset, when the inner nodes are still charging).
 * without the equaliser the output that had fallen, which also charges its inner node, was still
 * 150 mV below the other 1.4 ns after sae fell at tt, and the next read repeated the last decision
-XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_n and di_p back up within 1.4 ns at ss_cold
-XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_p and di_n back up within 1.4 ns at ss_cold
+XMP_ROP OUT_N SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_n, and di_p through the latch, back up before the next read
+XMP_RON OUT_P SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ out_p, and di_n through the latch, back up before the next read
 XMP_EQ OUT_N SAE OUT_P VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 $ evens the outputs before the inner nodes charge
 
 * nand sr latch straight on the latch outputs, which are both high in reset. it replaced output
-* inverters into a nor latch, whose inverter outputs rose on every read, for 14 fJ less a read at tt.
+* inverters into a nor latch, whose inverter outputs rose on every read, for 14 fJ less a read at tt
+* in the same reads.
 * a read of 0 takes two stages and a read of 1 three (q, qb, dout), so the devices on that path are
 * wide and those that fight it narrow. the gates on out_p and out_n match, and the nmos on each
 * output sits at vss, so that its gate load is the same whatever the latch holds. q still switches
