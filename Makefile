@@ -49,7 +49,9 @@ tables:
 size:
 	$(PYTHON) tools/size.py tables
 
-# regenerates the committed macro decks; a check in test compares them
+# regenerates the committed macro decks; a check in test compares them. benches/read_path_loads.json holds the
+# drawn column's wire loads: after a change of the drawing, make gds, signoff extract signoff/brv_column.toml
+# brv_column and tools/read_path_bench.py loads build/extracted/brv_column.spice benches/read_path_loads.json
 benches:
 	$(PYTHON) tools/macro_netlist.py spice/brv_macro.spice
 	$(PYTHON) tools/leakage_array.py tests/cases/zeros87.txt benches/leakage.sp
@@ -59,6 +61,7 @@ benches:
 	$(PYTHON) tools/macro_bench.py margin benches/macro_access_margin.sp
 	$(PYTHON) tools/macro_bench.py idle tests/cases/zeros87.txt benches/macro_idle.sp
 	$(PYTHON) tools/macro_bench.py cosim benches/sequencer_cosim.sp
+	$(PYTHON) tools/read_path_bench.py deck benches/read_path_loads.json benches/read_path.sp
 
 macro: $(GATES) gds
 	mkdir -p build/benches
