@@ -12,10 +12,15 @@ import model_bench  # noqa: E402
 from brevane.waves import WaveError  # noqa: E402
 
 STEP = 0.002
-SAVED = ["clk", "SAE", "dout", "XK.bl", "XK.blb", "XK.xsa_out_p", "XK.xsa_out_n", "WL0", "WL15", "WL5"]
+SAVED = ["clk", "TRIP", "SAE", "dout", "XK.bl", "XK.blb", "XK.xsa_out_p", "XK.xsa_out_n", "WL0", "WL15", "WL5"]
 VDD = 1.2
-# the front end that the synthetic waves are drawn from
-WORDLINE, LAG, WORDLINE_OFF, SAE = 0.55, 0.08, 0.32, 0.24
+PERIOD = 10.0
+HIGH = 5.0
+
+# the front end that the synthetic waves are drawn from, in ns from the CLK edge
+CLOCK_LAG, WORDLINE, LAG = 0.06, 0.55, 0.08
+REPLICA = {0: 0.40, 1: 0.95}
+SAE, WORDLINE_OFF = 0.14, 0.21
 RATES = {0: 0.30, 1: 0.70}
 SENSE, TAU = 0.30, 0.05
 OUTPUT = {0: 0.50, 1: 0.33}
@@ -30,49 +35,58 @@ def sense_delay(split_mv):
     return SENSE + TAU * math.log(model_bench.SENSE_REF_MV / split_mv)
 
 
-def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, sign_flip=False):
-    opens = [1.25 + 2.5 * (2 + 4 * index) for index in range(len(reads))]
-    time = np.arange(0, opens[-1] + 11, STEP)
+def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, replica=REPLICA, sign_flip=False, drop=None,
+              trip_falls=False, late_read=None):
+    """Waves of the front-end run; drop names a wave left flat, late_read an access whose trip comes 1 ns late."""
+    opens = [5.0 + PERIOD * (2 + index) for index in range(len(reads))]
+    time = np.arange(0, opens[-1] + HIGH + model_bench.READ_TAIL_NS + 0.5, STEP)
     waves = {name: np.zeros_like(time) for name in SAVED}
-    waves["clk"] = np.where((time - 1.25) % 2.5 < 1.25, 1.0, 0.0) * VDD
-    waves["XK.bl"] = np.full_like(time, VDD)
-    waves["XK.blb"] = np.full_like(time, VDD)
-    waves["XK.xsa_out_p"] = np.full_like(time, VDD)
-    waves["XK.xsa_out_n"] = np.full_like(time, VDD)
-    dout = 0.0
-    for (word, margin, value), start in zip(reads, opens):
-        rise = start + WORDLINE
-        sense = start + 1.25 * (1 + margin) + SAE
-        fall = start + 1.25 * (1 + margin) + WORDLINE_OFF
+    for name in ("XK.bl", "XK.blb", "XK.xsa_out_p", "XK.xsa_out_n"):
+        waves[name] = np.full_like(time, VDD)
+    for index, ((word, margin, value), start) in enumerate(zip(reads, opens)):
+        edge = start + CLOCK_LAG
+        rise = edge + WORDLINE
+        zero = rise + LAG
+        trip = zero + replica[margin] + (1.0 if index == late_read else 0.0)
+        sense = trip + SAE
+        fall = trip + WORDLINE_OFF
+        reset = edge + HIGH
+        waves["clk"] = np.maximum(waves["clk"], VDD * ramp(time, edge, True) * ramp(time, reset, False))
         waves[f"WL{word}"] = np.maximum(waves[f"WL{word}"], VDD * ramp(time, rise, True) * ramp(time, fall, False))
-        waves["SAE"] = np.maximum(waves["SAE"], VDD * ramp(time, sense, True) * ramp(time, sense + 1.25, False))
-        developed = np.clip(np.minimum(time, fall) - rise - LAG, 0, None) * rates[value]
+        waves["TRIP"] = np.maximum(waves["TRIP"], VDD * ramp(time, trip, True) * ramp(time, reset, False))
+        waves["SAE"] = np.maximum(waves["SAE"], VDD * ramp(time, sense, True) * ramp(time, reset, False))
+        developed = np.clip(np.minimum(time, fall) - zero, 0, None) * rates[value]
         window = (time >= start) & (time < start + 9.5)
         side = "XK.blb" if value != sign_flip else "XK.bl"
         waves[side] = np.where(window, VDD - developed, waves[side])
-        split_mv = 1e3 * rates[value] * (min(sense, fall) - rise - LAG)
+        split_mv = 1e3 * rates[value] * (min(sense, fall) - zero)
         latch = sense + sense_delay(split_mv)
         node = "XK.xsa_out_n" if value else "XK.xsa_out_p"
-        low = ramp(time, latch, True) * ramp(time, sense + 1.25, False)
+        low = ramp(time, latch, True) * ramp(time, reset, False)
         waves[node] = np.where(window, VDD * (1 - low), waves[node])
         waves["dout"] = np.where(time >= latch + OUTPUT[value], VDD * value, waves["dout"])
-        dout = value
+    if trip_falls:
+        waves["TRIP"] = VDD - waves["TRIP"]
+    if drop:
+        waves[drop] = np.zeros_like(time)
     data = np.column_stack([column for name in SAVED for column in (time * 1e-9, waves[name])])
     np.savetxt(folder / "front.txt", data)
-    return opens, dout
+    return opens
 
 
 def fitted(folder, **options):
-    opens, _ = synthetic(folder, **options)
+    opens = synthetic(folder, **options)
     small = sense_delay(model_bench.SENSE_REF_MV) + OUTPUT[1]
     return model_bench.fit_front(folder, SAVED, opens, VDD, small)
 
 
 def test_known_front_end(tmp_path):
     found = fitted(tmp_path)
-    assert found["wordline_ns"] == pytest.approx(WORDLINE + LAG, abs=0.02)
-    assert found["wordline_off_ns"] == pytest.approx(WORDLINE_OFF, abs=0.01)
-    assert found["sae_ns"] == pytest.approx(SAE, abs=0.01)
+    assert found["wordline_ns"] == pytest.approx(WORDLINE + LAG, abs=0.01)
+    assert found["replica_ns"] == pytest.approx(REPLICA[0], abs=0.01)
+    assert found["margin_replica_ns"] == pytest.approx(REPLICA[1], abs=0.01)
+    assert found["sae_ns"] == pytest.approx(SAE, abs=0.005)
+    assert found["wordline_off_ns"] == pytest.approx(WORDLINE_OFF, abs=0.005)
     assert found["rate0_v_per_ns"] == pytest.approx(RATES[0], rel=0.03)
     assert found["rate1_v_per_ns"] == pytest.approx(RATES[1], rel=0.03)
     assert found["tau_ns"] == pytest.approx(TAU, abs=0.01)
@@ -88,23 +102,100 @@ def test_rates_stay_with_their_stored_value(tmp_path, rates):
     assert found["rate1_v_per_ns"] == pytest.approx(rates[1], rel=0.03)
 
 
+@pytest.mark.parametrize("replica", [{0: 0.35, 1: 0.8}, {0: 0.8, 1: 0.35}])
+def test_replica_delays_stay_with_their_mode(tmp_path, replica):
+    found = fitted(tmp_path, replica=replica)
+    assert found["replica_ns"] == pytest.approx(replica[0], abs=0.01)
+    assert found["margin_replica_ns"] == pytest.approx(replica[1], abs=0.01)
+
+
+def test_first_read_of_a_new_mode_is_left_out(tmp_path):
+    changed = next(index for index in range(1, len(model_bench.FRONT_READS))
+                   if model_bench.FRONT_READS[index][1] != model_bench.FRONT_READS[index - 1][1])
+    found = fitted(tmp_path, late_read=changed)
+    assert found["margin_replica_ns"] == pytest.approx(REPLICA[1], abs=0.01)
+
+
 def test_split_of_the_wrong_sign_fails(tmp_path):
     with pytest.raises(model_bench.BenchError, match="wrong sign"):
         fitted(tmp_path, sign_flip=True)
 
 
+@pytest.mark.parametrize("drop, what", [("TRIP", "replica trip"), ("WL15", "wordline rise"), ("SAE", "SAE rise")])
+def test_missing_edge_fails(tmp_path, drop, what):
+    with pytest.raises(model_bench.BenchError, match=what):
+        fitted(tmp_path, drop=drop)
+
+
+def test_trip_of_the_wrong_polarity_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="out of order|missing"):
+        fitted(tmp_path, trip_falls=True)
+
+
 def test_missing_read_fails(tmp_path):
-    opens, _ = synthetic(tmp_path)
+    opens = synthetic(tmp_path)
     with pytest.raises(model_bench.BenchError, match="missing"):
         model_bench.fit_front(tmp_path, SAVED, opens[:-1] + [opens[-1] + 40], VDD, 1.0)
 
 
 def test_truncated_waves_fail(tmp_path):
-    opens, _ = synthetic(tmp_path)
+    opens = synthetic(tmp_path)
     lines = (tmp_path / "front.txt").read_text().splitlines()
     (tmp_path / "front.txt").write_text("\n".join(lines[:2]) + "\n")
     with pytest.raises(WaveError):
         model_bench.fit_front(tmp_path, SAVED, opens, VDD, 1.0)
+
+
+def test_margin_follows_each_read():
+    signals = {"cen": [(0.0, 1), (24.0, 0), (30.5, 0), (44.0, 0), (55.5, 1)]}
+    reads = [(15, 0, 1), (0, 1, 0), (5, 0, 1)]
+    assert model_bench.margin_points(signals, reads) == [(0.0, 0), (24.0, 0), (30.5, 1), (44.0, 0)]
+
+
+def test_margin_without_enough_accesses_fails():
+    with pytest.raises(model_bench.BenchError, match="fewer"):
+        model_bench.margin_points({"cen": [(0.0, 1), (24.0, 0)]}, [(15, 0, 1), (0, 1, 0)])
+
+
+NEW_PORTS = (["PRE_N_IN", "WLEN_IN", "WDEN_IN", "SENSE_ARM_IN", "MARGIN_IN"] + [f"A{bit}_IN" for bit in range(4)]
+             + [f"D{bit}_IN" for bit in range(16)] + ["TRIP", "PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
+             + [f"A{bit}" for bit in range(4)] + ["WLEN", "ARM_B", "MARGIN"] + [f"D{bit}" for bit in range(16)] + ["VDD", "VSS"])
+
+
+def test_driver_ports_read_across_lines():
+    netlist = ".subckt other A B\n.ends\n.subckt brv_ctrl_driver PRE_N_IN WLEN_IN\n+ TRIP VDD VSS\nX1 a b c\n.ends\n"
+    assert model_bench.driver_ports(netlist) == ["PRE_N_IN", "WLEN_IN", "TRIP", "VDD", "VSS"]
+
+
+def test_phase_clock_driver_is_rewired():
+    old = dict(zip(model_bench.PHASE_CLOCK_DRIVER, [f"n_{port.lower()}" for port in model_bench.PHASE_CLOCK_DRIVER]))
+    nodes = [old[port] for port in model_bench.PHASE_CLOCK_DRIVER]
+    body = ["VA a 0 1", f"XCTRL {' '.join(nodes[:20])}", f"+ {' '.join(nodes[20:])} brv_ctrl_driver", "VB b 0 1"]
+    rewired = model_bench.rewire_driver(body, NEW_PORTS)
+    assert rewired[0] == "VA a 0 1" and rewired[-1] == "VB b 0 1" and len(rewired) == 3
+    words = rewired[1].split()
+    wired = dict(zip(NEW_PORTS, words[1:-1]))
+    assert words[-1] == "brv_ctrl_driver" and len(words) == len(NEW_PORTS) + 2
+    assert wired["SENSE_ARM_IN"] == wired["TRIP"] == "n_sae_in"
+    assert wired["MARGIN_IN"] == "n_wlen_in"
+    assert wired["WDEN_IN"] == "n_wden_in" and wired["SAE"] == "n_sae" and wired["D15"] == "n_d15"
+    assert wired["ARM_B"] not in nodes and wired["MARGIN"] not in nodes
+
+
+def test_present_driver_is_left_alone():
+    body = [f"XCTRL {' '.join(port.lower() for port in NEW_PORTS)} brv_ctrl_driver"]
+    assert model_bench.rewire_driver(body, NEW_PORTS) == body
+
+
+@pytest.mark.parametrize("body", [["XCTRL a b c brv_ctrl_driver"], ["VA a 0 1"]])
+def test_unknown_driver_instance_fails(body):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.rewire_driver(body, NEW_PORTS)
+
+
+def test_macro_wires_hold_the_trip_and_wordline_enable():
+    nets = {line.split()[1] for line in model_bench.macro_wires()}
+    assert {"WLEN", "TRIP", "MARGIN", "SAE", "D15"} <= nets
 
 
 def test_wire_loads_sum_each_net():

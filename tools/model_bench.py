@@ -6,8 +6,9 @@ A command bench of signoff: it reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIS
 decks into SIGNOFF_DIR and prints each fitted parameter and model.access_error_pct as "name = value".
 
 Blocks, each its own run:
-  front   the routed sequencer as gates, control driver, row decoder and wordline drivers, one column as the netlist
-          gives it and the other 15 columns as their gate and wire loads; five reads, two in margin mode
+  front   the routed sequencer as gates, control driver, row decoder, wordline drivers and replica, one column
+          as the netlist gives it and the other 15 columns as their gate and wire loads; five reads, three of
+          them in margin mode
   bitline the column alone with the precharge off: a 5 uA pull on BL for 1 ns gives C_BL
   offset  the sense path's offset bench at nominal
   leakage one cell holding 0 and one holding 1, standby bias
@@ -37,12 +38,19 @@ SENSE_REF_MV = 100.0
 INJECT_UA = 5.0
 OTHER_COLUMNS = 15
 # reads of the front-end run: word, margin mode, stored value of bit 0
-FRONT_READS = [(15, 0, 1), (0, 0, 0), (5, 0, 1), (0, 1, 0), (15, 1, 1)]
+FRONT_READS = [(15, 0, 1), (0, 0, 0), (5, 1, 1), (0, 1, 0), (15, 1, 1)]
 MACRO_WORDS = {15: 0x5555, 0: 0xAAAA, 5: 0x5555}
 MACRO_READS = [15, 0, 5]
+CLOCK_DUTY = 0.5       # as benches/model_access.sv
+READ_TAIL_NS = 1.5     # after the CLK fall of the last read, for its DOUT
+SLOPE_DELAY_NS = 0.25  # wordline at 50 % to the start of the slope fit, at most
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
+PHASE_CLOCK_DRIVER = (["PRE_N_IN", "WLEN_IN", "ISO_IN", "SAE_IN", "WDEN_IN"] + [f"A{bit}_IN" for bit in range(4)]
+                      + [f"D{bit}_IN" for bit in range(16)] + ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
+                      + [f"A{bit}" for bit in range(4)] + ["WLEN"] + [f"D{bit}" for bit in range(16)] + ["VDD", "VSS"])
 # each fitted parameter of brv_macro_model, by the name the bench prints it under
-MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
+MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "REPLICA_NS": "replica_ns", "MARGIN_REPLICA_NS": "margin_replica_ns",
+                    "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
                     "READ0_UA": "read0_ua", "READ1_UA": "read1_ua", "C_BL_FF": "c_bl_ff", "SENSE_NS": "sense_ns",
                     "TAU_NS": "tau_ns", "OUTPUT0_NS": "output0_ns", "OUTPUT1_NS": "output1_ns",
                     "OFFSET_MEAN_MV": "offset_mean_mv", "LEAK0_PA": "leak0_pa", "LEAK1_PA": "leak1_pa"}
@@ -123,10 +131,10 @@ def macro_wires():
     """brv_macro's own loads on the lines outside the columns, so the front end sees them as the macro does."""
     text = (ROOT / "spice" / "brv_macro.spice").read_text()
     found = re.findall(r"^XC_(\w+)\s+(\w+)\s+VSS\s+cparasitic\s+c=(\S+)", text, re.M)
-    lines = [f"XCM_{name} {net} 0 cparasitic c={value}" for name, net, value in found if net in CONTROL_LINES]
-    if not any(net == "WLEN" for _, net, _ in found):
-        raise BenchError("spice/brv_macro.spice: no wire load on WLEN")
-    return lines
+    for net in ("WLEN", "TRIP"):
+        if not any(wire == net for _, wire, _ in found):
+            raise BenchError(f"spice/brv_macro.spice: no wire load on {net}")
+    return [f"XCM_{name} {net} 0 cparasitic c={value}" for name, net, value in found]
 
 
 def node(instance, net, extracted):
@@ -147,86 +155,111 @@ def supply(environment):
     return [f".param vdd={environment['SIGNOFF_VDD']}"]
 
 
+def margin_points(signals, reads):
+    """MARGIN for each read, changed with that read's address."""
+    changes = signals["cen"][1:1 + len(reads)]
+    if len(changes) != len(reads):
+        raise BenchError("the stimulus holds fewer CEN changes than reads")
+    return [(0.0, reads[0][1])] + [(when, margin) for (when, _), (_, margin, _) in zip(changes, reads)]
+
+
 def front_deck(environment, loads, extracted):
     accesses = [("r", word, None) for word, _, _ in FRONT_READS]
     signals, opens = mb.stimulus(accesses)
-    signals["margin"] = [(0.0, 0)] + [(open_ns - mb.PHASE / 2, margin) for open_ns, (_, margin, _) in zip(opens, FRONT_READS)]
-    stop = opens[-1] + 4 * mb.PHASE + 1.0
+    signals["margin"] = margin_points(signals, FRONT_READS)
+    periods = mb.FIRST_ACCESS + len(FRONT_READS) + 1
+    stop = opens[-1] + mb.PERIOD * CLOCK_DUTY + READ_TAIL_NS
+    data = " ".join(f"D{bit}" for bit in range(mb.BITS))
     lines = ["model bench: front end with one column"] + header(environment)
-    lines += ["vdd VDD 0 {vdd}", "vdd_seq vdd_seq 0 {vdd}", "vbench vbench 0 {vdd}",
-              f"v_clk clk_src 0 pulse(0 {{vdd}} {mb.FIRST_EDGE - mb.EDGE / 2:.3f}n {mb.EDGE}n {mb.EDGE}n {mb.PHASE / 2 - mb.EDGE:.3f}n {mb.PHASE}n)",
-              "x_clk_drive clk clk_src vbench 0 sg13g2_buf_2"]
-    for name in mb.INPUTS[1:]:
+    lines += ["vdd VDD 0 {vdd}", "vdd_seq vdd_seq 0 {vdd}", "vbench vbench 0 {vdd}"]
+    lines += mb.pwl("clk", mb.clock(CLOCK_DUTY, periods))
+    for name in mb.INPUTS:
         lines += mb.pwl(name, signals[name])
     lines += [line.replace("$ROOT", str(ROOT)) for line in mb.sequencer_gates()]
-    data = " ".join(f"d{bit}_q" for bit in range(mb.BITS))
-    lines += [f"XCTRL pre_n_q wlen_q iso_q sae_q wden_q a0_q a1_q a2_q a3_q {data}",
-              f"+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN {' '.join(f'D{bit}' for bit in range(mb.BITS))} VDD 0 brv_ctrl_driver",
-              f"XDEC A0 A1 A2 A3 WLEN {' '.join(f'SEL{row}' for row in range(mb.WORDS))} VDD 0 brv_row_decoder"]
+
+    # periphery as brv_macro connects it, on one supply
+    lines += [f"XCTRL {' '.join(mb.OUTPUTS)} TRIP",
+              f"+ PRE_N ISO ISO_B SAE WDEN A0 A1 A2 A3 WLEN ARM_B MARGIN {data} VDD 0 brv_ctrl_driver",
+              f"XDEC A0 A1 A2 A3 WLEN ARM_B {' '.join(f'SEL{row}' for row in range(mb.WORDS))} RSEL VDD 0 brv_row_decoder"]
     lines += [f"XWLD{row} SEL{row} WLEN WL{row} VDD 0 brv_wl_driver" for row in range(mb.WORDS)]
+    lines += ["XREP RSEL WLEN MARGIN PRE_N TRIP VDD VDD VDD 0 brv_replica"]
     lines += macro_wires()
     lines += [f"XK {' '.join(f'WL{row}' for row in range(mb.WORDS))} PRE_N ISO ISO_B SAE WDEN D0 dout VDD VDD VDD 0 brv_column",
               "x_load load dout vbench 0 sg13g2_buf_1"]
     lines += column_loads(loads)
+
     for word, _, value in FRONT_READS:
         lines.append(f".ic v({node('XK', f'xcell{word}.a', extracted)})={'{vdd}' if value else 0} "
                      f"v({node('XK', f'xcell{word}.b', extracted)})={0 if value else '{vdd}'}")
     lines.append(f".ic v({node('XK', 'xsa.q', extracted)})=0 v({node('XK', 'xsa.qb', extracted)})={{vdd}}")
-    saved = ["clk", "SAE", "dout", "XK.bl", "XK.blb", node("XK", "xsa.out_p", extracted), node("XK", "xsa.out_n", extracted)]
+    saved = ["clk", "TRIP", "SAE", "dout", "XK.bl", "XK.blb", node("XK", "xsa.out_p", extracted), node("XK", "xsa.out_n", extracted)]
     saved += sorted({f"WL{word}" for word, _, _ in FRONT_READS})
     lines += [f".save {' '.join(f'v({name})' for name in saved)}", f".tran 20p {stop:.3f}n", ".control",
-              "set xtrtol=7", "run", f"wrdata front.txt {' '.join(f'v({name})' for name in saved)}", ".endc", ".end"]
+              "run", f"wrdata front.txt {' '.join(f'v({name})' for name in saved)}", ".endc", ".end"]
     return lines, saved, opens
 
 
+def first_crossing(time, wave, level, rising, start, stop, what):
+    found = crossings(time, wave, level, rising, start, stop)
+    if not found:
+        raise BenchError(f"{what} between {start:.3f} and {stop:.3f} ns is missing")
+    return found[0]
+
+
 def fit_front(folder, saved, opens, vdd, small):
+    """Front-end delays, bitline slopes and the sense delay from the front-end run. Times are in ns from the
+    CLK edge at the sequencer; the wordline counts from where the split, run back along its slope, is zero."""
     waves = read_wrdata(folder / "front.txt", saved)
     time = waves["time"] * 1e9
     half = vdd / 2
     split = waves["XK.bl"] - waves["XK.blb"]
-    out_p, out_n = waves[saved[5]], waves[saved[6]]
+    out_p, out_n = waves[saved[6]], waves[saved[7]]
     rates = {0: [], 1: []}
-    lags = {0: [], 1: []}
-    wordline, wordline_off, sae, points = [], [], [], []
+    starts, replica, sae, wordline_off, points = [], {0: [], 1: []}, [], [], []
     output = {0: [], 1: []}
+    previous = None
     for (word, margin, value), open_ns in zip(FRONT_READS, opens):
-        end = open_ns + 4 * mb.PHASE - 0.3
-        edge = crossings(time, waves["clk"], half, True, open_ns - 0.1, open_ns + 0.5)
-        rise = crossings(time, waves[f"WL{word}"], half, True, open_ns, end)
-        sense = crossings(time, waves["SAE"], half, True, open_ns, end)
-        dout = crossings(time, waves["dout"], half, bool(value), open_ns, end)
-        if not (edge and rise and sense and dout):
-            raise BenchError(f"read of word {word} at {open_ns} ns: a clock, wordline, SAE or DOUT edge is missing")
-        latch = [t for t in crossings(time, out_p, half, False, sense[0], end) + crossings(time, out_n, half, False, sense[0], end)]
-        if not latch:
-            raise BenchError(f"read of word {word} at {open_ns} ns: the latch never decided")
-        sign = 1 if value else -1
-        at_sense = sign * value_at(time, split, sense[0])
-        if at_sense <= 0:
-            raise BenchError(f"read of word {word} at {open_ns} ns: the split at SAE has the wrong sign")
-        points.append((at_sense * 1e3, min(latch) - sense[0]))
-        output[value].append(dout[0] - min(latch))
-        if margin:
+        # MARGIN_Q reaches the replica's tap on the edge that opens the read, so the first read of a new
+        # mode is left out
+        changed, previous = previous is not None and margin != previous, margin
+        if changed:
             continue
-        first, second = rise[0] + 0.25, sense[0] - 0.02
-        low, high = sign * value_at(time, split, first), sign * value_at(time, split, second)
-        if high <= low:
-            raise BenchError(f"read of word {word} at {open_ns} ns: the split does not grow")
-        rate = (high - low) / (second - first)
-        rates[value].append(rate)
-        lags[value].append(first - low / rate - rise[0])
-        wordline.append(rise[0] - edge[0])
-        falling = crossings(time, waves["clk"], half, False, edge[0], end)
-        fall = crossings(time, waves[f"WL{word}"], half, False, rise[0], end)
-        if not falling or not fall:
-            raise BenchError(f"read of word {word} at {open_ns} ns: no falling clock or wordline edge")
-        sae.append(sense[0] - falling[0])
-        wordline_off.append(fall[0] - falling[0])
-    if not rates[0] or not rates[1]:
-        raise BenchError("the front-end run holds no default read of each stored value")
+        read = f"read of word {word} at {open_ns} ns"
+        end = open_ns + mb.PERIOD * CLOCK_DUTY
+        edge = first_crossing(time, waves["clk"], half, True, open_ns - 0.1, open_ns + 0.5, f"{read}: the CLK edge")
+        rise = first_crossing(time, waves[f"WL{word}"], half, True, edge, end, f"{read}: the wordline rise")
+        trip = first_crossing(time, waves["TRIP"], half, True, edge, end, f"{read}: the replica trip")
+        sense = first_crossing(time, waves["SAE"], half, True, edge, end, f"{read}: the SAE rise")
+        fall = first_crossing(time, waves[f"WL{word}"], half, False, rise, end, f"{read}: the wordline fall")
+        dout = first_crossing(time, waves["dout"], half, bool(value), sense, end + READ_TAIL_NS, f"{read}: the DOUT edge")
+        if not rise < trip < sense:
+            raise BenchError(f"{read}: the wordline, the replica trip and SAE are out of order")
+        latch = crossings(time, out_p, half, False, sense, end) + crossings(time, out_n, half, False, sense, end)
+        if not latch:
+            raise BenchError(f"{read}: the latch never decided")
 
-    if not output[0] or not output[1]:
-        raise BenchError("the front-end run holds no read of each stored value")
+        sign = 1 if value else -1
+        at_sense = sign * value_at(time, split, sense)
+        if at_sense <= 0:
+            raise BenchError(f"{read}: the split at SAE has the wrong sign")
+        points.append((at_sense * 1e3, min(latch) - sense))
+        output[value].append(dout - min(latch))
+
+        # the slope from the wordline well on to the trip, ahead of the wordline's fall
+        first = rise + min(SLOPE_DELAY_NS, (trip - rise) / 2)
+        low, high = sign * value_at(time, split, first), sign * value_at(time, split, trip)
+        if high <= low:
+            raise BenchError(f"{read}: the split does not grow")
+        rate = (high - low) / (trip - first)
+        rates[value].append(rate)
+        start = first - low / rate
+        starts.append(start - edge)
+        replica[margin].append(trip - start)
+        sae.append(sense - trip)
+        wordline_off.append(fall - trip)
+    if not rates[0] or not rates[1] or not replica[0] or not replica[1]:
+        raise BenchError("the front-end run holds no fitted read of each stored value and of each mode")
+
     # the offset run's read of a 100 mV split, a 1 after a stored 0, adds a point below the reads' splits
     points.append((SENSE_REF_MV, small - float(np.mean(output[1]))))
     splits = np.array([p[0] for p in points])
@@ -235,8 +268,9 @@ def fit_front(folder, saved, opens, vdd, small):
     if np.ptp(spread) < 0.1:
         raise BenchError(f"the sense delay is fitted over splits of {splits.min():.0f} to {splits.max():.0f} mV only")
     tau, intercept = np.polyfit(spread, delays, 1)
-    return {"wordline_ns": float(np.mean(wordline) + np.mean(lags[0] + lags[1])),
-            "wordline_off_ns": float(np.mean(wordline_off)), "sae_ns": float(np.mean(sae)), "rate0_v_per_ns": float(np.mean(rates[0])),
+    return {"wordline_ns": float(np.mean(starts)), "replica_ns": float(np.mean(replica[0])),
+            "margin_replica_ns": float(np.mean(replica[1])), "sae_ns": float(np.mean(sae)),
+            "wordline_off_ns": float(np.mean(wordline_off)), "rate0_v_per_ns": float(np.mean(rates[0])),
             "rate1_v_per_ns": float(np.mean(rates[1])), "sense_ns": float(intercept), "tau_ns": float(tau),
             "output0_ns": float(np.mean(output[0])), "output1_ns": float(np.mean(output[1]))}
 
@@ -255,8 +289,39 @@ def bitline_deck(environment):
     return lines
 
 
-def offset_deck(environment, extracted):
-    body = deck_body(ROOT / "benches" / "sense_offset.sp", ROOT)
+def driver_ports(netlist):
+    match = re.search(r"^\.subckt\s+brv_ctrl_driver\s+(.*?)\n(?!\+)", netlist, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("the netlist holds no brv_ctrl_driver")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def rewire_driver(body, ports):
+    """The offset bench's control driver on the driver's present ports. A bench still written for the phase
+    clock's driver (ISO_IN and SAE_IN, no TRIP) gets SENSE_ARM_IN and TRIP both from its SAE_IN, so SAE follows
+    that edge, and MARGIN_IN on its WLEN_IN, which such a bench holds low."""
+    for index, line in enumerate(body):
+        if not line.upper().startswith("XCTRL "):
+            continue
+        last = index + 1
+        while last < len(body) and body[last].startswith("+"):
+            last += 1
+        words = " ".join(line.lstrip("+") for line in body[index:last]).split()
+        nodes = words[1:-1]
+        if len(nodes) == len(ports):
+            return body
+        if len(nodes) != len(PHASE_CLOCK_DRIVER):
+            raise BenchError(f"the offset bench's control driver has {len(nodes)} nodes, neither {len(ports)} nor "
+                             f"{len(PHASE_CLOCK_DRIVER)}")
+        given = dict(zip(PHASE_CLOCK_DRIVER, nodes))
+        given.update({"SENSE_ARM_IN": given["SAE_IN"], "TRIP": given["SAE_IN"], "MARGIN_IN": given["WLEN_IN"]})
+        wired = [given.get(port, f"offset_{port.lower()}") for port in ports]
+        return body[:index] + [f"{words[0]} {' '.join(wired)} {words[-1]}"] + body[last:]
+    raise BenchError("the offset bench holds no XCTRL")
+
+
+def offset_deck(environment, netlist, extracted):
+    body = rewire_driver(deck_body(ROOT / "benches" / "sense_offset.sp", ROOT), driver_ports(netlist))
     if extracted:
         body = [re.sub(r"\bxcol\.xsa\.(\w+)", r"xcol.xsa_\1", line) for line in body]
     return ["model bench: sense offset at nominal"] + header(environment) + body + supply(environment) + [".end"]
@@ -277,13 +342,14 @@ def leakage_deck(environment):
 
 def macro_deck(environment):
     accesses = [("r", word, None) for word in MACRO_READS]
+    signals, opens = mb.stimulus(accesses)
+    periods = mb.FIRST_ACCESS + len(accesses) + 1
     saved = ["vdd", "clk", "xmacro.sae"] + [f"dout{bit}" for bit in range(mb.BITS)]
-
-    def control(opens):
-        return [f"wrdata macro.txt {' '.join(f'v({name})' for name in saved)}"]
-
-    stop = mb.edge_time(mb.FIRST_ACCESS + 4 * len(accesses)) + 1.0
-    text, opens = mb.deck("model bench: transistor access", accesses, MACRO_WORDS, control, stop, saved, gates=True)
+    control = [f"wrdata macro.txt {' '.join(f'v({name})' for name in saved)}"]
+    # the access check samples DOUT 0.3 ns before the next edge
+    stop = opens[-1] + mb.PERIOD - 0.25
+    text = mb.deck("model bench: transistor access", signals, mb.clock(CLOCK_DUTY, periods), MACRO_WORDS, control,
+                   stop, saved)
     body = [line.replace("$ROOT", str(ROOT)) for line in text.splitlines()[1:]]
     # the column comes from the sign-off netlist, extracted or not
     body = [line for line in body if not line.startswith(".include") or "brv_column" not in line]
@@ -329,10 +395,11 @@ def main():
         check_startup()
         folder = Path(environment["SIGNOFF_DIR"])
         vdd = float(environment["SIGNOFF_VDD"])
-        column, extracted = column_netlist(Path(environment["SIGNOFF_NETLIST"]).read_text())
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        column, extracted = column_netlist(netlist)
         loads = wire_loads(column)
 
-        offset = ngspice(folder, "offset", offset_deck(environment, extracted))
+        offset = ngspice(folder, "offset", offset_deck(environment, netlist, extracted))
         if "offset_mv" not in offset or "sae_dout_ps" not in offset:
             raise BenchError("the offset run printed no offset_mv or sae_dout_ps")
         lines, saved, opens = front_deck(environment, loads, extracted)
