@@ -44,6 +44,7 @@ MACRO_READS = [15, 0, 5]
 CLOCK_DUTY = 0.5       # as benches/model_access.sv
 READ_TAIL_NS = 1.5     # after the CLK fall of the last read, for its DOUT
 SLOPE_DELAY_NS = 0.25  # wordline at 50 % to the start of the slope fit, at most
+FRONT_STEP_PS = 50
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
 PHASE_CLOCK_DRIVER = (["PRE_N_IN", "WLEN_IN", "ISO_IN", "SAE_IN", "WDEN_IN"] + [f"A{bit}_IN" for bit in range(4)]
                       + [f"D{bit}_IN" for bit in range(16)] + ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
@@ -194,7 +195,7 @@ def front_deck(environment, loads, extracted):
     lines.append(f".ic v({node('XK', 'xsa.q', extracted)})=0 v({node('XK', 'xsa.qb', extracted)})={{vdd}}")
     saved = ["clk", "TRIP", "SAE", "dout", "XK.bl", "XK.blb", node("XK", "xsa.out_p", extracted), node("XK", "xsa.out_n", extracted)]
     saved += sorted({f"WL{word}" for word, _, _ in FRONT_READS})
-    lines += [f".save {' '.join(f'v({name})' for name in saved)}", f".tran 20p {stop:.3f}n", ".control",
+    lines += [f".save {' '.join(f'v({name})' for name in saved)}", f".tran {FRONT_STEP_PS}p {stop:.3f}n", ".control",
               "run", f"wrdata front.txt {' '.join(f'v({name})' for name in saved)}", ".endc", ".end"]
     return lines, saved, opens
 
@@ -413,6 +414,9 @@ def main():
                 raise BenchError(f"{key} was not measured")
         parameters["read0_ua"] = parameters["rate0_v_per_ns"] * parameters["c_bl_ff"]
         parameters["read1_ua"] = parameters["rate1_v_per_ns"] * parameters["c_bl_ff"]
+        # the fit is printed ahead of the transistor macro, whose run may fail on its own
+        for key in MODEL_PARAMETERS.values():
+            print(f"{key} = {parameters[key]:.6g}", flush=True)
 
         lines, saved, opens = macro_deck(environment)
         ngspice(folder, "macro", lines)
@@ -422,8 +426,6 @@ def main():
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    for key in MODEL_PARAMETERS.values():
-        print(f"{key} = {parameters[key]:.6g}")
     print(f"access_model_ns = {model:.4f}")
     print(f"access_transistor_ns = {transistor:.4f}")
     print(f"access_error_pct = {100 * abs(model - transistor) / transistor:.3f}")
