@@ -208,3 +208,17 @@ def test_wire_loads_sum_each_net():
 def test_unread_capacitor_fails():
     with pytest.raises(model_bench.BenchError, match="unread"):
         model_bench.wire_loads(".subckt brv_column A\nC1 A VSS big\n.ends")
+
+
+def test_column_loads_cover_every_control_line():
+    lines = model_bench.column_loads({"SAE": 2e-15})
+    gated = {line.split()[2] for line in lines if line.startswith("XL_")}
+    assert {"PRE_N", "ISO", "ISO_B", "SAE", "WL0", "WL15"} <= gated
+    assert "XCW_SAE SAE 0 cparasitic c=30.00f" in lines
+
+
+def test_column_loads_without_a_line_fail(monkeypatch):
+    sizes = model_bench.read_sizes
+    monkeypatch.setattr(model_bench, "read_sizes", lambda leaf: {} if leaf == "brv_sense_amp" else sizes(leaf))
+    with pytest.raises(model_bench.BenchError, match="SAE"):
+        model_bench.column_loads({})

@@ -112,12 +112,18 @@ def column_loads(loads):
     gates = [("PRE_N", pre, ["XMP_BL", "XMP_BLB", "XMP_EQ"], "VDD"), ("ISO", iso, ["XMP_P", "XMP_N"], "VDD"),
              ("ISO_B", iso, ["XMN_P", "XMN_N"], "VDD"), ("SAE", sense, ["XMN_TAIL"], "0"),
              ("SAE", sense, ["XMP_ROP", "XMP_RON", "XMP_RDP", "XMP_RDN"], "VDD")]
+    loaded = set()
     for line, sizes, devices, rail in gates:
         for device in devices:
             if device not in sizes:
                 continue
             model, width, length, fingers = sizes[device]
             lines.append(gate_lump(f"{line}_{device}", line, rail, model, width, length, OTHER_COLUMNS * fingers))
+            loaded.add(line)
+    # a renamed device must not leave a line without its gates
+    missing = [line for line, _, _, _ in gates if line not in loaded]
+    if missing:
+        raise BenchError(f"no gate of the other columns found on {', '.join(missing)}")
     for row in range(mb.WORDS):
         # zeros87 is mostly zeros: pg_a sees node a low, pg_b sees node b high
         for device, rail in (("XPG_A", "0"), ("XPG_B", "VDD")):
