@@ -222,3 +222,24 @@ def test_column_loads_without_a_line_fail(monkeypatch):
     monkeypatch.setattr(model_bench, "read_sizes", lambda leaf: {} if leaf == "brv_sense_amp" else sizes(leaf))
     with pytest.raises(model_bench.BenchError, match="SAE"):
         model_bench.column_loads({})
+
+
+def test_later_keeps_the_level_at_the_cut():
+    points = [(0.0, 0), (4.0, 1), (9.0, 0), (9.0, 1), (12.0, 0)]
+    assert model_bench.later(points, 10.0) == [(0.0, 1), (2.0, 0)]
+    assert model_bench.later(points, 3.0) == [(0.0, 0), (1.0, 1), (6.0, 0), (6.0, 1), (9.0, 0)]
+
+
+def test_later_without_a_start_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.later([(11.0, 1)], 10.0)
+
+
+def test_schedule_keeps_the_period_and_the_reset_before_the_first_access():
+    signals, clock, opens = model_bench.schedule([("r", 15, None), ("r", 0, None)])
+    assert opens == [15.0, 25.0]
+    rises = [when for when, level in clock[1:] if level == 1]
+    assert rises[:3] == pytest.approx([4.975, 14.975, 24.975])
+    release = signals["rst_n"][-1]
+    assert release[1] == 1 and rises[0] < release[0] < rises[1]
+    assert [value for _, value in signals["addr0"]] == [0, 1, 0]

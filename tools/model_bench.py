@@ -45,6 +45,7 @@ CLOCK_DUTY = 0.5       # as benches/model_access.sv
 READ_TAIL_NS = 1.5     # after the CLK fall of the last read, for its DOUT
 SLOPE_DELAY_NS = 0.25  # wordline at 50 % to the start of the slope fit, at most
 FRONT_STEP_PS = 50
+LEAD_CUT_NS = mb.PERIOD
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
 PHASE_CLOCK_DRIVER = (["PRE_N_IN", "WLEN_IN", "ISO_IN", "SAE_IN", "WDEN_IN"] + [f"A{bit}_IN" for bit in range(4)]
                       + [f"D{bit}_IN" for bit in range(16)] + ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
@@ -162,6 +163,25 @@ def supply(environment):
     return [f".param vdd={environment['SIGNOFF_VDD']}"]
 
 
+def schedule(accesses):
+    """macro_bench's stimulus and clock, started one period later, so that the reset spans one CLK edge
+    instead of two; the period, setup and hold are unchanged. Saves about a sixth of each deck's CPU time."""
+    signals, opens = mb.stimulus(accesses)
+    periods = mb.FIRST_ACCESS + len(accesses) + 1
+    signals = {name: later(points, LEAD_CUT_NS) for name, points in signals.items()}
+    clock = later(mb.clock(CLOCK_DUTY, periods), LEAD_CUT_NS)
+    return signals, clock, [open_ns - LEAD_CUT_NS for open_ns in opens]
+
+
+def later(points, cut):
+    """(ns, level) points seen from cut on: the level at cut, then every change after it."""
+    ordered = sorted(points, key=lambda point: point[0])
+    level = [value for when, value in ordered if when <= cut]
+    if not level:
+        raise BenchError(f"a waveform starts after {cut} ns")
+    return [(0.0, level[-1])] + [(when - cut, value) for when, value in ordered if when > cut]
+
+
 def margin_points(signals, reads):
     """MARGIN for each read, changed with that read's address."""
     changes = signals["cen"][1:1 + len(reads)]
@@ -172,14 +192,13 @@ def margin_points(signals, reads):
 
 def front_deck(environment, loads, extracted):
     accesses = [("r", word, None) for word, _, _ in FRONT_READS]
-    signals, opens = mb.stimulus(accesses)
+    signals, clock, opens = schedule(accesses)
     signals["margin"] = margin_points(signals, FRONT_READS)
-    periods = mb.FIRST_ACCESS + len(FRONT_READS) + 1
     stop = opens[-1] + mb.PERIOD * CLOCK_DUTY + READ_TAIL_NS
     data = " ".join(f"D{bit}" for bit in range(mb.BITS))
     lines = ["model bench: front end with one column"] + header(environment)
     lines += ["vdd VDD 0 {vdd}", "vdd_seq vdd_seq 0 {vdd}", "vbench vbench 0 {vdd}"]
-    lines += mb.pwl("clk", mb.clock(CLOCK_DUTY, periods))
+    lines += mb.pwl("clk", clock)
     for name in mb.INPUTS:
         lines += mb.pwl(name, signals[name])
     lines += [line.replace("$ROOT", str(ROOT)) for line in mb.sequencer_gates()]
@@ -349,13 +368,12 @@ def leakage_deck(environment):
 
 def macro_deck(environment):
     accesses = [("r", word, None) for word in MACRO_READS]
-    signals, opens = mb.stimulus(accesses)
-    periods = mb.FIRST_ACCESS + len(accesses) + 1
+    signals, clock, opens = schedule(accesses)
     saved = ["vdd", "clk", "xmacro.sae"] + [f"dout{bit}" for bit in range(mb.BITS)]
     control = [f"wrdata macro.txt {' '.join(f'v({name})' for name in saved)}"]
     # the access check samples DOUT 0.3 ns before the next edge
     stop = opens[-1] + mb.PERIOD - 0.25
-    text = mb.deck("model bench: transistor access", signals, mb.clock(CLOCK_DUTY, periods), MACRO_WORDS, control,
+    text = mb.deck("model bench: transistor access", signals, clock, MACRO_WORDS, control,
                    stop, saved)
     body = [line.replace("$ROOT", str(ROOT)) for line in text.splitlines()[1:]]
     # the column comes from the sign-off netlist, extracted or not
