@@ -47,6 +47,7 @@ SLOPE_DELAY_NS = 0.25  # wordline at 50 % to the start of the slope fit, at most
 FRONT_STEP_PS = 50
 LEAD_CUT_NS = mb.PERIOD
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
+# the phase clock's control driver, as an offset bench may still wire it
 PHASE_CLOCK_DRIVER = (["PRE_N_IN", "WLEN_IN", "ISO_IN", "SAE_IN", "WDEN_IN"] + [f"A{bit}_IN" for bit in range(4)]
                       + [f"D{bit}_IN" for bit in range(16)] + ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
                       + [f"A{bit}" for bit in range(4)] + ["WLEN"] + [f"D{bit}" for bit in range(16)] + ["VDD", "VSS"])
