@@ -157,42 +157,6 @@ def test_margin_without_enough_accesses_fails():
         model_bench.margin_points({"cen": [(0.0, 1), (24.0, 0)]}, [(15, 0, 1), (0, 1, 0)])
 
 
-NEW_PORTS = (["PRE_N_IN", "WLEN_IN", "WDEN_IN", "SENSE_ARM_IN", "MARGIN_IN"] + [f"A{bit}_IN" for bit in range(4)]
-             + [f"D{bit}_IN" for bit in range(16)] + ["TRIP", "PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
-             + [f"A{bit}" for bit in range(4)] + ["WLEN", "ARM_B", "MARGIN"] + [f"D{bit}" for bit in range(16)] + ["VDD", "VSS"])
-
-
-def test_driver_ports_read_across_lines():
-    netlist = ".subckt other A B\n.ends\n.subckt brv_ctrl_driver PRE_N_IN WLEN_IN\n+ TRIP VDD VSS\nX1 a b c\n.ends\n"
-    assert model_bench.driver_ports(netlist) == ["PRE_N_IN", "WLEN_IN", "TRIP", "VDD", "VSS"]
-
-
-def test_phase_clock_driver_is_rewired():
-    old = dict(zip(model_bench.PHASE_CLOCK_DRIVER, [f"n_{port.lower()}" for port in model_bench.PHASE_CLOCK_DRIVER]))
-    nodes = [old[port] for port in model_bench.PHASE_CLOCK_DRIVER]
-    body = ["VA a 0 1", f"XCTRL {' '.join(nodes[:20])}", f"+ {' '.join(nodes[20:])} brv_ctrl_driver", "VB b 0 1"]
-    rewired = model_bench.rewire_driver(body, NEW_PORTS)
-    assert rewired[0] == "VA a 0 1" and rewired[-1] == "VB b 0 1" and len(rewired) == 3
-    words = rewired[1].split()
-    wired = dict(zip(NEW_PORTS, words[1:-1]))
-    assert words[-1] == "brv_ctrl_driver" and len(words) == len(NEW_PORTS) + 2
-    assert wired["SENSE_ARM_IN"] == wired["TRIP"] == "n_sae_in"
-    assert wired["MARGIN_IN"] == "n_wlen_in"
-    assert wired["WDEN_IN"] == "n_wden_in" and wired["SAE"] == "n_sae" and wired["D15"] == "n_d15"
-    assert wired["ARM_B"] not in nodes and wired["MARGIN"] not in nodes
-
-
-def test_present_driver_is_left_alone():
-    body = [f"XCTRL {' '.join(port.lower() for port in NEW_PORTS)} brv_ctrl_driver"]
-    assert model_bench.rewire_driver(body, NEW_PORTS) == body
-
-
-@pytest.mark.parametrize("body", [["XCTRL a b c brv_ctrl_driver"], ["VA a 0 1"]])
-def test_unknown_driver_instance_fails(body):
-    with pytest.raises(model_bench.BenchError):
-        model_bench.rewire_driver(body, NEW_PORTS)
-
-
 def test_macro_wires_hold_the_trip_and_wordline_enable():
     nets = {line.split()[1] for line in model_bench.macro_wires()}
     assert {"WLEN", "TRIP", "MARGIN", "SAE", "D15"} <= nets

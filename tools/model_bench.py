@@ -47,10 +47,6 @@ SLOPE_DELAY_NS = 0.25  # wordline at 50 % to the start of the slope fit, at most
 FRONT_STEP_PS = 50
 LEAD_CUT_NS = mb.PERIOD
 CONTROL_LINES = ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN", "WLEN"]
-# the phase clock's control driver, as an offset bench may still wire it
-PHASE_CLOCK_DRIVER = (["PRE_N_IN", "WLEN_IN", "ISO_IN", "SAE_IN", "WDEN_IN"] + [f"A{bit}_IN" for bit in range(4)]
-                      + [f"D{bit}_IN" for bit in range(16)] + ["PRE_N", "ISO", "ISO_B", "SAE", "WDEN"]
-                      + [f"A{bit}" for bit in range(4)] + ["WLEN"] + [f"D{bit}" for bit in range(16)] + ["VDD", "VSS"])
 # each fitted parameter of brv_macro_model, by the name the bench prints it under
 MODEL_PARAMETERS = {"WORDLINE_NS": "wordline_ns", "REPLICA_NS": "replica_ns", "MARGIN_REPLICA_NS": "margin_replica_ns",
                     "WORDLINE_OFF_NS": "wordline_off_ns", "SAE_NS": "sae_ns",
@@ -113,19 +109,14 @@ def column_loads(loads):
     lines = ["* the other 15 columns: gates and wire"]
     gates = [("PRE_N", pre, ["XMP_BL", "XMP_BLB", "XMP_EQ"], "VDD"), ("ISO", iso, ["XMP_P", "XMP_N"], "VDD"),
              ("ISO_B", iso, ["XMN_P", "XMN_N"], "VDD"), ("SAE", sense, ["XMN_TAIL"], "0"),
-             ("SAE", sense, ["XMP_ROP", "XMP_RON", "XMP_RDP", "XMP_RDN"], "VDD")]
-    loaded = set()
+             ("SAE", sense, ["XMP_ROP", "XMP_RON", "XMP_EQ"], "VDD")]
     for line, sizes, devices, rail in gates:
         for device in devices:
+            # a renamed or removed device must not leave its line lighter than the column draws it
             if device not in sizes:
-                continue
+                raise BenchError(f"no device {device} on {line} in the column's leaves")
             model, width, length, fingers = sizes[device]
             lines.append(gate_lump(f"{line}_{device}", line, rail, model, width, length, OTHER_COLUMNS * fingers))
-            loaded.add(line)
-    # a renamed device must not leave a line without its gates
-    missing = [line for line, _, _, _ in gates if line not in loaded]
-    if missing:
-        raise BenchError(f"no gate of the other columns found on {', '.join(missing)}")
     for row in range(mb.WORDS):
         # zeros87 is mostly zeros: pg_a sees node a low, pg_b sees node b high
         for device, rail in (("XPG_A", "0"), ("XPG_B", "VDD")):
@@ -316,39 +307,8 @@ def bitline_deck(environment):
     return lines
 
 
-def driver_ports(netlist):
-    match = re.search(r"^\.subckt\s+brv_ctrl_driver\s+(.*?)\n(?!\+)", netlist, re.M | re.S | re.I)
-    if not match:
-        raise BenchError("the netlist holds no brv_ctrl_driver")
-    return match.group(1).replace("\n+", " ").split()
-
-
-def rewire_driver(body, ports):
-    """The offset bench's control driver on the driver's present ports. A bench still written for the phase
-    clock's driver (ISO_IN and SAE_IN, no TRIP) gets SENSE_ARM_IN and TRIP both from its SAE_IN, so SAE follows
-    that edge, and MARGIN_IN on its WLEN_IN, which such a bench holds low."""
-    for index, line in enumerate(body):
-        if not line.upper().startswith("XCTRL "):
-            continue
-        last = index + 1
-        while last < len(body) and body[last].startswith("+"):
-            last += 1
-        words = " ".join(line.lstrip("+") for line in body[index:last]).split()
-        nodes = words[1:-1]
-        if len(nodes) == len(ports):
-            return body
-        if len(nodes) != len(PHASE_CLOCK_DRIVER):
-            raise BenchError(f"the offset bench's control driver has {len(nodes)} nodes, neither {len(ports)} nor "
-                             f"{len(PHASE_CLOCK_DRIVER)}")
-        given = dict(zip(PHASE_CLOCK_DRIVER, nodes))
-        given.update({"SENSE_ARM_IN": given["SAE_IN"], "TRIP": given["SAE_IN"], "MARGIN_IN": given["WLEN_IN"]})
-        wired = [given.get(port, f"offset_{port.lower()}") for port in ports]
-        return body[:index] + [f"{words[0]} {' '.join(wired)} {words[-1]}"] + body[last:]
-    raise BenchError("the offset bench holds no XCTRL")
-
-
-def offset_deck(environment, netlist, extracted):
-    body = rewire_driver(deck_body(ROOT / "benches" / "sense_offset.sp", ROOT), driver_ports(netlist))
+def offset_deck(environment, extracted):
+    body = deck_body(ROOT / "benches" / "sense_offset.sp", ROOT)
     if extracted:
         body = [re.sub(r"\bxcol\.xsa\.(\w+)", r"xcol.xsa_\1", line) for line in body]
     return ["model bench: sense offset at nominal"] + header(environment) + body + supply(environment) + [".end"]
@@ -425,7 +385,7 @@ def main():
         column, extracted = column_netlist(netlist)
         loads = wire_loads(column)
 
-        offset = ngspice(folder, "offset", offset_deck(environment, netlist, extracted))
+        offset = ngspice(folder, "offset", offset_deck(environment, extracted))
         if "offset_mv" not in offset or "sae_dout_ps" not in offset:
             raise BenchError("the offset run printed no offset_mv or sae_dout_ps")
         lines, saved, opens = front_deck(environment, loads, extracted)
