@@ -106,6 +106,22 @@ Sense decision slowed by the drawn wire
    schematic one at ss_cold (access 2.73 against 2.00 ns), which leaves access_time met and the stretch
    row missed.
 
+Hysteresis without the inner-node resets
+   With the resets of the StrongARM's inner nodes removed for energy, the output that had fallen also charged
+   its inner node through the latch, and was still 150 mV low 1.4 ns after SAE fell, so the next read repeated
+   the last decision. A 0.4 um equaliser between the latch outputs fixed it.
+
+The first NAND output latch was slow
+   The NAND SR latch on the latch outputs, which replaced the output inverters and the NOR latch, first took
+   1071 ps from SAE to DOUT on a read of 1 at ss_cold: Q's rise fought its nmos stack, and its pmos turned on
+   late. Weak feedback devices, wide devices on the read-of-1 path and a 0.7 um tail brought it under 0.9 ns.
+
+The tied-gate fault stopped being caught
+   Pinning VDD to a fixed slot of the redrawn sense amplifier made the planted tied_input_gate drawing short
+   VDD to TAIL. LVS then failed, the nets lost their names and column_rw's .ic line stopped the run, so the
+   fault was not caught. The slots beside VDD are kept clear instead, which leaves the
+   verified geometry unchanged.
+
 Decoder and drivers
 -------------------
 
@@ -220,8 +236,77 @@ Read power above its limit when the address steps far
    The sign-off bench reads the words in order, so an access steps 1.7 address bits on average, and it
    reads 497.3 uW at tt. The power record of make sweeps (commit 1746e1b) reads addresses 0, 15, 5, 10, 3
    and 12, two to four bits a step, and reads 507.9 uW at 1.2 V and 25 C: the decoder, the sequencer
-   and the control lines draw 136 fJ a read more. Not mended: the row stays met on its bench, and
-   the stepping order is listed in signoff/pending as read_power_address_order.
+   and the control lines draw 136 fJ a read more. The row is now judged on macro_power, whose reads step
+   three or four address bits and change every DOUT (Design review findings, E2).
+
+A runt WDEN at the falling edge
+   A first cut of the one-clock sequencer released its write pulse from a latch opened by PRE_N going low.
+   That latch went high while the write gate's output was still falling, so WDEN could pulse for an
+   instant at F. The Verilator bench caught it at zero delay, and it is a race in the gates as well. No such
+   latch is left: RST_N enters the enable of a wordline gate, which holds it through CLK high.
+
+Writes that never landed in the model
+   PRE_N and WLEN fall in the same time step at F, and the model judged the precharge by PRE_N's level at
+   that moment, so every write was void. The model now judges it by the time PRE_N last fell.
+
+DIN_Q 0.45 ns late behind two gates and a clock tree
+   With one data gate driving 16 flip-flops, the flow built a two-level clock tree, and DIN_Q arrived about
+   1.45 ns after R at the slow Liberty corner. DIN is split across two data gates of 8 loads each, so no tree
+   is built, and DIN_Q is given 1.5 ns; the write driver reaches the cells only once the wordline opens.
+
+Hold repair of 17 delay cells on DIN
+   The registers are clocked about 0.8 ns after R at the slow corner, so a 0.8 ns hold window made the
+   flow add 17 delay cells. The input window is 1.2 ns after R, stated in the datasheet, and no repair cell
+   remains.
+
+Address latches rejected for flip-flops and a delay
+   The plan took ADDR_Q and DIN_Q from latches open while CLK is low in a request, so that they settle
+   before R. No gate of that window can be timed by the flow (CLK or CEN breaks the gating check), and a
+   latch gated by PRE_N reopens at F about 0.5 ns before a write's wordline has closed, so the next DIN could
+   reach the word being written. The sequencer takes them in flip-flops at the access's own edge, and WLEN
+   rises through a kit delay cell, about 1.05 ns after CLK at the slow Liberty corner. That delay is most of
+   the 1.55 ns from CLK to the wordline at ss_cold (macro_access), and the reason the access misses the
+   stretch row.
+
+Replica and control driver
+--------------------------
+
+A slow wordline behind the light WLEN pull-up
+   The wordline rose 1.14 ns after the inputs at ss_cold (bench read_path) against the plan's 0.8 ns. The
+   WLEN line's 1.5 um pull-up, kept from the phase clock to hold the decoder's replica behind the address
+   lines, took 0.28 ns. The address now settles before the rows are enabled, so the pull-up went to 10 um,
+   and the enable NAND and the enable half of each wordline driver's stack were widened: 0.84 ns.
+
+A margin tap that switched the wrong cells
+   The first margin tap switched 2 of 6 replica cells off instead of leaving 2 on, so the margin split was
+   only 1.25 times the default. Leaving 3 of 8 cells on gives 1.77 times.
+
+Trip overshoot spread the oxide skews
+   With 10 replica cells the replica bitline fell at about 4 V/ns, and was at 0.2 to 0.5 V by the time the
+   trip inverter's output crossed mid-supply. The overshoot and the trip-to-SAE delay follow the sg13_lv
+   corner, so the split with sg13_lv fast and sg13_hv slow was 110 mV against 180 mV the other way at
+   fs_hot. Eight cells and a 4 um trip pmos raised the low side to 119 mV, and the spread remains.
+
+A thick-oxide trip inverter
+   An sg13_hv trip pmos was tried, to make the trip follow the thick-oxide pass gate. It tripped far too late
+   (305 mV of split at ss_cold) and was taken out.
+
+The read's wordline ended 0.38 ns after the trip
+   At tt the wordline fell 0.38 ns after the trip, because the enable NAND's 1.4 um pmos drove the widened
+   line driver, and a read of 1 took its bitline down to 374 mV. Wider devices there raised the low bitline
+   to 515 mV and cut the column's bitline energy from 44 to 38 fJ a read.
+
+The replica's load drifts with the passives corner
+   The kit's cparasitic follows the corner's capacitance setting, while the extracted column's capacitors do
+   not, so the replica bitline's load is 7.4 % heavier than the column's at ss_cold and 7.2 % lighter at
+   ff_hot (bench replica_load). It is set equal at tt. The replica column is to be drawn beside the column,
+   which removes the difference.
+
+Node A tied low moved the split too little to be caught
+   The split at SAE has a large fixed part, the trip-to-SAE delay times the cell's discharge rate, about
+   100 mV at ss_cold. Replica cells with node A tied low (a planted fault) moved the split at ss_cold from
+   177 to 145 mV, which the 100 mV row cannot see. The row replica_current, the replica cell's current
+   against a real cell's at 1.05 at most, catches it at all five corners (1.49 to 1.57).
 
 Benches
 -------
@@ -267,3 +352,21 @@ macro_pattern_skew stopped on the routed sequencer
    run of commit e35e099, and snm_skew at fs_hot without mismatch those of Crossings (Cell and column) at
    the same supply and temperature.
 
+Macro decks held to a 50 ps step while idle
+   ngspice caps its step at the print step, so the decks of ``.tran 50p`` spent most of their points where
+   nothing switched: macro_idle took 8.4 CPU minutes at tt for 375 ns, mostly idle, and macro_power about 27.
+   The idle, pattern and power decks now step up to 0.5, 0.2 and 0.2 ns, which took macro_idle to 2.5
+   minutes (1.619 against 1.598 uW running, 36.03 against 36.04 nA stopped) and macro_power to 14.9
+   minutes (533.6 against 534.4 uW), both at tt on the same netlists. The access decks keep 50 ps for the
+   split and the access time.
+
+The benches' inputs inside the hold window
+   The first one-clock benches changed the next access's inputs 0.5 ns after R. The routed sequencer's flip-
+   flops need WE for 0.73 ns and DIN for 0.85 ns after R at the slow corner, and the flow is constrained at
+   1.2 ns, which the datasheet states. The benches now change every input exactly 1.0 ns before the edge
+   that samples it, or exactly 1.2 ns after the edge before it, in turn.
+
+A planted logic fault without its counter
+   phase_count_binary patched the four-phase counter, which the one-clock sequencer does not have. The logic
+   fault is now write_enable_captured, WDEN's gate enabled from a WE captured at R, so every write acts one
+   access late; the Verilator bench counts 1026 failed checks with it.
