@@ -177,33 +177,34 @@ access, power and yield at commit 1746e1b; the design is the same in both). The 
 
 | Port | Direction | Description |
 |---|---|---|
-| CLK | input | Phase clock, 4 periods an access (400 MHz for 100 MHz accesses) |
-| RST_N | input | Asynchronous reset of the sequencer, active low |
-| CEN | input | Access request, active low, sampled on the CLK rising edge that opens phase 0 |
+| CLK | input | Access clock, one access each period, 100 MHz, high 40 % to 60 % of the period |
+| RST_N | input | Asynchronous reset of the sequencer, active low; it ends any wordline, write and sense pulse at once |
+| CEN | input | Access request, active low, sampled on the CLK rising edge |
 | WE | input | Write when high, read when low, sampled with CEN |
 | ADDR[3:0] | input | Word address, row 0 nearest the periphery |
 | DIN[15:0] | input | Write data, bit j in column j |
-| MARGIN | input | Static. High fires the sense amplifiers half a CLK period later, for a larger bitline split |
+| MARGIN | input | Static. High fires the sense amplifiers on a later replica tap, for a larger bitline split |
 | DOUT[15:0] | output | Read data, held until the next read, unknown from power-up until the first read |
 | VDD, VSS | supply | 1.14 V to 1.26 V, -40 C to 85 C |
 
-A stored 0 means node A low and node B high. BL is on the A side, so reading a 0 discharges BL.
+CEN, WE, ADDR, DIN and MARGIN must be stable from 1.0 ns before the sampling edge until 1.2 ns after it, the
+window that the sequencer's flow is timed with. A stored 0 means node A low and node B high. BL is on the A
+side, so reading a 0 discharges BL.
 
 ## Access sequence
 
-Each access takes four CLK periods of 2.5 ns. While idle the bitlines are precharged, the isolation pair
-conducts, the sense amplifiers are reset and every wordline is low.
+Each access takes one CLK period. While idle the bitlines and the replica bitline are precharged, the
+isolation pair conducts, the sense amplifiers are reset and every wordline is low.
 
-| Edge | Time | Read | Write |
-|---|---|---|---|
-| 0R | 0 | request captured, precharge off, wordline on | request captured, precharge off, wordline on, write driver on |
-| 0F | 1.25 ns | SAE high and wordline off, ISO opens after SAE has risen | write continues |
-| 1R | 2.5 ns | precharge on | write continues |
-| 1F | 3.75 ns | SAE low, ISO closes | write continues |
-| 2R | 5.0 ns | precharge | wordline off |
-| 2F | 6.25 ns | precharge | write driver off, precharge on |
+| Event | Read | Write |
+|---|---|---|
+| R, the rising edge | request sampled, precharge off, WLEN high after the sequencer's delay cell | request sampled, precharge off, write driver on, WLEN high |
+| WLEN at the rows | the selected wordline and the replica wordline rise | the selected wordline rises |
+| replica trip | SAE high and the wordline off at once, ISO opens after SAE has risen | |
+| F, the falling edge | SAE low, ISO closes, precharge on | wordline off, then write driver off, then precharge on |
 
-In margin mode SAE rises at 1R and the later read events move by half a period.
+In margin mode fewer replica cells pull, so the trip, SAE and the wordline's end come later and the split is
+larger.
 
 ## Blocks
 
@@ -215,14 +216,15 @@ In margin mode SAE rises at 1R and the later read events move by half a period.
 | brv_precharge | spice/brv_precharge.spice | Two precharge PMOS and an equaliser |
 | brv_write_driver | spice/brv_write_driver.spice | Gated pull-downs and a cross-coupled pair, released while WDEN is low |
 | brv_isolation | spice/brv_isolation.spice | A transmission gate on each bitline |
-| brv_sense_amp | spice/brv_sense_amp.spice | StrongARM latch, NOR SR latch and output buffer |
+| brv_sense_amp | spice/brv_sense_amp.spice | StrongARM latch with an output equaliser, NAND SR latch and output buffer |
 | brv_column | spice/brv_column.spice | 16 cells, the column periphery and the bitline balance device, drawn by tools/layout_column.py |
-| brv_row_decoder | spice/brv_row_decoder.spice | Two 2:4 NAND predecoders and a NOR a row |
+| brv_replica | spice/brv_replica.spice | Replica wordline driver and load, replica bitline with a column's load, eight replica cells (five of them off in margin mode), precharge and trip inverter |
+| brv_row_decoder | spice/brv_row_decoder.spice | Two 2:4 NAND predecoders, a NOR a row and the replica row's gate |
 | brv_wl_driver | spice/brv_wl_driver.spice | Two-stage wordline driver |
-| brv_ctrl_driver | spice/brv_ctrl_driver.spice | Input inverters, line buffers, the WLEN replica and the SAE-gated ISO |
+| brv_ctrl_driver | spice/brv_ctrl_driver.spice | Input inverters, line buffers, SAE from SENSE_ARM and the trip, the read's wordline end, the SAE-gated ISO and the write-end order |
 | brv_macro | spice/brv_macro.spice | Everything above but the sequencer, typed out by tools/macro_netlist.py |
-| brv_sequencer | rtl/brv_sequencer.sv | Gray-coded phase counter on CLK, latches for the half-period events, address and write-data registers behind clock gates |
-| brv_macro_model | rtl/brv_macro_model.sv | Real-number model of brv_macro: bitline split, sense offset and delays, access time, read failures, standby leakage |
+| brv_sequencer | rtl/brv_sequencer.sv | Kit clock gates behind one master gate for PRE_N, WLEN, WDEN and SENSE_ARM, address and write-data registers on the access's own edge |
+| brv_macro_model | rtl/brv_macro_model.sv | Real-number model of brv_macro: bitline split, replica trip, sense offset and delays, access time, read failures, standby leakage |
 
 ## Use
 
@@ -248,7 +250,7 @@ the typical corner, then pass the tests:
 | `make flow` | runs the sequencer through the stock OpenROAD flow at the slow and fast Liberty corners into build/flow |
 | `make layout` | draws the column, runs `signoff run signoff/brv_column.toml` (DRC, LVS, extraction, column_rw) and the project's rule script |
 | `make macro PATTERN=name` | writes and reads back tests/cases/name.txt at the typical corner (`CORNER=` for another), with a progress line each minute |
-| `make benches` | types out the macro testbenches again from tools/macro_bench.py |
+| `make benches` | types out the macro testbenches again from tools/macro_bench.py, and the read path bench from tools/read_path_bench.py |
 | `make test` | the unit tests of the measurement code and generators |
 | `make signoff` | the whole sign-off run |
 | `make crossings` | each block's shortest bench at the crossing corners of benches/crossings.toml, by hand |
@@ -259,25 +261,29 @@ below at the corners and mismatch samples of each row.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| macro_pattern | benches/macro_pattern.sp | bit_errors, read_power_uw, energy a read of each supply |
-| macro_access | benches/macro_access.sp | access_ns, split_mv, wl_peak_mv, wl_off_after_sae_ns, bitline_low_mv |
+| macro_pattern | benches/macro_pattern.sp, CLK high 60 % | bit_errors |
+| macro_power | benches/macro_power.sp, checkerboard reads stepping three or four address bits | read_power_uw, energy a read of each supply |
+| macro_access | benches/macro_access.sp, CLK high 40 %, a reset in a write | access_ns, split_mv, bit_errors, reset_errors, wl_peak_mv, wl_off_after_sae_ns, bitline_low_mv |
+| macro_access_margin | benches/macro_access_margin.sp, the same with MARGIN high | the same |
+| macro_idle | benches/macro_idle.sp, CEN high, CLK running and then stopped | idle_running_uw, idle_stopped_na, each supply's share |
+| read_path, read_path_skew | benches/read_path.sp (tools/read_path_bench.py), the second through tools/oxide_skew.py | split at SAE of each value and mode, trip and SAE times, lowest bitline, write-end order, read energy by supply |
+| replica_load, replica_load_skew | benches/replica_load.sp | the replica cell's current against a real cell's, the replica bitline's load against the column's |
 | leakage | benches/leakage.sp | leak_asym_pa, leak_lv_pa, cut_pct |
 | snm | benches/snm.sp | read_snm0_mv, read_snm1_mv |
-| sense_offset | benches/sense_offset.sp | offset_mv, sae_dout_ps, sa_energy_fj |
+| sense_offset | benches/sense_offset.sp | offset_mv, sae_dout_ps, sa_energy_fj, sa_energy_toggle_fj |
 | column_balance | benches/column_balance.sp | c_bl_ff, c_blb_ff, bitline_imbalance_pct |
 | snm_skew | tools/oxide_skew.py on benches/snm.sp | read SNM with the oxides at opposite corners |
 | cell_write, cell_write_skew | benches/cell_write.sp | write0_ps, write1_ps |
 | model | tools/model_bench.py | the model's fitted parameters, access_model_ns, access_transistor_ns, access_error_pct |
 | sequencer | tools/logic_benches.py (benches/sequencer_bench.sv in Verilator, benches/sequencer_reset.sv in Icarus) | failures, reset_unknown_outputs |
-| flow | tools/flow.py report | route_violations, setup_slack_ns, hold_slack_ns, addr_q_lead_ns |
+| flow | tools/flow.py report | route_violations, setup_slack_ns, hold_slack_ns, addr_q_lead_ns, the pins' setup and hold |
 
-column_rw (one drawn column written and read) holds the row of signoff/brv_column.toml. Three benches of
+column_rw (one drawn column written and read) holds the row of signoff/brv_column.toml. Four benches of
 signoff/brevane.toml hold no row, so `signoff run` does not run them; they run by hand with `signoff sim
-signoff/brevane.toml NAME`: column_rw (the same bench, for design work), sequencer_cosim (the
-sequencer by d_cosim driving the decoder and wordline drivers, for the ADDR_Q lag that the replica
-tolerates) and macro_pattern_skew (the whole macro with the oxides at opposite corners, skipped in CI for
-its CPU time and listed in `signoff/pending`; its last run, at commit f0a4c2e with the extracted column and
-the routed sequencer, read back all 256 bits in each of its four runs).
+signoff/brevane.toml NAME`: column_rw (the same bench, for design work), sequencer_cosim (macro_access with
+the sequencer's RTL by d_cosim in place of its gates), sequencer_power (the routed sequencer alone, CEN high,
+CLK running and stopped) and macro_pattern_skew (the whole macro with the oxides at opposite corners, skipped
+in CI for its CPU time and listed in `signoff/pending`).
 
 The design review's findings and the runs that cover them are in doc/design_review.rst, and the design
 failures met on the way in doc/failures.rst. The runs at the crossing corners are in doc/crossings.rst.
