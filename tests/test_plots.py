@@ -28,7 +28,7 @@ mode,temp_c,vdd_v,access_ns,split_mv
 default,-40,1.14,2.7,98.5
 default,-40,1.26,2.3,140.0
 """
-POWER_CSV = """# written by tools/sweeps.py (make sweeps) at commit abc1234: bench macro_pattern
+POWER_CSV = """# written by tools/sweeps.py (make sweeps) at commit abc1234: bench macro_power
 mode,temp_c,vdd_v,read_power_uw,failure
 default,25,1.14,410,
 default,25,1.26,480,
@@ -58,6 +58,28 @@ def test_garbled_sweep_csv_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(plots.PlotError):
         plots.read_sweep_csv(path, plots.ACCESS, text_columns={"mode"})
+
+
+def standby_csv(rows):
+    header = ",".join(plots.STANDBY)
+    lines = [",".join(str(value) for value in row) for row in rows]
+    return "# written by tools/sweeps.py (make sweeps) at commit abc1234: bench macro_idle\n" + "\n".join([header] + lines) + "\n"
+
+
+def test_standby_plot_from_a_known_sweep(tmp_path):
+    path = tmp_path / "standby.csv"
+    parts = len(plots.STANDBY) - 2
+    path.write_text(standby_csv([[temp, 1.2] + [float(index + 1) for index in range(parts)] for temp in (-40, 25, 85)]))
+    plots.main(["standby", str(path), "--out", str(tmp_path / "standby.png")])
+    assert (tmp_path / "standby.png").stat().st_size > 0
+
+
+def test_standby_plot_of_the_old_record_fails(tmp_path):
+    path = tmp_path / "standby.csv"
+    path.write_text("# written by tools/sweeps.py (make sweeps) at commit abc1234\nclock,temp_c,vdd_v,standby_macro_ua\n"
+                    "running,25,1.2,19.5\n")
+    assert plots.main(["standby", str(path), "--out", str(tmp_path / "standby.png")]) == 1
+    assert not (tmp_path / "standby.png").exists()
 
 
 @pytest.mark.parametrize("missing", ["access.csv", "power.csv"])
@@ -248,7 +270,7 @@ about = "Read SNM, stored 1"
 
 [[spec]]
 name = "read_power"
-figure = "macro_pattern.read_power_uw"
+figure = "macro_power.read_power_uw"
 max = 500
 unit = "uW"
 about = "Read power"
@@ -272,8 +294,8 @@ layout = "build/layout/brv_column.gds"
 name = "macro_access"
 deck = "$stimulus/macro_access.sp"
 [[bench]]
-name = "macro_pattern"
-deck = "$stimulus/macro_pattern.sp"
+name = "macro_power"
+deck = "$stimulus/macro_power.sp"
 [[bench]]
 name = "snm"
 deck = "benches/snm.sp"
@@ -335,8 +357,8 @@ def write_project(tmp_path, content=None, values=None, name="test"):
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(content if isinstance(content, str) else json.dumps(content))
     (folder / "spec" / "values.csv").write_text(table)
-    (folder / "spec" / "macro_pattern" / "tt").mkdir(parents=True)
-    (folder / "spec" / "macro_pattern" / "tt" / "run.log").write_text(ENERGY_LOG)
+    (folder / "spec" / "macro_power" / "tt").mkdir(parents=True)
+    (folder / "spec" / "macro_power" / "tt" / "run.log").write_text(ENERGY_LOG)
     return config, tmp_path / "signoff"
 
 
@@ -406,7 +428,7 @@ def test_garbled_energy_log_fails(tmp_path, log):
 
 def test_missing_energy_run_fails(tmp_path):
     config, signoff = write_project(tmp_path)
-    (signoff / "test" / "spec" / "macro_pattern" / "tt" / "run.log").unlink()
+    (signoff / "test" / "spec" / "macro_power" / "tt" / "run.log").unlink()
     with pytest.raises(plots.PlotError):
         plots.write_rows(tmp_path / "rows.rst", "run", configs=[config], signoff=signoff)
 

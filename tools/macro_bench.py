@@ -58,9 +58,11 @@ ACCESS_DUTY = 0.4
 POWER_READS = [8, 15, 0, 13, 2, 5, 10, 1, 14, 9, 6, 11, 4, 3, 12, 7, 8]
 PATTERN_DUTY = 0.6
 
-# macro_idle: CLK running with CEN high, then held low
+# macro_idle: CLK running with CEN high, then held low; the figures it prints, as make sweeps records them
 IDLE_RUNNING = 8       # periods of CLK averaged, after two to settle
 IDLE_STOPPED = (150.0, 250.0)   # ns after CLK stops, the window of the stopped current
+IDLE_FIGURES = ([f"energy_{part}_fj" for _, part in SUPPLIES] + ["idle_running_uw"]
+                + [f"stopped_{part}_na" for _, part in SUPPLIES] + ["idle_stopped_na"])
 
 
 def read_pattern(path):

@@ -40,8 +40,6 @@ PATTERNS = ["zeros", "zeros87", "checkerboard", "ones"]
 TEMPERATURES = [-40, 25, 85]
 SUPPLIES = [1.14, 1.2, 1.26]
 LEAKAGE = ["leak_asym_pa", "leak_lv_pa", "leak_plain_pa", "cut_pct", "cut_plain_pct"]
-STANDBY = ([f"energy_{part}_fj" for _, part in mb.SUPPLIES] + ["idle_running_uw"]
-           + [f"stopped_{part}_na" for _, part in mb.SUPPLIES] + ["idle_stopped_na"])
 # the supply line at 25 C and the temperature line at 1.2 V, tt; signoff names each run after its conditions
 SUPPLY_LINE = (["--at", "vdd=1.14,1.2,1.26"], [(25, supply, f"tt_vdd_{supply}") for supply in SUPPLIES])
 TEMPERATURE_LINE = (["--at", "temp=-40,85", "--at", "vdd=1.2"],
@@ -144,7 +142,7 @@ def standby(jobs):
     rows = []
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
-            found = run_figures(runs / f"tt_temp_{float(temperature)}_vdd_{supply}", STANDBY)
+            found = run_figures(runs / f"tt_temp_{float(temperature)}_vdd_{supply}", mb.IDLE_FIGURES)
             rows.append({"temp_c": temperature, "vdd_v": supply, **found})
     write_csv("standby.csv", rows, "the macro idle (bench macro_idle, tools/macro_bench.py idle), corner tt, extracted "
               "column, sequencer as the kit's gates; energy of one clock cycle at 100 MHz with CEN high, then the "
