@@ -36,8 +36,9 @@ def sense_delay(split_mv):
 
 
 def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, replica=REPLICA, sign_flip=False, drop=None,
-              trip_falls=False, late_read=None):
-    """Waves of the front-end run; drop names a wave left flat, late_read an access whose trip comes 1 ns late."""
+              trip_falls=False, late_read=None, wrong_reads=()):
+    """Waves of the front-end run; drop names a wave left flat, late_read an access whose trip comes 1 ns late,
+    wrong_reads the accesses whose DOUT takes the other value."""
     opens = [5.0 + PERIOD * (2 + index) for index in range(len(reads))]
     time = np.arange(0, opens[-1] + HIGH + model_bench.READ_TAIL_NS + 0.5, STEP)
     waves = {name: np.zeros_like(time) for name in SAVED}
@@ -64,7 +65,8 @@ def synthetic(folder, reads=model_bench.FRONT_READS, rates=RATES, replica=REPLIC
         node = "XK.xsa_out_n" if value else "XK.xsa_out_p"
         low = ramp(time, latch, True) * ramp(time, reset, False)
         waves[node] = np.where(window, VDD * (1 - low), waves[node])
-        waves["dout"] = np.where(time >= latch + OUTPUT[value], VDD * value, waves["dout"])
+        shown = 1 - value if index in wrong_reads else value
+        waves["dout"] = np.where(time >= latch + OUTPUT[value], VDD * shown, waves["dout"])
     if trip_falls:
         waves["TRIP"] = VDD - waves["TRIP"]
     if drop:
@@ -114,6 +116,51 @@ def test_first_read_of_a_new_mode_is_left_out(tmp_path):
                    if model_bench.FRONT_READS[index][1] != model_bench.FRONT_READS[index - 1][1])
     found = fitted(tmp_path, late_read=changed)
     assert found["margin_replica_ns"] == pytest.approx(REPLICA[1], abs=0.01)
+
+
+def test_a_misread_keeps_its_slope_and_is_counted(tmp_path):
+    assert fitted(tmp_path)["front_misreads"] == 0
+    # the default read of word 0 reads 1, so its DOUT never falls; the margin read of 0 still gives the output delay
+    wrong = model_bench.FRONT_READS.index((0, 0, 0))
+    found = fitted(tmp_path, wrong_reads=(wrong,))
+    assert found["front_misreads"] == 1
+    assert found["rate0_v_per_ns"] == pytest.approx(RATES[0], rel=0.03)
+    assert found["output0_ns"] == pytest.approx(OUTPUT[0], abs=0.01)
+
+
+def test_no_right_read_of_a_value_fails(tmp_path):
+    zeros = tuple(index for index, (_, _, value) in enumerate(model_bench.FRONT_READS) if value == 0)
+    with pytest.raises(model_bench.BenchError, match="no right read"):
+        fitted(tmp_path, wrong_reads=zeros)
+
+
+def macro_waves(folder, wrong_bit=None):
+    opens = [5.0 + PERIOD * (2 + index) for index in range(len(model_bench.MACRO_READS))]
+    saved = ["vdd", "clk", "xmacro.sae"] + [f"dout{bit}" for bit in range(model_bench.mb.BITS)]
+    time = np.arange(0, opens[-1] + PERIOD, STEP)
+    waves = {"vdd": np.full_like(time, VDD), "xmacro.sae": np.zeros_like(time)}
+    waves["clk"] = VDD * sum(ramp(time, start, True) * ramp(time, start + HIGH, False) for start in opens)
+    for bit in range(model_bench.mb.BITS):
+        level = np.zeros_like(time)
+        for index, (word, start) in enumerate(zip(model_bench.MACRO_READS, opens)):
+            value = model_bench.MACRO_WORDS[word] >> bit & 1
+            if (index, bit) == wrong_bit:
+                value = 1 - value
+            level = np.where(time >= start + 2.0 + 0.01 * bit, VDD * value, level)
+        waves[f"dout{bit}"] = level
+    np.savetxt(folder / "macro.txt", np.column_stack([column for name in saved for column in (time * 1e-9, waves[name])]))
+    return saved, opens
+
+
+def test_transistor_access_of_known_reads(tmp_path):
+    saved, opens = macro_waves(tmp_path)
+    access, wrong = model_bench.macro_access(tmp_path, saved, opens, VDD)
+    assert wrong == 0 and access == pytest.approx(2.0 + 0.01 * 15, abs=0.01)
+
+
+def test_transistor_misread_gives_no_access_time(tmp_path):
+    saved, opens = macro_waves(tmp_path, wrong_bit=(1, 3))
+    assert model_bench.macro_access(tmp_path, saved, opens, VDD) == (None, 1)
 
 
 def test_split_of_the_wrong_sign_fails(tmp_path):

@@ -235,6 +235,7 @@ def fit_front(folder, saved, opens, vdd, small):
     rates = {0: [], 1: []}
     starts, replica, sae, wordline_off, points = [], {0: [], 1: []}, [], [], []
     output = {0: [], 1: []}
+    misreads = 0
     previous = None
     for (word, margin, value), open_ns in zip(FRONT_READS, opens):
         # MARGIN_Q reaches the replica's tap on the edge that opens the read, so the first read of a new
@@ -249,7 +250,7 @@ def fit_front(folder, saved, opens, vdd, small):
         trip = first_crossing(time, waves["TRIP"], half, True, edge, end, f"{read}: the replica trip")
         sense = first_crossing(time, waves["SAE"], half, True, edge, end, f"{read}: the SAE rise")
         fall = first_crossing(time, waves[f"WL{word}"], half, False, rise, end, f"{read}: the wordline fall")
-        dout = first_crossing(time, waves["dout"], half, bool(value), sense, end + READ_TAIL_NS, f"{read}: the DOUT edge")
+        dout = crossings(time, waves["dout"], half, bool(value), sense, end + READ_TAIL_NS)
         if not rise < trip < sense:
             raise BenchError(f"{read}: the wordline, the replica trip and SAE are out of order")
         latch = crossings(time, out_p, half, False, sense, end) + crossings(time, out_n, half, False, sense, end)
@@ -260,8 +261,12 @@ def fit_front(folder, saved, opens, vdd, small):
         at_sense = sign * value_at(time, split, sense)
         if at_sense <= 0:
             raise BenchError(f"{read}: the split at SAE has the wrong sign")
-        points.append((at_sense * 1e3, min(latch) - sense))
-        output[value].append(dout - min(latch))
+        # a read that the latch gets wrong still gives its bitline's slope, but no sense or output delay
+        if dout:
+            points.append((at_sense * 1e3, min(latch) - sense))
+            output[value].append(dout[0] - min(latch))
+        else:
+            misreads += 1
 
         # the slope from the wordline well on to the trip, ahead of the wordline's fall
         first = rise + min(SLOPE_DELAY_NS, (trip - rise) / 2)
@@ -277,6 +282,8 @@ def fit_front(folder, saved, opens, vdd, small):
         wordline_off.append(fall - trip)
     if not rates[0] or not rates[1] or not replica[0] or not replica[1]:
         raise BenchError("the front-end run holds no fitted read of each stored value and of each mode")
+    if not output[0] or not output[1]:
+        raise BenchError("the front-end run holds no right read of each stored value, so no output delay")
 
     # the offset run's read of a 100 mV split, a 1 after a stored 0, adds a point below the reads' splits
     points.append((SENSE_REF_MV, small - float(np.mean(output[1]))))
@@ -290,7 +297,7 @@ def fit_front(folder, saved, opens, vdd, small):
             "margin_replica_ns": float(np.mean(replica[1])), "sae_ns": float(np.mean(sae)),
             "wordline_off_ns": float(np.mean(wordline_off)), "rate0_v_per_ns": float(np.mean(rates[0])),
             "rate1_v_per_ns": float(np.mean(rates[1])), "sense_ns": float(intercept), "tau_ns": float(tau),
-            "output0_ns": float(np.mean(output[0])), "output1_ns": float(np.mean(output[1]))}
+            "output0_ns": float(np.mean(output[0])), "output1_ns": float(np.mean(output[1])), "front_misreads": misreads}
 
 
 def bitline_deck(environment):
@@ -344,11 +351,18 @@ def macro_deck(environment):
 
 
 def macro_access(folder, saved, opens, vdd):
+    """The transistor macro's access time, and the bits that its reads got wrong; with any wrong bit there is no
+    access time to hold the model to."""
     waves = read_wrdata(folder / "macro.txt", saved)
     reads = [{"open_ns": opens[index], "address": word, "value": MACRO_WORDS[word]} for index, word in enumerate(MACRO_READS)]
+    time, half = waves["time"] * 1e9, vdd / 2
+    wrong = sum((value_at(time, waves[f"dout{bit}"], read["open_ns"] + mb.PERIOD - 0.3) > half) != bool(read["value"] >> bit & 1)
+                for read in reads for bit in range(mb.BITS))
+    if wrong:
+        return None, wrong
     # the first read starts from the latches' power-up state
-    found = access_times(waves, reads[1:], vdd / 2)
-    return max(delay for delay, _, _ in found)
+    found = access_times(waves, reads[1:], half)
+    return max(delay for delay, _, _ in found), 0
 
 
 def run_model(folder, parameters):
@@ -405,7 +419,12 @@ def main():
 
         lines, saved, opens = macro_deck(environment)
         ngspice(folder, "macro", lines)
-        transistor = macro_access(folder, saved, opens, vdd)
+        transistor, wrong = macro_access(folder, saved, opens, vdd)
+        # bits read wrong by the front-end run and by the transistor macro: a design that misreads has no
+        # access time to compare, and the row on this count fails it
+        print(f"read_errors = {parameters['front_misreads'] + wrong}")
+        if transistor is None:
+            return 0
         model = run_model(folder, parameters)
     except (BenchError, WaveError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
