@@ -8,14 +8,14 @@
 XRWL RSEL WLEN RWL VDD_DEC VSS brv_wl_driver
 XC_RWL RWL VSS cparasitic c=23.9f $ 16 columns of drawn wordline wire, 1.495 fF each in the extraction
 
-* the rest of a row's gates, 16 columns less the 8 replica cells
-XL_RWL_PGA VSS RWL VSS VSS sg13_hv_nmos w=6.4u l=0.45u ng=8 $ pg_a gates with node a low
-XL_RWL_PGB VDD RWL VDD VSS sg13_lv_nmos w=1.6u l=0.13u ng=8 $ pg_b gates with node b high
+* the rest of a row's gates, 16 columns less the 11 replica cells
+XL_RWL_PGA VSS RWL VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=5 $ pg_a gates with node a low
+XL_RWL_PGB VDD RWL VDD VSS sg13_lv_nmos w=1.0u l=0.13u ng=5 $ pg_b gates with node b high
 
-* margin tap: cells 3 to 7 leave the wordline in a margin read, so 3 of 8 cells pull
+* margin tap: cells 3 to 10 leave the wordline in a margin read, so 3 of 11 cells pull
 XMN_MI MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_MI MARGIN_B MARGIN VDD_DEC VDD_DEC sg13_lv_pmos w=0.6u l=0.13u
-XMN_MT RWL MARGIN_B RWL_M VSS sg13_lv_nmos w=1.0u l=0.13u $ static pass gate, a few ps on five cells' gates
+XMN_MT RWL MARGIN_B RWL_M VSS sg13_lv_nmos w=1.0u l=0.13u $ static pass gate, a few ps on eight cells' gates
 XMP_MT RWL MARGIN RWL_M VDD_DEC sg13_lv_pmos w=2.0u l=0.13u
 XMN_MO RWL_M MARGIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the cut-off gates low
 
@@ -39,7 +39,7 @@ XPD_B2 VDD A2 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
 XPU_B2 VDD A2 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XPG_B2 VDD RWL VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 
-* replica cells 3 to 7, off in a margin read
+* replica cells 3 to 10, off in a margin read
 XPD_A3 A3 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 XPU_A3 A3 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
 XPG_A3 RBL RWL_M A3 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
@@ -70,11 +70,26 @@ XPG_A7 RBL RWL_M A7 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPD_B7 VDD A7 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
 XPU_B7 VDD A7 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XPG_B7 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPD_A8 A8 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPU_A8 A8 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
+XPG_A8 RBL RWL_M A8 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
+XPD_B8 VDD A8 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
+XPU_B8 VDD A8 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XPG_B8 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPD_A9 A9 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPU_A9 A9 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
+XPG_A9 RBL RWL_M A9 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
+XPD_B9 VDD A9 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
+XPU_B9 VDD A9 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XPG_B9 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPD_A10 A10 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPU_A10 A10 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
+XPG_A10 RBL RWL_M A10 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
+XPD_B10 VDD A10 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
+XPU_B10 VDD A10 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XPG_B10 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 
-* the other 8 positions of the column, pass gates off with node a low
-XPG_A8 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
-XPG_A9 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
-XPG_A10 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
+* the other 5 positions of the column, pass gates off with node a low
 XPG_A11 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPG_A12 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPG_A13 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
