@@ -9,6 +9,7 @@ module sequencer_bench;
   localparam real PERIOD_NS = 10.0;
   localparam int  WORDS = 16;
   localparam int  POSITIONS = 20;
+  localparam real REOPEN_NS = 0.9;
 
   logic        CLK = 1'b0;
   logic        RST_N = 1'b0;
@@ -127,9 +128,19 @@ module sequencer_bench;
     if (!CLK) check(PRE_N === 1'b0, "PRE_N high after the CLK fall");
   end
 
-  // the registers move only at the edge of an access, DIN_Q only in a write, or in reset
+  // ADDR_Q and MARGIN_Q follow the pins only while their latches are open, from REOPEN_NS after the CLK fall
+  // to the next rising edge, and hold the pins' values through every access; DIN_Q moves only at the edge
+  // of a write, or in reset
   always @(ADDR_Q or MARGIN_Q) begin
-    if (RST_N === 1'b1) check($realtime == edge_ns && opened, "ADDR_Q or MARGIN_Q moved outside an access edge");
+    if (RST_N === 1'b1) check(CLK === 1'b0 && $realtime >= fall_ns + REOPEN_NS,
+                              "ADDR_Q or MARGIN_Q moved while CLK was high or before the latches reopened");
+  end
+
+  always @(posedge CLK) begin
+    if (RST_N === 1'b1 && CEN === 1'b0) begin
+      #0.001 check(ADDR_Q === ADDR && MARGIN_Q === MARGIN, $sformatf("ADDR_Q %h and MARGIN_Q %b at the edge, pins %h and %b",
+                                                                  ADDR_Q, MARGIN_Q, ADDR, MARGIN));
+    end
   end
 
   always @(DIN_Q) begin

@@ -20,7 +20,10 @@ module brv_sequencer (
   logic wordline_clk;
   logic write_clk;
   logic read_clk;
-  logic wordline_late;
+  logic clock_late;
+  logic address_hold;
+  logic [4:0] address_next;
+  logic [4:0] address_held;
   logic [7:0] data_low;
   logic [7:0] data_high;
 
@@ -45,11 +48,11 @@ module brv_sequencer (
     .GCLK (data_high_clk)
   );
 
-  // The pulses run behind a gate that takes RST_N as it stands at R, so a reset released while CLK is
-  // high waits for the next access instead of opening a runt wordline with the registers still cleared.
+  // The pulses run behind a gate of their own on CLK, which also takes RST_N as it stands at R, so a
+  // reset released while CLK is high waits for the next access instead of opening a runt wordline.
   brv_clock_gate wordline_gate (
-    .CLK  (access_clk),
-    .EN   (RST_N),
+    .CLK  (CLK),
+    .EN   (!CEN && RST_N),
     .GCLK (wordline_clk)
   );
 
@@ -65,12 +68,52 @@ module brv_sequencer (
     .GCLK (read_clk)
   );
 
-  // address, mode and data, taken at the access's own edge
-  always_ff @(posedge access_clk or negedge RST_N) begin
-    if (!RST_N) {MARGIN_Q, ADDR_Q} <= '0;
-    else        {MARGIN_Q, ADDR_Q} <= {MARGIN, ADDR};
-  end
+  // The address and mode latches shut at R, so ADDR_Q has settled before WLEN rises, and reopen a
+  // delay after F. The delay must outlast the end of a write (wordline off, then the write driver),
+  // which the control driver takes after F, or the closing row would see the next address.
+  assign address_next = {MARGIN, ADDR};
+  assign {MARGIN_Q, ADDR_Q} = address_held;
 
+`ifdef SYNTHESIS
+  logic clock_early;
+
+  sg13g2_dlygate4sd3_1 reopen_delay_0 (
+    .A (CLK),
+    .X (clock_early)
+  );
+
+  sg13g2_dlygate4sd3_1 reopen_delay_1 (
+    .A (clock_early),
+    .X (clock_late)
+  );
+
+  sg13g2_or2_1 address_hold_gate (
+    .A (CLK),
+    .B (clock_late),
+    .X (address_hold)
+  );
+
+  for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : address_latch
+    sg13g2_dllrq_1 latch (
+      .D       (address_next[bit_index]),
+      .GATE_N  (address_hold),
+      .RESET_B (RST_N),
+      .Q       (address_held[bit_index])
+    );
+  end
+`else
+  /* verilator lint_off ASSIGNDLY */
+  assign #1.0 clock_late = CLK;
+  /* verilator lint_on ASSIGNDLY */
+  assign address_hold = CLK || clock_late;
+
+  always_latch begin
+    if (!RST_N)             address_held = '0;
+    else if (!address_hold) address_held = address_next;
+  end
+`endif
+
+  // data, taken at a write's own edge
   always_ff @(posedge data_low_clk or negedge RST_N) begin
     if (!RST_N) data_low <= '0;
     else        data_low <= DIN[7:0];
@@ -83,20 +126,9 @@ module brv_sequencer (
 
   assign DIN_Q = {data_high, data_low};
 
-  // WLEN rises through a delay cell, so that ADDR_Q leaves its registers before the rows see WLEN, and
-  // falls with CLK through one gate
-`ifdef SYNTHESIS
-  sg13g2_dlygate4sd1_1 wordline_delay (
-    .A (wordline_clk),
-    .X (wordline_late)
-  );
-`else
-  assign wordline_late = wordline_clk;
-`endif
-
   // RST_N ends every pulse at once, also inside an access
   assign PRE_N     = access_clk;
-  assign WLEN      = wordline_clk && wordline_late && RST_N;
+  assign WLEN      = wordline_clk && RST_N;
   assign WDEN      = write_clk && RST_N;
   assign SENSE_ARM = read_clk && RST_N;
 endmodule
