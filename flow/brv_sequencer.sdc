@@ -26,10 +26,15 @@ set requests [get_ports {CEN WE MARGIN ADDR[*] DIN[*] RST_N}]
 set_input_delay -max [expr {$period - $request_setup_ns}] -clock clk $requests
 set_input_delay -min $request_hold_ns -clock clk $requests
 
-# ADDR_Q and MARGIN_Q reach the macro within 1.0 ns of R; that ADDR_Q also leads WLEN is checked
-# corner by corner after routing
-set_max_delay 1.0 -to [get_ports {ADDR_Q[*] MARGIN_Q}]
+# ADDR_Q and MARGIN_Q come from latches that are open while CLK is low, so they settle before R; that
+# they also lead WLEN is checked corner by corner after routing
+set_output_delay -max 0 -clock clk [get_ports {ADDR_Q[*] MARGIN_Q}]
 set_min_delay 0 -to [get_ports {ADDR_Q[*] MARGIN_Q DIN_Q[*]}]
+
+# The latches' gate is CLK ORed with CLK through two delay cells. It rises with CLK itself, because the
+# delayed copy is still low at R, and falls with the delayed copy. Only the direct arc is timed, so that
+# the closing edge is not taken a delay late; the report times the reopening on its own.
+set_disable_timing -from B -to X [get_cells address_hold_gate]
 
 # DIN_Q sits behind a second gate. The write drivers reach the cells only once the wordline opens,
 # about 0.8 ns after WLEN, so DIN_Q is given 1.5 ns.

@@ -21,9 +21,9 @@ export PRE_FLOORPLAN_TCL = $(BREVANE_ROOT)/flow/pre_floorplan.tcl
 export DONT_BUFFER_PORTS = 1
 
 # Every gate in the sequencer drives eight loads at most, so no clock tree is built. The tree builder
-# takes CLK alone, which has one sink and is skipped; given the other nets it would buffer the gates'
-# outputs and try to move the delay cell on wordline_clk.
-export CTS_ARGS = -clk_nets CLK
+# takes the net between the two delay cells alone, which has one sink and is skipped; given CLK it
+# would buffer CLK and try to move the delay cells, and given the gates' outputs it would buffer them.
+export CTS_ARGS = -clk_nets clock_early
 
 export USE_FILL = 1
 # fill cells only: the decaps' gate leakage would set most of the idle macro's current

@@ -1,2 +1,3 @@
-# the delay cell sets ADDR_Q's lead over WLEN; the resizer would take it for a buffer and remove it
-set_dont_touch [get_cells wordline_delay]
+# the delay cells set how long ADDR_Q holds after the CLK fall; the resizer would take them for buffers
+# and remove them
+set_dont_touch [get_cells {reopen_delay_0 reopen_delay_1 address_hold_gate}]
