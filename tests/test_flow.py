@@ -16,24 +16,54 @@ def path(port, arrival, kind):
                       f"             {arrival:.4f}   data arrival time", "", f"   1.0000    1.0000   {kind}_delay", ""])
 
 
-def log(addresses, wordline):
-    return "\n".join([path(f"ADDR_Q[{bit}]", value, "max") for bit, value in enumerate(addresses)] +
+def log(addresses, wordline, period=10.0):
+    lines = [] if period is None else [f"period {period}"]
+    return "\n".join(lines + [path(f"ADDR_Q[{bit}]", value, "max") for bit, value in enumerate(addresses)] +
                      [path("WLEN", wordline, "min")])
 
 
-@pytest.mark.parametrize("addresses", [[0.70, 0.62, 0.61, 0.60], [0.60, 0.61, 0.62, 0.70]])
+@pytest.mark.parametrize("addresses", [[9.70, 9.62, 9.61, 9.60], [9.60, 9.61, 9.62, 9.70]])
 def test_latest_address_sets_the_lead(addresses):
-    assert flow.addr_q_lead(log(addresses, 0.75), "slow") == pytest.approx(0.05)
+    assert flow.addr_q_lead(log(addresses, 0.75), "slow") == pytest.approx(1.05)
+
+
+def test_lead_is_taken_over_one_period():
+    assert flow.addr_q_lead(log([4.5, 4.5, 4.6, 4.5], 0.4, period=5.0), "slow") == pytest.approx(0.8)
 
 
 def test_lagging_address_is_negative():
-    assert flow.addr_q_lead(log([0.5, 0.5, 0.9, 0.5], 0.8), "slow") == pytest.approx(-0.1)
+    assert flow.addr_q_lead(log([9.5, 9.5, 10.9, 9.5], 0.8), "slow") == pytest.approx(-0.1)
 
 
 def test_missing_port_fails():
-    text = "\n".join(path(f"ADDR_Q[{bit}]", 0.5, "max") for bit in range(3)) + path("WLEN", 0.8, "min")
+    text = "period 10.0\n" + "\n".join(path(f"ADDR_Q[{bit}]", 9.5, "max") for bit in range(3)) + path("WLEN", 0.8, "min")
     with pytest.raises(flow.FlowError, match=r"ADDR_Q\[3\]"):
         flow.addr_q_lead(text, "slow")
+
+
+def test_missing_period_fails():
+    with pytest.raises(flow.FlowError, match="period"):
+        flow.addr_q_lead(log([9.5, 9.5, 9.5, 9.5], 0.8, period=None), "slow")
+
+
+def reopen_log(addresses, wordline):
+    return "\n".join([path(f"ADDR_Q[{bit}]", value, "min") for bit, value in enumerate(addresses)] +
+                     [path("WLEN", wordline, "max")])
+
+
+@pytest.mark.parametrize("addresses", [[6.10, 6.40, 6.30, 6.20], [6.40, 6.30, 6.20, 6.10]])
+def test_earliest_address_sets_the_reopening(addresses):
+    assert flow.addr_q_reopen(reopen_log(addresses, 5.3), "fast") == pytest.approx(0.8)
+
+
+def test_address_back_before_the_wordline_closes_is_negative():
+    assert flow.addr_q_reopen(reopen_log([6.1, 5.2, 6.1, 6.1], 5.3), "fast") == pytest.approx(-0.1)
+
+
+def test_reopening_without_wordline_fails():
+    text = "\n".join(path(f"ADDR_Q[{bit}]", 6.0, "min") for bit in range(4))
+    with pytest.raises(flow.FlowError, match="WLEN"):
+        flow.addr_q_reopen(text, "fast")
 
 
 def drc_report(tmp_path, text):

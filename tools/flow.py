@@ -6,11 +6,12 @@ Usage: flow.py build WORK_DIR        runs OpenROAD-flow-scripts on flow/config.m
 
 The report times the routed design with its extracted parasitics one Liberty corner at a time, with the
 project's constraints (flow/brv_sequencer.sdc, 5 % derate), once with CLK high for 40 % of the period and
-once for 60 %. setup_slack_ns, hold_slack_ns and pulse_width_slack_ns are the worst of the four sessions. addr_q_lead_ns is the
-earliest WLEN rise through its delay cell less the latest ADDR_Q change, at the worse corner: the decoder
-must see the address before the enable. reset_lead_ns is the earliest ADDR_Q change that RST_N makes less
-the latest WLEN fall that it makes. Each pin's setup (before R) and hold (after R) is the SDC's budget
-less the worst slack of the pin's paths.
+once for 60 %. setup_slack_ns, hold_slack_ns and pulse_width_slack_ns are the worst of the four sessions. addr_q_lead_ns
+is the earliest WLEN rise at R less the latest ADDR_Q change before it, through the open address latches, at
+the worse corner: the decoder must see the address before the enable. addr_q_reopen_ns is the earliest
+ADDR_Q change after F, when the latches reopen through their delay cells, less the latest WLEN fall.
+reset_lead_ns is the earliest ADDR_Q change that RST_N makes less the latest WLEN fall that it makes. Each
+pin's setup (before R) and hold (after R) is the SDC's budget less the worst slack of the pin's paths.
 """
 
 import os
@@ -160,26 +161,60 @@ def arrival(log, port, corner):
 
 
 def paths(work, corner, out):
-    # WLEN is a gated clock; an output delay makes it an endpoint, so that its rise can be read. It opens
-    # only through the delay cell, since the AND's other inputs rise while the delay cell holds it low.
-    lines = ["set_output_delay 0 -clock clk [get_ports WLEN]"]
+    # WLEN is a gated clock; an output delay makes it an endpoint, so that its edges can be read
+    lines = ["set_output_delay 0 -clock clk [get_ports WLEN]",
+             'puts "period [get_property [get_clocks clk] period]"']
     lines += [f"report_checks -path_delay max -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
-    lines += ["report_checks -path_delay min -through [get_pins wordline_delay/X] -rise_to [get_ports WLEN] -digits 4"]
+    lines += ["report_checks -path_delay min -rise_to [get_ports WLEN] -digits 4"]
     log = session(work, corner, 50, out, f"paths_{corner}", lines)
+
+    # the latches' reopening, timed through the delay cells alone
+    lines = ["unset_disable_timing -from B -to X [get_cells address_hold_gate]",
+             "set_disable_timing -from A -to X [get_cells address_hold_gate]",
+             "set_output_delay 0 -clock clk [get_ports WLEN]",
+             "set_output_delay -min 0 -clock clk [get_ports {ADDR_Q[*]}]",
+             "report_checks -path_delay max -fall_from [get_clocks clk] -fall_to [get_ports WLEN] -digits 4"]
+    lines += [f"report_checks -path_delay min -from [get_pins {{address_latch[{bit}].latch/GATE_N}}] "
+              f"-to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
+    reopen_log = session(work, corner, 50, out, f"reopen_{corner}", lines)
 
     # the reset's own paths, through the registers' clear arcs
     lines = ["set sta_preset_clear_arcs_enabled 1", "set_output_delay 0 -clock clk [get_ports WLEN]",
              "set_input_delay 0 -clock clk [get_ports RST_N]",
+             "set_output_delay -min 0 -clock clk [get_ports {ADDR_Q[*]}]",
              "report_checks -path_delay max -from [get_ports RST_N] -fall_to [get_ports WLEN] -digits 4"]
     lines += [f"report_checks -path_delay min -from [get_ports RST_N] -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4"
               for bit in range(4)]
     reset_log = session(work, corner, 50, out, f"reset_{corner}", lines)
-    return addr_q_lead(log, corner), reset_lead(reset_log, corner)
+    return addr_q_lead(log, corner), addr_q_reopen(reopen_log, corner), reset_lead(reset_log, corner)
+
+
+def period(log, corner):
+    found = re.findall(rf"^period {NUMBER}$", log, re.M)
+    if len(found) != 1:
+        raise FlowError(f"{corner}: no clock period in the timing report")
+    return float(found[0])
 
 
 def addr_q_lead(log, corner):
+    """WLEN rises in the period after the one whose low phase ADDR_Q settles in."""
     latest = max(arrival(log, f"ADDR_Q[{bit}]", corner) for bit in range(4))
-    return arrival(log, "WLEN", corner) - latest
+    return arrival(log, "WLEN", corner) + period(log, corner) - latest
+
+
+def since_edge(log, port, corner):
+    """A path's arrival after its launching clock edge. A path under a min or max delay exception is
+    printed from time zero, with no edge line."""
+    block = re.search(rf"Endpoint: {re.escape(port)} (.*?){NUMBER}\s+data arrival time", log, re.S)
+    if not block:
+        raise FlowError(f"{corner}: no path to {port} in the timing report")
+    edges = re.findall(rf"^\s*{NUMBER}\s+{NUMBER}\s+clock clk \((?:rise|fall) edge\)$", block.group(1), re.M)
+    return float(block.group(2)) - (float(edges[0][1]) if edges else 0.0)
+
+
+def addr_q_reopen(log, corner):
+    earliest = min(since_edge(log, f"ADDR_Q[{bit}]", corner) for bit in range(4))
+    return earliest - since_edge(log, "WLEN", corner)
 
 
 def reset_lead(log, corner):
@@ -191,7 +226,7 @@ def report(work, out):
     out.mkdir(parents=True, exist_ok=True)
     figures = {"route_violations": route_violations(work)}
     pins = {}
-    addr_leads, reset_leads = [], []
+    addr_leads, reopens, reset_leads = [], [], []
     for corner in CORNERS:
         found = [timing(work, corner, duty, out) for duty in DUTIES]
         figures[f"setup_slack_{corner}_ns"] = min(slack["setup_slack"] for slack, _ in found)
@@ -200,13 +235,15 @@ def report(work, out):
         for _, times in found:
             for name, value in times.items():
                 pins[name] = max(pins.get(name, value), value)
-        addr, reset = paths(work, corner, out)
+        addr, reopen, reset = paths(work, corner, out)
         addr_leads.append(addr)
+        reopens.append(reopen)
         reset_leads.append(reset)
     figures["setup_slack_ns"] = min(figures[f"setup_slack_{corner}_ns"] for corner in CORNERS)
     figures["hold_slack_ns"] = min(figures[f"hold_slack_{corner}_ns"] for corner in CORNERS)
     figures["pulse_width_slack_ns"] = min(figures[f"pulse_width_slack_{corner}_ns"] for corner in CORNERS)
     figures["addr_q_lead_ns"] = min(addr_leads)
+    figures["addr_q_reopen_ns"] = min(reopens)
     figures["reset_lead_ns"] = min(reset_leads)
     figures.update(pins)
     for name, value in figures.items():
