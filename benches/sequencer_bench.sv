@@ -128,12 +128,11 @@ module sequencer_bench;
     if (!CLK) check(PRE_N === 1'b0, "PRE_N high after the CLK fall");
   end
 
-  // ADDR_Q and MARGIN_Q follow the pins only while their latches are open, from REOPEN_NS after the CLK fall
-  // to the next rising edge, and hold the pins' values through every access; DIN_Q moves only at the edge
-  // of a write, or in reset
+  // ADDR_Q and MARGIN_Q hold the pins' values from the edge of an access to REOPEN_NS after its CLK fall,
+  // and may follow the pins at other times; DIN_Q moves only at the edge of a write, or in reset
   always @(ADDR_Q or MARGIN_Q) begin
-    if (RST_N === 1'b1) check(CLK === 1'b0 && $realtime >= fall_ns + REOPEN_NS,
-                              "ADDR_Q or MARGIN_Q moved while CLK was high or before the latches reopened");
+    if (RST_N === 1'b1 && opened) check(CLK === 1'b0 && $realtime >= fall_ns + REOPEN_NS,
+                                        "ADDR_Q or MARGIN_Q moved in an access or before the latches reopened");
   end
 
   always @(posedge CLK) begin

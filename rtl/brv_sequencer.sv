@@ -20,8 +20,6 @@ module brv_sequencer (
   logic wordline_clk;
   logic write_clk;
   logic read_clk;
-  logic clock_late;
-  logic address_hold;
   logic [4:0] address_next;
   logic [4:0] address_held;
   logic [7:0] data_low;
@@ -68,17 +66,27 @@ module brv_sequencer (
     .GCLK (read_clk)
   );
 
-  // The address and mode latches shut at R, so ADDR_Q has settled before WLEN rises, and reopen a
-  // delay after F. The delay must outlast the end of a write (wordline off, then the write driver),
-  // which the control driver takes after F, or the closing row would see the next address.
+  // The address and mode latches shut at the R of an access, so ADDR_Q has settled before WLEN rises,
+  // and reopen a delay after F. The delay must outlast the end of a write (wordline off, then the write
+  // driver), which the control driver takes after F, or the closing row would see the next address.
+  // They run from the wordline gate and stay open between accesses, because every cell on CLK itself
+  // adds about a microwatt to the idle macro.
   assign address_next = {MARGIN, ADDR};
   assign {MARGIN_Q, ADDR_Q} = address_held;
 
+`ifdef VERILATOR
+`ifndef VERILATOR_TIMING
+`define VERILATOR_UNTIMED
+`endif
+`endif
+
 `ifdef SYNTHESIS
   logic clock_early;
+  logic clock_late;
+  logic address_hold;
 
   sg13g2_dlygate4sd3_1 reopen_delay_0 (
-    .A (CLK),
+    .A (wordline_clk),
     .X (clock_early)
   );
 
@@ -88,7 +96,7 @@ module brv_sequencer (
   );
 
   sg13g2_or2_1 address_hold_gate (
-    .A (CLK),
+    .A (wordline_clk),
     .B (clock_late),
     .X (address_hold)
   );
@@ -101,17 +109,28 @@ module brv_sequencer (
       .Q       (address_held[bit_index])
     );
   end
+`elsif VERILATOR_UNTIMED
+  // Without --timing (the cosim library), Verilator cannot keep the reopening delay, so there the
+  // address is taken at the access edge, which the routed latches already hold from before R.
+  always_ff @(posedge wordline_clk or negedge RST_N) begin
+    if (!RST_N) address_held <= '0;
+    else        address_held <= address_next;
+  end
 `else
+  logic clock_late;
+  logic address_hold;
+
   /* verilator lint_off ASSIGNDLY */
-  assign #1.0 clock_late = CLK;
+  assign #1.0 clock_late = wordline_clk;
   /* verilator lint_on ASSIGNDLY */
-  assign address_hold = CLK || clock_late;
+  assign address_hold = wordline_clk || clock_late;
 
   always_latch begin
     if (!RST_N)             address_held = '0;
     else if (!address_hold) address_held = address_next;
   end
 `endif
+`undef VERILATOR_UNTIMED
 
   // data, taken at a write's own edge
   always_ff @(posedge data_low_clk or negedge RST_N) begin
