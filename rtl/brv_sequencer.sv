@@ -17,7 +17,8 @@ module brv_sequencer (
   logic access_clk;
   logic data_low_clk;
   logic data_high_clk;
-  logic wordline_clk;
+  logic wordline_enable;
+  logic address_reset_n;
   logic write_clk;
   logic read_clk;
   logic [4:0] address_next;
@@ -46,32 +47,62 @@ module brv_sequencer (
     .GCLK (data_high_clk)
   );
 
-  // The pulses run behind a gate of their own on CLK, which also takes RST_N as it stands at R, so a
-  // reset released while CLK is high waits for the next access instead of opening a runt wordline.
-  brv_clock_gate wordline_gate (
-    .CLK  (CLK),
-    .EN   (!CEN && RST_N),
-    .GCLK (wordline_clk)
-  );
-
   brv_clock_gate write_gate (
-    .CLK  (wordline_clk),
-    .EN   (WE),
+    .CLK  (access_clk),
+    .EN   (WE && RST_N),
     .GCLK (write_clk)
   );
 
   brv_clock_gate read_gate (
-    .CLK  (wordline_clk),
-    .EN   (!WE),
+    .CLK  (access_clk),
+    .EN   (!WE && RST_N),
     .GCLK (read_clk)
   );
+
+  // WLEN is CLK ANDed with an enable latch and RST_N, one gate from CLK, so RST_N ends the pulse before
+  // it clears ADDR_Q. The latch is a clock gate's own latch with its reset on RST_N, so a reset released
+  // while CLK is high waits for the next access instead of opening a runt wordline.
+`ifdef SYNTHESIS
+  sg13g2_dllrq_1 wordline_latch (
+    .D       (!CEN && RST_N),
+    .GATE_N  (CLK),
+    .RESET_B (RST_N),
+    .Q       (wordline_enable)
+  );
+
+  sg13g2_and3_1 wordline_and (
+    .A (CLK),
+    .B (wordline_enable),
+    .C (RST_N),
+    .X (WLEN)
+  );
+`else
+  always_latch begin
+    if (!RST_N)   wordline_enable = 1'b0;
+    else if (!CLK) wordline_enable = !CEN;
+  end
+
+  assign WLEN = CLK && wordline_enable && RST_N;
+`endif
 
   // The address and mode latches shut at the R of an access, so ADDR_Q has settled before WLEN rises,
   // and reopen a delay after F. The delay must outlast the end of a write (wordline off, then the write
   // driver), which the control driver takes after F, or the closing row would see the next address.
-  // They run from the wordline gate and stay open between accesses, because every cell on CLK itself
+  // They run from the master gate and stay open between accesses, because every cell on CLK itself
   // adds about a microwatt to the idle macro.
   assign address_next = {MARGIN, ADDR};
+
+  // The latches clear on RST_N || WLEN. That equals RST_N, since WLEN needs RST_N, but it holds ADDR_Q
+  // until WLEN has fallen.
+`ifdef SYNTHESIS
+  sg13g2_or2_1 address_reset_gate (
+    .A (RST_N),
+    .B (WLEN),
+    .X (address_reset_n)
+  );
+`else
+  assign address_reset_n = RST_N || WLEN;
+`endif
   assign {MARGIN_Q, ADDR_Q} = address_held;
 
 `ifdef VERILATOR
@@ -86,7 +117,7 @@ module brv_sequencer (
   logic address_hold;
 
   sg13g2_dlygate4sd3_1 reopen_delay_0 (
-    .A (wordline_clk),
+    .A (access_clk),
     .X (clock_early)
   );
 
@@ -96,7 +127,7 @@ module brv_sequencer (
   );
 
   sg13g2_or2_1 address_hold_gate (
-    .A (wordline_clk),
+    .A (access_clk),
     .B (clock_late),
     .X (address_hold)
   );
@@ -105,15 +136,15 @@ module brv_sequencer (
     sg13g2_dllrq_1 latch (
       .D       (address_next[bit_index]),
       .GATE_N  (address_hold),
-      .RESET_B (RST_N),
+      .RESET_B (address_reset_n),
       .Q       (address_held[bit_index])
     );
   end
 `elsif VERILATOR_UNTIMED
   // Without --timing (the cosim library), Verilator cannot keep the reopening delay, so there the
   // address is taken at the access edge, which the routed latches already hold from before R.
-  always_ff @(posedge wordline_clk or negedge RST_N) begin
-    if (!RST_N) address_held <= '0;
+  always_ff @(posedge access_clk or negedge address_reset_n) begin
+    if (!address_reset_n) address_held <= '0;
     else        address_held <= address_next;
   end
 `else
@@ -121,12 +152,12 @@ module brv_sequencer (
   logic address_hold;
 
   /* verilator lint_off ASSIGNDLY */
-  assign #1.0 clock_late = wordline_clk;
+  assign #1.0 clock_late = access_clk;
   /* verilator lint_on ASSIGNDLY */
-  assign address_hold = wordline_clk || clock_late;
+  assign address_hold = access_clk || clock_late;
 
   always_latch begin
-    if (!RST_N)             address_held = '0;
+    if (!address_reset_n)   address_held = '0;
     else if (!address_hold) address_held = address_next;
   end
 `endif
@@ -147,7 +178,6 @@ module brv_sequencer (
 
   // RST_N ends every pulse at once, also inside an access
   assign PRE_N     = access_clk;
-  assign WLEN      = wordline_clk && RST_N;
   assign WDEN      = write_clk && RST_N;
   assign SENSE_ARM = read_clk && RST_N;
 endmodule
