@@ -26,15 +26,19 @@ set requests [get_ports {CEN WE MARGIN ADDR[*] DIN[*] RST_N}]
 set_input_delay -max [expr {$period - $request_setup_ns}] -clock clk $requests
 set_input_delay -min $request_hold_ns -clock clk $requests
 
-# ADDR_Q and MARGIN_Q come from latches that are open while CLK is low, so they settle before R; that
+# ADDR_Q and MARGIN_Q come from latches that are open before R, so they settle before R; that
 # they also lead WLEN is checked corner by corner after routing
 set_output_delay -max 0 -clock clk [get_ports {ADDR_Q[*] MARGIN_Q}]
 set_min_delay 0 -to [get_ports {ADDR_Q[*] MARGIN_Q DIN_Q[*]}]
 
-# The latches' gate is CLK ORed with CLK through two delay cells. It rises with CLK itself, because the
-# delayed copy is still low at R, and falls with the delayed copy. Only the direct arc is timed, so that
+# The address latches' gate is the master gate's output ORed with its copy through two delay cells. It
+# rises with the output itself, because the delayed copy is still low at R, and falls with the copy. Only the direct arc is timed, so that
 # the closing edge is not taken a delay late; the report times the reopening on its own.
 set_disable_timing -from B -to X [get_cells address_hold_gate]
+
+# WLEN reaches the address latches' reset only to order a reset after the WLEN fall, and it falls
+# there only with RST_N; the report times that order on its own
+set_disable_timing -from B -to X [get_cells address_reset_gate]
 
 # DIN_Q sits behind a second gate. The write drivers reach the cells only once the wordline opens,
 # about 0.8 ns after WLEN, so DIN_Q is given 1.5 ns.

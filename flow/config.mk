@@ -22,7 +22,7 @@ export DONT_BUFFER_PORTS = 1
 
 # Every gate in the sequencer drives eight loads at most, so no clock tree is built. The tree builder
 # takes the net between the two delay cells alone, which has one sink and is skipped; given CLK it
-# would buffer CLK and try to move the delay cells, and given the gates' outputs it would buffer them.
+# would buffer CLK ahead of the WLEN gate, and given the gates' outputs it would buffer them.
 export CTS_ARGS = -clk_nets clock_early
 
 export USE_FILL = 1

@@ -161,11 +161,12 @@ def arrival(log, port, corner):
 
 
 def paths(work, corner, out):
-    # WLEN is a gated clock; an output delay makes it an endpoint, so that its edges can be read
+    # WLEN is a gated clock; an output delay makes it an endpoint, so that its edges can be read. Its
+    # edges are taken through the AND's CLK input: the enable latch moves only while CLK is low.
     lines = ["set_output_delay 0 -clock clk [get_ports WLEN]",
              'puts "period [get_property [get_clocks clk] period]"']
     lines += [f"report_checks -path_delay max -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
-    lines += ["report_checks -path_delay min -rise_to [get_ports WLEN] -digits 4"]
+    lines += ["report_checks -path_delay min -through [get_pins wordline_and/A] -rise_to [get_ports WLEN] -digits 4"]
     log = session(work, corner, 50, out, f"paths_{corner}", lines)
 
     # the latches' reopening, timed through the delay cells alone
@@ -173,16 +174,19 @@ def paths(work, corner, out):
              "set_disable_timing -from A -to X [get_cells address_hold_gate]",
              "set_output_delay 0 -clock clk [get_ports WLEN]",
              "set_output_delay -min 0 -clock clk [get_ports {ADDR_Q[*]}]",
-             "report_checks -path_delay max -fall_from [get_clocks clk] -fall_to [get_ports WLEN] -digits 4"]
+             "report_checks -path_delay max -through [get_pins wordline_and/A] -fall_to [get_ports WLEN] -digits 4"]
     lines += [f"report_checks -path_delay min -from [get_pins {{address_latch[{bit}].latch/GATE_N}}] "
               f"-to [get_ports {{ADDR_Q[{bit}]}}] -digits 4" for bit in range(4)]
     reopen_log = session(work, corner, 50, out, f"reopen_{corner}", lines)
 
     # the reset's own paths, through the registers' clear arcs
     lines = ["set sta_preset_clear_arcs_enabled 1", "set_output_delay 0 -clock clk [get_ports WLEN]",
+             "unset_disable_timing -from B -to X [get_cells address_reset_gate]",
+             "set_disable_timing -from A -to X [get_cells address_reset_gate]",
              "set_input_delay 0 -clock clk [get_ports RST_N]",
              "set_output_delay -min 0 -clock clk [get_ports {ADDR_Q[*]}]",
-             "report_checks -path_delay max -from [get_ports RST_N] -fall_to [get_ports WLEN] -digits 4"]
+             "report_checks -path_delay max -from [get_ports RST_N] -through [get_pins wordline_and/C] "
+             "-fall_to [get_ports WLEN] -digits 4"]
     lines += [f"report_checks -path_delay min -from [get_ports RST_N] -to [get_ports {{ADDR_Q[{bit}]}}] -digits 4"
               for bit in range(4)]
     reset_log = session(work, corner, 50, out, f"reset_{corner}", lines)
