@@ -8,14 +8,14 @@
 XRWL RSEL WLEN RWL VDD_DEC VSS brv_wl_driver
 XC_RWL RWL VSS cparasitic c=23.9f $ 16 columns of drawn wordline wire, 1.495 fF each in the extraction
 
-* the rest of a row's gates, 16 columns less the 11 replica cells
-XL_RWL_PGA VSS RWL VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=5 $ pg_a gates with node a low
-XL_RWL_PGB VDD RWL VDD VSS sg13_lv_nmos w=1.0u l=0.13u ng=5 $ pg_b gates with node b high
+* the rest of a row's gates, 16 columns less the 10 replica cells
+XL_RWL_PGA VSS RWL VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=6 $ pg_a gates with node a low
+XL_RWL_PGB VDD RWL VDD VSS sg13_lv_nmos w=1.2u l=0.13u ng=6 $ pg_b gates with node b high
 
-* margin tap: cells 3 to 10 leave the wordline in a margin read, so 3 of 11 cells pull
+* margin tap: cells 3 to 9 leave the wordline in a margin read, so 3 of 10 cells pull
 XMN_MI MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMP_MI MARGIN_B MARGIN VDD_DEC VDD_DEC sg13_lv_pmos w=0.6u l=0.13u
-XMN_MT RWL MARGIN_B RWL_M VSS sg13_lv_nmos w=1.0u l=0.13u $ static pass gate, a few ps on eight cells' gates
+XMN_MT RWL MARGIN_B RWL_M VSS sg13_lv_nmos w=1.0u l=0.13u $ static pass gate, a few ps on seven cells' gates
 XMP_MT RWL MARGIN RWL_M VDD_DEC sg13_lv_pmos w=2.0u l=0.13u
 XMN_MO RWL_M MARGIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the cut-off gates low
 
@@ -39,7 +39,7 @@ XPD_B2 VDD A2 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
 XPU_B2 VDD A2 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XPG_B2 VDD RWL VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 
-* replica cells 3 to 10, off in a margin read
+* replica cells 3 to 9, off in a margin read
 XPD_A3 A3 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 XPU_A3 A3 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
 XPG_A3 RBL RWL_M A3 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
@@ -82,14 +82,9 @@ XPG_A9 RBL RWL_M A9 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPD_B9 VDD A9 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
 XPU_B9 VDD A9 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XPG_B9 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
-XPD_A10 A10 VDD VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
-XPU_A10 A10 VDD VDD VDD sg13_hv_pmos w=0.90u l=0.40u ng=1
-XPG_A10 RBL RWL_M A10 VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
-XPD_B10 VDD A10 VSS VSS sg13_hv_nmos w=5.0u l=0.45u ng=2
-XPU_B10 VDD A10 VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XPG_B10 VDD RWL_M VDD VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
 
-* the other 5 positions of the column, pass gates off with node a low
+* the other 6 positions of the column, pass gates off with node a low
+XPG_A10 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPG_A11 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPG_A12 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XPG_A13 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
@@ -100,8 +95,9 @@ XPG_A15 RBL VSS VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
 XMP_PRE RBL PRE_N VDD_PRE VDD_PRE sg13_lv_pmos w=0.4u l=0.13u ng=1
 
 * the rest of the drawn column's bitline load in the read state: wire, write driver, isolation and the
-* sense amplifier's input, set so that the replica_load bench reads C_RBL equal to C_BL
-XC_RBL RBL VSS cparasitic c=44.9f
+* sense amplifier's input. cparasitic follows the passives corner and the extraction does not, so it is set
+* just under C_BL at tt, which keeps the replica_load bench within 7 % at ss_cold and ff_hot
+XC_RBL RBL VSS cparasitic c=42.0f
 
 * trip inverter, skewed high: a wide pmos against a long nmos
 XMP_TRIP TRIP RBL VDD_DEC VDD_DEC sg13_lv_pmos w=4.0u l=0.13u ng=2
