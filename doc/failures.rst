@@ -259,14 +259,42 @@ Hold repair of 17 delay cells on DIN
    flow add 17 delay cells. The input window is 1.2 ns after R, stated in the datasheet, and no repair cell
    remains.
 
-Address latches rejected for flip-flops and a delay
+Address flip-flops and a delay cell behind WLEN
    The plan took ADDR_Q and DIN_Q from latches open while CLK is low in a request, so that they settle
    before R. No gate of that window can be timed by the flow (CLK or CEN breaks the gating check), and a
    latch gated by PRE_N reopens at F about 0.5 ns before a write's wordline has closed, so the next DIN could
-   reach the word being written. The sequencer takes them in flip-flops at the access's own edge, and WLEN
-   rises through a kit delay cell, about 1.05 ns after CLK at the slow Liberty corner. That delay is most of
-   the 1.55 ns from CLK to the wordline at ss_cold (macro_access), and the reason the access misses the
-   stretch row.
+   reach the word being written. The first one-clock sequencer took them in flip-flops at the access's own
+   edge, and WLEN rose through a second gate, a kit delay cell and an AND3, about 1.05 ns after CLK at the
+   slow Liberty corner. That was most of the 1.55 ns from CLK to the wordline at ss_cold, and the access was
+   3.116 ns there (macro_access, sign-off run of commit 95314b3) against the 2.5 ns stretch row.
+
+Address latches that reopen after the write has ended
+   ADDR_Q and MARGIN_Q now come from kit latches whose gate is the master gate's output ORed with its copy
+   through two kit delay cells, so they shut at R and reopen about 0.74 ns after WLEN has fallen at the
+   slow Liberty corner (addr_q_reopen_ns), after the write's end. WLEN is CLK ANDed with an enable latch and
+   RST_N, one gate from CLK, with no delay cell. The access at ss_cold went to 2.473 ns. With the latches on
+   the master gate in place of a gate of their own the access was 2.587 ns, and latches clocked from CLK
+   itself drew 23.5 uW in the idle sequencer, about a microwatt a cell, so they run from the master gate and
+   stay open between accesses. DIN_Q stays in flip-flops, which a write needs only once the wordline opens.
+
+The address cleared before WLEN fell
+   With WLEN behind the enable latch, the address latches' reset arc beat the AND: ADDR_Q cleared 0.215 ns
+   (AND2) and then 0.123 ns (AND3) before WLEN fell in a reset at the fast corner, which opens row 0 for a
+   moment. The latches now clear on RST_N or WLEN, which holds ADDR_Q until WLEN has fallen (reset_lead_ns
+   0.122 ns).
+
+Flow steps that the latches upset
+   The delay cells and the OR on the master gate gave its net four sinks, and the tree builder stopped on the
+   delay cell it may not touch (ODB-0370); it is now pointed at the one-sink net between the delay cells.
+   The timing tool then took the latches' closing edge a delay late through the delayed input of the OR,
+   and reported no minimum path to ADDR_Q; that arc is disabled, the reopening is timed on its own, and the
+   report sessions give ADDR_Q a minimum output delay. Marking the cells on RST_N untouchable stopped the
+   resizer buffering RST_N (RSZ-3006), so they are left free, and their names survive routing.
+
+The cosim library could not take the reopening delay
+   vlnggen builds the cosim library without --timing, so the RTL's 1 ns reopening delay failed to build. Under
+   untimed Verilator the RTL takes the address at the access's edge, which the routed latches also hold
+   from before R.
 
 Replica and control driver
 --------------------------
@@ -301,6 +329,25 @@ The replica's load drifts with the passives corner
    not, so the replica bitline's load is 7.4 % heavier than the column's at ss_cold and 7.2 % lighter at
    ff_hot (bench replica_load). It is set equal at tt. The replica column is to be drawn beside the column,
    which removes the difference.
+
+A half-size decoder made the wordline late
+   Shrinking the predecoders, the address complements and their WLEN replica path to half size cut the
+   decoder's energy at tt by 117 fJ a read (macro_power), but the wordline rose 104 ps later and the read
+   path took 107 ps longer at ss_cold, because the replica path shrinks with the address path it copies.
+   At 0.7 times the size, with three more replica cells, the read path is 15 ps faster than before, and
+   macro_power reads 469.8 against 486.8 uW at tt.
+
+Fourteen replica cells lost the split at the oxide skew
+   The trip inverter is sg13_lv, so with sg13_lv fast and sg13_hv slow it trips early. With 14 replica cells the
+   split at SAE fell to 97.2 mV at fs_hot (read_path_skew). Eleven cells gave 105.4 mV there, and ten, with
+   the replica's wire reset for the redrawn column, give 107.0 mV.
+
+The replica's load left its row after the column was redrawn
+   The redrawn sense amplifier took the drawn column's C_BL from about 60.9 to 58.5 fF at ss_cold, while the
+   replica stayed set to the old column, so replica_load read 11.9 % at ss_cold against 10 % (sign-off run of
+   commit 95314b3). The replica's wire went from 44.9 to 42.0 fF, just under C_BL at tt, and the load reads
+   -0.4, 6.5 and -7.1 % at tt, ss_cold and ff_hot. The planted fault's patch, written for eight replica cells,
+   no longer applied after the count changed, and was typed again for ten.
 
 Node A tied low moved the split too little to be caught
    The split at SAE has a large fixed part, the trip-to-SAE delay times the cell's discharge rate, about
@@ -370,3 +417,11 @@ A planted logic fault without its counter
    phase_count_binary patched the four-phase counter, which the one-clock sequencer does not have. The logic
    fault is now write_enable_captured, WDEN's gate enabled from a WE captured at R, so every write acts one
    access late; the Verilator bench counts 1026 failed checks with it.
+
+A weak cell stopped the model bench instead of failing its row
+   With the planted long pass gate, the replica, which has devices of its own, does not weaken with the
+   cell, so a read of 0 reaches SAE with 24.6 mV at ss_cold and the latch decides it wrong. The model bench
+   stopped on the missing DOUT edge, read_current_0 had no value, and the fault counted as not caught (sign-off
+   run of commit 95314b3). The bench now fits the read current from the bitline's slope of such a read too,
+   takes the sense and output delays only from the right reads, and counts the bits read wrong under the row
+   model_reads; with any wrong bit it gives no access time.
