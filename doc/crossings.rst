@@ -3,7 +3,7 @@ Crossings
 
 The sign-off corners move the transistors, the supply, the temperature and the passives together. The
 specification's ranges also allow their crossings, so each block's shortest bench was run once, without
-mismatch, at three more corners (``benches/crossings.toml``, ``make crossings``). They run by hand, outside
+mismatch, at more corners (``benches/crossings.toml``, ``make crossings``). They run by hand, outside
 CI, and no row is judged at them that the sign-off run does not also judge at its own corners.
 
 .. list-table::
@@ -29,6 +29,11 @@ CI, and no row is judged at them that the sign-off run does not also judge at it
      - 1.14 V
      - 85 C
      - bcs
+   * - ss_hot_wcs
+     - ss
+     - 1.14 V
+     - 85 C
+     - wcs
 
 Cell and column
 ---------------
@@ -260,3 +265,56 @@ Every block worked at every crossing, and macro_access read back every bit (``bi
 ss_hot_bcs, 67.4 mV, is the smallest seen at any corner or crossing: it meets the 60 mV of
 ``bitline_split`` by 7.4 mV, against 81.2 mV at ss_cold in the sign-off run.
 The access time there, 3.196 ns, misses the 2.5 ns stretch row as at ss_cold and meets the 4 ns row.
+
+One access clock and the replica read
+-------------------------------------
+
+The read path bench (control driver, decoder, wordline drivers, brv_replica and the drawn column extracted,
+with the other 15 columns as their loads) ran once at each crossing with ``--samples 0``, on the tree of
+commit ff94b35, and the crossing ss_hot_wcs (slow transistors, 1.14 V, 85 C, the heaviest passives) was
+added for the replica, whose bitline load is the kit's cparasitic while the column's extraction does not
+follow the passives corner. Access is from the sequencer's outputs, which the bench raises 0.2 ns after its
+clock edge, to DOUT; the macro benches add the routed sequencer's own delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at SAE, read of 0
+     - Read of 1
+     - Margin read of 0
+     - Lowest bitline
+     - Access
+     - Read errors
+   * - ff_hot_low
+     - 131.8 mV
+     - 373.7 mV
+     - 229.9 mV
+     - 502.1 mV
+     - 1.495 ns
+     - 0
+   * - ff_cold_wcs
+     - 191.7 mV
+     - 437.4 mV
+     - 328.0 mV
+     - 509.8 mV
+     - 1.214 ns
+     - 0
+   * - ss_hot_bcs
+     - 129.9 mV
+     - 380.4 mV
+     - 245.4 mV
+     - 517.1 mV
+     - 2.252 ns
+     - 0
+   * - ss_hot_wcs
+     - 142.0 mV
+     - 415.1 mV
+     - 274.6 mV
+     - 487.1 mV
+     - 2.329 ns
+     - 0
+
+Every read came out right, and the split at SAE stays above 100 mV at every crossing, as the project's row
+``split_every_corner`` asks at the sign-off corners. The smallest, 129.9 mV at ss_hot_bcs, is where the
+replica's load is lightest against the column's.

@@ -93,8 +93,8 @@ every wordline is low. R is the rising edge of CLK that samples the request and 
      - Read
      - Write
    * - R
-     - request sampled, PRE_N high, WLEN high after the sequencer's delay cell
-     - request sampled, PRE_N high, WDEN high, WLEN high after the delay cell
+     - request sampled, ADDR_Q held, PRE_N high, WLEN high
+     - request sampled, ADDR_Q held, DIN_Q taken, PRE_N high, WDEN high, WLEN high
    * - WLEN at the rows
      - the selected wordline and the replica wordline rise
      - the selected wordline rises
@@ -106,10 +106,13 @@ every wordline is low. R is the rising edge of CLK that samples the request and 
      - the wordline falls, then WDEN, then PRE_N
 
 The sequencer's outputs are copies of CLK from the kit's clock-gate cell (sg13g2_lgcp_1). One master gate,
-enabled by the request, gives PRE_N, and the gates behind it give WLEN, WDEN (enabled by WE) and SENSE_ARM
-(enabled by not WE). Their enables are decoded from the pins, so each pulse belongs to the access that opens
-it. ADDR, DIN (on writes) and MARGIN are taken by flip-flops on the access's own gated edge, and WLEN rises
-through a kit delay cell so that the decoded address settles before any row is enabled.
+enabled by the request, gives PRE_N, and the gates behind it give WDEN (enabled by WE) and SENSE_ARM (enabled
+by not WE). WLEN is CLK ANDed with an enable latch, which holds the request while CLK is high, and with
+RST_N. The enables are decoded from the pins, so each pulse belongs to the access that opens it. ADDR and
+MARGIN pass kit latches that shut at R and reopen a delay after F, once a write has ended, so the decoded
+address has settled before any row is enabled. DIN is taken by flip-flops on a write's own gated edge.
+Between accesses the address latches are open, so ADDR_Q follows the ADDR pins while CEN is high, and a
+changing address then moves the decoder's inputs. The idle figures are taken with the pins held.
 
 The replica column (brv_replica) carries a column's bitline load and replica cells of the bit cell's own
 devices, each holding 0 with node A free, on a replica wordline driven like a real one. It discharges several

@@ -258,8 +258,11 @@ simulated. The plan was changed before the blocks were built.
    * - F2
      - Flip-flops at R would change ADDR_Q 0.31 to 0.37 ns after R at the slow Liberty corner, behind WLEN.
      - medium
-     - ADDR_Q and DIN_Q come from latches open while CLK is low in a request.
-     - ``flow_addr_q_lead``, ``wordline_peak`` (macro_access).
+     - ADDR_Q and MARGIN_Q come from kit latches that shut at R and reopen a delay after F, once a write has
+       ended, and WLEN is one AND gate from CLK. DIN_Q stays in flip-flops at a write's own edge, which the
+       write driver needs only once the wordline opens (Design failures, Sequencer).
+     - ``flow_addr_q_lead`` (the flow also prints the latches' reopening after the WLEN fall),
+       ``wordline_peak`` and ``reset_in_write`` (macro_access).
    * - F3
      - Sleep headers sized for the wake alone droop in an access, and the write drivers and isolation pairs
        left on the always-on rail leak more than the cells.
