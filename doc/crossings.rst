@@ -318,3 +318,10 @@ clock edge, to DOUT; the macro benches add the routed sequencer's own delay.
 Every read came out right, and the split at SAE stays above 100 mV at every crossing, as the project's row
 ``split_every_corner`` asks at the sign-off corners. The smallest, 129.9 mV at ss_hot_bcs, is where the
 replica's load is lightest against the column's.
+
+macro_access, the whole macro with the routed sequencer as the kit's transistors, CLK high 40 % and a reset in
+a write, ran at the two slow and hot crossings on the same tree. Every bit was read right, word 0 kept its
+data through the reset, and the split at SAE was 130.3 mV at ss_hot_bcs and 140.6 mV at ss_hot_wcs. The access
+took 2.443 and 2.500 ns. The stretch row's 2.5 ns is judged at the sign-off corners only, where ss_cold gives
+the longest access, and ss_hot_wcs reaches it exactly.
+
