@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module brv_clock_gate (
   input  logic CLK,
   input  logic EN,

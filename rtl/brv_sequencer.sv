@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module brv_sequencer (
   input  logic        CLK,
   input  logic        RST_N,

@@ -254,3 +254,18 @@ def test_schedule_keeps_the_period_and_the_reset_before_the_first_access():
     release = signals["rst_n"][-1]
     assert release[1] == 1 and rises[0] < release[0] < rises[1]
     assert [value for _, value in signals["addr0"]] == [0, 1, 0]
+
+
+FITTED_TT = {"WORDLINE_NS": 0.76, "REPLICA_NS": 0.30, "MARGIN_REPLICA_NS": 0.65, "WORDLINE_OFF_NS": 0.35, "SAE_NS": 0.15,
+             "READ0_UA": 19.5, "READ1_UA": 51.4, "C_BL_FF": 58.4, "SENSE_NS": 0.33, "TAU_NS": 0.04, "OUTPUT0_NS": 0.24,
+             "OUTPUT1_NS": 0.30, "OFFSET_MEAN_MV": -0.6, "LEAK0_PA": 4.1, "LEAK1_PA": 8.0}
+
+
+def test_model_reads_every_word_on_the_sequencer_rtl(tmp_path):
+    # every read of the model bench's schedule must change DOUT, so the sequencer's address reaches the model
+    parameters = {key: FITTED_TT[name] for name, key in model_bench.MODEL_PARAMETERS.items()}
+    access = model_bench.run_model(tmp_path, parameters)
+    expected = parameters["wordline_ns"] + parameters["replica_ns"] + parameters["sae_ns"]
+    assert expected < access < expected + 2.0
+    log = (tmp_path / "model_access.log").read_text()
+    assert "-1.000000" not in log

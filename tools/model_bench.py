@@ -383,6 +383,9 @@ def run_model(folder, parameters):
     if int(found.get("sequence_errors", "1")) or int(found.get("read_failures", "1")):
         raise BenchError(f"the model run saw {found.get('sequence_errors')} sequence errors and "
                          f"{found.get('read_failures')} read failures")
+    # the bench prints -1 for a read whose DOUT never changed
+    if float(found["access_ns"]) <= 0:
+        raise BenchError(f"the model's reads changed no DOUT (access_ns {found['access_ns']}); see model_access.log")
     return float(found["access_ns"])
 
 
