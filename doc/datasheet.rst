@@ -174,6 +174,7 @@ Standby leakage per bit
 
 Mean standby leakage a bit of the array at 1.26 V and the typical process corner, from ``make sweeps``
 (leakage record, schematic cells, run from a fresh clone of commit d86e15a, doc/sweeps/leakage.csv). The
+cell and its two references are unchanged since that run, which was not repeated. The
 cuts compare the same pattern held in the specification's all-sg13_lv reference cell and in a plain
 minimum-size sg13_lv 6T cell. The row ``leakage_cut`` is judged at ff_hot, 1.26 V, where the sign-off run
 gives 99.67 %; the plain-cell cut falls below 75 % when cold, where no row judges it.
@@ -247,264 +248,79 @@ gives 99.67 %; the plain-cell cut falls below 75 % when cold, where no row judge
      - 94.14 %
      - 36.4 %
 
-Standby current
-~~~~~~~~~~~~~~~
+Idle current
+~~~~~~~~~~~~
 
-The whole macro idle, with CEN high after reset and zeros87 stored, draws the currents below at the
-typical process corner (``make sweeps``, standby record, extracted column, the routed sequencer as the
-kit's gates, run from a fresh clone of commit d86e15a). With the clock running, the sequencer's clocked cells
-draw nearly all of it. With CLK stopped low, the array, the periphery and the sequencer together draw well
-under 1 uA.
-
-.. list-table::
-   :header-rows: 1
-
-   * - CLK
-     - -40 C, 1.26 V
-     - 25 C, 1.26 V
-     - 85 C, 1.26 V
-   * - running at 400 MHz
-     - 19.41 uA
-     - 19.54 uA
-     - 20.30 uA
-   * - stopped low
-     - 0.19 uA
-     - 0.33 uA
-     - 0.79 uA
-
-Of the 0.79 uA at 85 C with CLK stopped, the sequencer draws 0.55 uA (its routed netlist carries 329 decap
-cells), the decoder 0.096 uA, the sense amplifiers 0.049 uA, the control drivers 0.032 uA, the bitlines
-0.032 uA and the array 0.024 uA. With the clock running, the two phase flip-flops and the capture gate see
-every CLK edge and draw about 19 uA.
+macro_idle holds zeros87 after reset with CEN high and the address and data pins still, first with CLK
+running at 100 MHz and then with CLK stopped low. At tt, 25 C and 1.2 V the whole macro draws 3.04 uW with
+CLK running, against the project's 5 uW row, and 36.1 nA with CLK stopped, against 40 nA. With CLK running,
+the sequencer's master clock gate, its address latches' gate and the clock pins that they drive take almost
+all of it. With CLK stopped, the sequencer (13.3 nA) and the row decoder (9.5 nA) draw about two thirds of the current,
+and the VDD pin of the cells, the write drivers and the isolation pairs 2.9 nA. The record of ``make sweeps`` against temperature and supply was taken on the
+phase-clock design and is not rerun on this one (``signoff/pending``, sweeps_records).
 
 Read energy
 ~~~~~~~~~~~
 
-The read power row is taken in macro_pattern at the typical corner with continuous reads at 100 MHz.
-Each block has a supply of its own in that bench, so the energy of a read splits by block. The table comes
-from the macro_pattern run at tt of the sign-off run that the characteristics table names.
+The read power row is taken in macro_power at the typical corner: the checkerboard (5555 in even words,
+aaaa in odd ones) written over its complement, then read in an order that flips address bit 0 and three or
+four address bits in all on every read, so every DOUT changes on every read. Each block has a supply of its
+own in that bench, so the energy of a read splits by block. The table comes from the run that the
+characteristics table names.
 
 .. include:: rows.rst
    :start-after: .. energy split
 
-The read power depends on the order of the addresses. macro_pattern reads the 16 words in order, so an access
-steps 1.7 address bits on average. ``make sweeps`` (power record, run from a fresh clone of
-commit 1746e1b, doc/sweeps/power.csv) reads zeros87 at addresses 0, 15, 5, 10, 3 and 12, where each
-access steps two to four address bits (3.2 on average over the five reads measured), and takes the
-energy over the last five reads. At tt, 1.2 V and 25 C that order reads 507.9 uW, 10.6 uW more than the sign-off bench and 7.9 uW above the 500 uW of
-``read_power``: the decoder draws 72 fJ a read more, the control lines 35 fJ and the sequencer 29 fJ. The
-row is judged on macro_pattern's order and is met there; the higher figure of the stepping order is an open
-item (``signoff/pending``, read_power_address_order). Every read of the sweep returned its data.
+The energies are those of each block's supply over the 16 reads measured. The macro meets the
+specification's 500 uW and misses the project's budget of 450 uW, which stands in ``signoff/pending`` with
+the three attempts of Design failures. The sense amplifiers and the lines that run across the 16 drawn
+columns (SAE, ISO, PRE_N and the wordlines) take most of it.
 
-.. list-table::
-   :header-rows: 1
+Access time and split
+~~~~~~~~~~~~~~~~~~~~~
 
-   * - Mode
-     - Temperature
-     - Supply
-     - Sense amplifiers
-     - Control
-     - Sequencer
-     - Bitlines
-     - Decoder
-     - Read power
-   * - default
-     - 25 C
-     - 1.14 V
-     - 1723 fJ
-     - 1026 fJ
-     - 965 fJ
-     - 324 fJ
-     - 454 fJ
-     - 449.2 uW
-   * - default
-     - 25 C
-     - 1.2 V
-     - 1916 fJ
-     - 1139 fJ
-     - 1075 fJ
-     - 447 fJ
-     - 501 fJ
-     - 507.9 uW
-   * - default
-     - 25 C
-     - 1.26 V
-     - 2115 fJ
-     - 1257 fJ
-     - 1196 fJ
-     - 588 fJ
-     - 566 fJ
-     - 572.3 uW
-   * - default
-     - -40 C
-     - 1.2 V
-     - 1863 fJ
-     - 1137 fJ
-     - 1066 fJ
-     - 520 fJ
-     - 498 fJ
-     - 508.6 uW
-   * - default
-     - 85 C
-     - 1.2 V
-     - 1968 fJ
-     - 1141 fJ
-     - 1095 fJ
-     - 403 fJ
-     - 509 fJ
-     - 511.7 uW
-   * - margin
-     - 25 C
-     - 1.2 V
-     - 1747 fJ
-     - 1133 fJ
-     - 1116 fJ
-     - 1052 fJ
-     - 505 fJ
-     - 555.4 uW
-
-The energies are those of each block's supply divided by the reads; the array's own supply draws less than
-2 fJ a read either way and is left out. In margin mode SAE rises half a period later, so the bitlines
-discharge further and draw more than twice the energy.
-
-Access against supply and temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make sweeps`` (access record, run from a fresh clone of commit 1746e1b, doc/sweeps/access.csv) runs
-macro_access at the typical process corner over the supply range at 25 C and at both ends of the
-temperature range at 1.2 V, in the default mode and with MARGIN held high. Every read returned its data.
-The access time of the default mode at 1.14 V, 2.738 ns, equals that of the sign-off run at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Mode
-     - Temperature
-     - Supply
-     - Access time
-     - Split at SAE
-     - Low bitline's minimum
-     - Wordline fall after SAE
-   * - default
-     - 25 C
-     - 1.14 V
-     - 2.738 ns
-     - 158.1 mV
-     - 416.5 mV
-     - 213 ps
-   * - default
-     - 25 C
-     - 1.2 V
-     - 2.564 ns
-     - 226.9 mV
-     - 316.8 mV
-     - 190 ps
-   * - default
-     - 25 C
-     - 1.26 V
-     - 2.410 ns
-     - 296.4 mV
-     - 222.4 mV
-     - 174 ps
-   * - default
-     - -40 C
-     - 1.2 V
-     - 2.510 ns
-     - 272.1 mV
-     - 266.7 mV
-     - 187 ps
-   * - default
-     - 85 C
-     - 1.2 V
-     - 2.588 ns
-     - 199.2 mV
-     - 365.2 mV
-     - 194 ps
-   * - margin
-     - 25 C
-     - 1.14 V
-     - 4.010 ns
-     - 563.8 mV
-     - -90.5 mV
-     - 173 ps
-   * - margin
-     - 25 C
-     - 1.2 V
-     - 3.837 ns
-     - 680.3 mV
-     - -96.2 mV
-     - 158 ps
-   * - margin
-     - 25 C
-     - 1.26 V
-     - 3.679 ns
-     - 793.6 mV
-     - -107.6 mV
-     - 142 ps
-   * - margin
-     - -40 C
-     - 1.2 V
-     - 3.790 ns
-     - 768.0 mV
-     - -97.8 mV
-     - 154 ps
-   * - margin
-     - 85 C
-     - 1.2 V
-     - 3.847 ns
-     - 609.9 mV
-     - -90.6 mV
-     - 158 ps
-
-In margin mode SAE rises half a period later, so the access takes about 1.27 ns longer: 4.010 ns at
-1.14 V and 25 C, just over the 4 ns of ``access_time``, which is judged in the default mode only. In margin
-mode the low bitline's minimum reads about -0.1 V, below ground, in every run of the sweep; its cause was
-not looked into, and no row judges the margin mode.
-
-Read-failure yield
-~~~~~~~~~~~~~~~~~~
-
-``make sweeps`` (yield record, run from a fresh clone of commit 1746e1b, doc/sweeps/yield.csv) puts the
-spread of the drawn column into the real-number model at the three corners with the 1.14 V supply. The
-model bench fits the model at each of them on the extracted column. benches/read_current.sp gives the
-spread of the cell's read current (30 mismatch samples of four cells, 120 draws a value and corner), and
-sense_offset gives the offset's (30 samples at ss_cold, 10 at sf_cold and fs_hot). The margin of a read
-is its split at SAE, less the mean offset, over the root sum of squares of the offset's sigma and the
-split's own spread.
+macro_access runs with CLK high 40 % of the period, a reset asserted in a write, and reads of both values in
+every column after address steps of 0 to 15, 15 to 0, 5 to 10 and 10 to 5, at 1.14 V. Its margin copy runs
+the same accesses with MARGIN high at ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Read current, stored 0 and 1
-     - Offset sigma
-     - Split at SAE, stored 0 and 1
-     - Margin, stored 0 and 1
+     - Access, default
+     - Split at SAE
+     - Access, margin read
+     - Lowest drained bitline, margin read
+   * - tt
+     - 1.927 ns
+     - 146.4 mV
+     -
+     -
    * - ss_cold
-     - 19.17 uA (4.4 %), 46.01 uA (6.2 %)
-     - 4.20 mV
-     - 84.0 mV, 213.7 mV
-     - 15.1, 15.2 sigma
+     - 2.439 ns
+     - 159.6 mV
+     - 3.024 ns
+     - 134.5 mV
+   * - ff_hot
+     - 1.552 ns
+     - 132.3 mV
+     - 1.486 ns at 1.26 V
+     - 296.4 mV
    * - sf_cold
-     - 22.45 uA (4.1 %), 51.62 uA (5.6 %)
-     - 5.56 mV
-     - 163.6 mV, 403.5 mV
-     - 18.8, 17.2 sigma
+     - 1.899 ns
+     - 140.3 mV
+     -
+     -
    * - fs_hot
-     - 22.61 uA (3.3 %), 55.85 uA (3.7 %)
-     - 6.37 mV
-     - 163.1 mV, 446.3 mV
-     - 19.5, 25.1 sigma
+     - 1.967 ns
+     - 153.4 mV
+     -
+     -
 
-The percentages are the read current's sigma over its mean. ss_cold has the smallest margin. There the
-transistor macro (macro_access, extracted column, the routed sequencer as gates) gives a smallest split of
-81.2 mV, against the model's 84.0 mV for a stored 0. 8000 model macros with those spreads (seeds 1 to
-8000), each reading every word holding all zeros and then all ones, made 4,096,000 bit reads over 128,000
-columns with no read failure. With no failure in N trials the 95 % upper bound on the rate is 3/N:
-7.3e-7 a bit read and 3.8e-4 a macro. The Gaussian tail at the two margins gives 3.7e-52 a bit read and
-1.9e-49 a macro. The model's random draws reach about 6.6 sigma, so at a margin of 15 sigma none of its
-trials can fail: the count bounds the rate and shows that the model's reads hold across the 8000 macros,
-while the analytic figure rests on Gaussian offset and read current. The sweep took 42 CPU minutes.
+The access is taken from the CLK pin, through the routed sequencer as transistors, to the last DOUT bit at
+half the supply. The split is the smallest of any column and read. The records of ``make sweeps`` against
+supply and temperature and of the read-failure yield on the model were taken on the phase-clock design and
+are not rerun on this one (``signoff/pending``, sweeps_records).
 
 Area
 ~~~~
@@ -600,17 +416,6 @@ Curves
    cells holding zeros87, and the cut against the plain minimum-size sg13_lv 6T cell, from ``make sweeps``
    (leakage record, typical process, schematic cells). The caption line of the plot names its run.
 
-.. figure:: plots/standby.png
-
-   Standby current of the whole macro against temperature, with CLK running and stopped, from ``make
-   sweeps`` (standby record). The caption line of the plot names its run.
-
-.. figure:: plots/access.png
-
-   Access time, bitline split at SAE and read power against supply, at 25 C and at -40 and 85 C at 1.2 V,
-   typical process, from ``make sweeps`` (access and power records); the dotted lines are the limits of
-   access_time, bitline_split and read_power. The caption line of the plot names both runs.
-
 Each plot is made by ``tools/plots.py`` from a run folder or a record of ``make sweeps``:
 
 .. list-table::
@@ -624,8 +429,7 @@ Each plot is made by ``tools/plots.py`` from a run folder or a record of ``make 
      - ``python3 tools/plots.py read RUN/spec/macro_access/ss_cold_vdd_1.14``
    * - plots/offset.png
      - ``python3 tools/plots.py offset RUN/spec/sense_offset``
-   * - plots/leakage.png, plots/standby.png, plots/access.png
-     - ``python3 tools/plots.py leakage``, ``standby`` and ``access``, which read doc/sweeps/ (the access
-       plot reads access.csv and power.csv)
+   * - plots/leakage.png
+     - ``python3 tools/plots.py leakage``, which reads doc/sweeps/leakage.csv
    * - rows.rst
      - ``python3 tools/plots.py rows`` after ``signoff run`` on both configurations
