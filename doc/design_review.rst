@@ -25,7 +25,8 @@ and its part stands in ``signoff/pending``.
        can change, the address captured once per access through a clock gate and the write data on writes
        only. Only the two phase flip-flops and the capture gate see every CLK edge, so no run clock gate
        stops them while CEN is high (the idle macro draws 5.2 uW at tt with the clock running, sweeps).
-     - ``read_power`` (macro_pattern at tt) runs the sequencer's gates as transistors on a supply of their
+       Revision 2 replaced the phase clock by one access a CLK period (E1 to E5).
+     - ``read_power`` (macro_power at tt) runs the sequencer's gates as transistors on a supply of their
        own and prints their energy a read.
    * - R2
      - Reading a stored 1 at fs_hot with PD_B 2.0/0.45 lifts node B to about 0.18 V against a trip
@@ -112,8 +113,9 @@ and its part stands in ``signoff/pending``.
      - The replica delay tolerates about 180 ps of ADDR_Q lag at ss_cold before an unselected wordline
        rises above 0.3 V (sequencer_cosim with ADDR_Q delayed in a copy of the deck). The flow must
        constrain ADDR_Q to leave no later than WLEN, and macro_access must then take the routed output
-       delays. An instantiated kit delay cell on WLEN's rising path gives ADDR_Q a lead of about 0.14 ns
-       at tt in the synthesized gates.
+       delays. An instantiated kit delay cell on WLEN's rising path gave ADDR_Q a lead of about 0.14 ns
+       at tt in the synthesized gates. In revision 2 ADDR_Q comes from latches that shut at R, so it
+       settles before WLEN rises (F2).
      - ``flow_addr_q_lead`` (bench flow: the earliest WLEN rise less the latest ADDR_Q change of the routed
        sequencer, worse of the slow and fast Liberty corners). macro_access runs the routed sequencer as
        gates, so ``access_time`` and ``bitline_split`` see its delays.
@@ -142,7 +144,7 @@ finding below was shown by a simulation of the first cut at the corner named, an
        macro_pattern on a supply of its own. DIN_Q loads on writes only, through a clock gate of its own,
        and two flip-flops run on the 400 MHz clock. Budget 425 uW at tt. Three attempts were needed
        (Design failures, Sequencer), and the row reads 497.3 uW at tt with the routed sequencer.
-     - ``read_power`` (macro_pattern at tt), which prints the energy a read of the array, the
+     - ``read_power`` (macro_power at tt), which prints the energy a read of the array, the
        bitlines, the sense amplifiers, the control lines, the decoder and wordlines, and the sequencer.
    * - D2
      - The wordline fell about 0.9 ns after SAE at tt, so every read discharged the low bitline to about

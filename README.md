@@ -198,7 +198,7 @@ isolation pair conducts, the sense amplifiers are reset and every wordline is lo
 
 | Event | Read | Write |
 |---|---|---|
-| R, the rising edge | request sampled, precharge off, WLEN high after the sequencer's delay cell | request sampled, precharge off, write driver on, WLEN high |
+| R, the rising edge | request sampled with the address held since before R, precharge off, WLEN high | the same, and the write driver on |
 | WLEN at the rows | the selected wordline and the replica wordline rise | the selected wordline rises |
 | replica trip | SAE high and the wordline off at once, ISO opens after SAE has risen | |
 | F, the falling edge | SAE low, ISO closes, precharge on | wordline off, then write driver off, then precharge on |
