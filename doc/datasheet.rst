@@ -343,16 +343,16 @@ so that they share contacts and wells, and in the array a cell takes a pitch of 
      - 8.64 x 6.34 um
      - 54.78 um2
    * - brv_sense_amp
-     - 8.64 x 46.50 um
-     - 401.8 um2
+     - 8.64 um wide
+     - 363.0 um2
    * - brv_column
-     - 8.64 x 196.63 um
-     - 1698.9 um2
+     - 8.64 x 192.14 um
+     - 1660.1 um2
 
 Only the column is drawn, so the area of the macro is an estimate. Sixteen columns abutted side by side
-make an array of 138.2 by 196.6 um. The row decoder, the 16 wordline drivers and the control driver are
+make an array of 138.2 by 192.1 um. The row decoder, the 16 wordline drivers and the control driver are
 given the area per micrometre of channel width of the drawn column periphery (precharge, write driver,
-isolation and sense amplifier), which is 11.3 um2 per um. The sequencer is counted at the area of its
+isolation and sense amplifier), which is 11.75 um2 per um. The sequencer is counted at the area of its
 synthesized cells. No wiring between the blocks and no supply ring is counted.
 
 .. list-table::
@@ -363,22 +363,22 @@ synthesized cells. No wiring between the blocks and no supply ring is counted.
      - Area
    * - Array of 16 columns
      - drawn
-     - 27182 um2
+     - 26561 um2
    * - brv_row_decoder
-     - 243 um of channel width
-     - 2752 um2
+     - by channel width
+     - 2145 um2
    * - brv_wl_driver, 16
-     - 234 um of channel width
-     - 2647 um2
+     - by channel width
+     - 2857 um2
    * - brv_ctrl_driver
-     - 111 um of channel width
-     - 1258 um2
+     - by channel width
+     - 1939 um2
    * - brv_sequencer
      - synthesized cells (Yosys)
-     - 1506 um2
+     - 1227 um2
    * - Macro
      - estimate
-     - about 35300 um2 (0.035 mm2)
+     - about 34700 um2 (0.035 mm2)
 
 ``python3 tools/plots.py area`` prints these figures from the drawn GDS (``make gds``), the schematics and
 the synthesis report of ``make flow``. The routed sequencer of ``make flow`` sits on a die of 12639 um2,
@@ -400,15 +400,17 @@ Curves
 
 .. figure:: plots/read.png
 
-   The slowest read of macro_access at ss_cold in the CI run of commit e35e099 (1.14 V, -40 C, extracted
-   column, routed sequencer as gates): the wordline, SAE, the bitlines of the slowest column and its DOUT.
-   That run gives an access time of 3.202 ns and a smallest split at SAE of 81.2 mV.
+   Timing of the slowest read of macro_access at ss_cold in the CI run of commit 4834b87 (1.14 V, -40 C, CLK
+   high 40 %, extracted column, routed sequencer as gates): CLK, the wordline and SAE, the bitlines of the
+   slowest column and its DOUT. The wordline rises one gate after CLK on the latched address, and SAE rises
+   and the wordline falls at the replica's trip. That run gives an access time of 2.439 ns and a smallest
+   split at SAE of 159.6 mV.
 
 .. figure:: plots/offset.png
 
    Input offset of the sense path at the bitlines, 30 mismatch samples at ff_hot (1.26 V, 85 C), from the
-   CI run of commit e35e099 (extracted column, untrimmed). The samples give a mean of -0.44 mV and a sigma
-   of 5.69 mV. The sign-off run holds the other four corners to the same rows.
+   CI run of commit 4834b87 (extracted column, untrimmed). The samples give a mean of -0.60 mV and a
+   sigma of 7.40 mV. The sign-off run holds the other four corners to the same rows.
 
 .. figure:: plots/leakage.png
 

@@ -5,23 +5,26 @@ a microcontroller. Its bit cell is an asymmetric 6T cell. The three devices that
 cell holds 0 in standby (the B-side pull-down, the A-side pull-up and the A-side pass gate) are thick-oxide
 sg13_hv, and the other three are sg13_lv. A configuration pattern that is mostly zeros therefore leaks far
 less than a plain sg13_lv array, and the macro still reads at 100 MHz. The periphery is static CMOS in
-sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 400 MHz phase clock.
+sg13_lv. A synthesisable SystemVerilog sequencer takes one access on each rising edge of CLK, and a replica
+bitline times the read, so the sense amplifiers fire at the same split whatever the clock's duty cycle.
 
 ```
-            CLK  RST_N  CEN  WE  ADDR[3:0]  DIN[15:0]
-             |     |     |    |      |          |
-        +----v-----v-----v----v------v----------v-----+
-        | brv_sequencer (SystemVerilog)               |
-        +--+-------+--------+-------+--------+--------+
-       PRE_N  WLEN/ADDR_Q   ISO    SAE   WDEN/DIN_Q
-           |       |          |      |        |
-     brv_ctrl_driver (input inverters, line buffers, WLEN replica delay)
-           |       |          |      |        |
-           |  brv_row_decoder |      |        |
-           |  brv_wl_driver x16      |        |
-           |       | WL[15:0] |      |        |
-   +-------v-------v----------v------v--------v------+
-   | brv_column x16                                  |
+            CLK  RST_N  CEN  WE  ADDR[3:0]  DIN[15:0]  MARGIN
+             |     |     |    |      |          |         |
+        +----v-----v-----v----v------v----------v---------v--+
+        | brv_sequencer (SystemVerilog, kit clock gates)     |
+        +--+--------+---------+----------+---------+---------+
+         PRE_N   WLEN/ADDR_Q  SENSE_ARM  WDEN/DIN_Q  MARGIN_Q
+           |        |            |          |          |
+     brv_ctrl_driver (input inverters, line buffers, SAE from SENSE_ARM and the trip,
+           |        |   the read's wordline end, ISO after SAE, write-end order)
+           |        |       ^    |          |
+           |  brv_row_decoder    |          |
+           |  brv_wl_driver x16  |          |
+           |        |       |    |          |
+           |        |   brv_replica (replica wordline and bitline, trip inverter)
+   +-------v--------v------------v----------v--------+
+   | brv_column x16 (drawn)                          |
    |   brv_precharge, brv_bitcell x16,               |
    |   brv_write_driver, brv_isolation, brv_sense_amp|
    +-------------------------+-----------------------+
@@ -31,92 +34,105 @@ sg13_lv, and a synthesisable SystemVerilog sequencer times every access from a 4
 
 ## Results
 
-The figures come from `signoff run signoff/brevane.toml` in the CI run of commit e35e099 on a clean clone
-(8 cores, empty HOME), at the corner named. The circuits, RTL, layout script and decks are those of commit
-0d27105, whose CI run gave the same figures. The column is drawn, and every bench that holds brv_column
+The figures come from `signoff run` in the CI run of commit 4834b87 on a clean clone (8 cores, empty HOME), at the corner named. The column is drawn, and every bench that holds brv_column
 simulates its extraction with wiring capacitance. The macro benches and the model bench run the routed
-sequencer (`make flow`) as the kit's transistors. The row and control drivers, the decoder and the kit's
-cells are simulated from their netlists. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, and mismatch
-rows take 30 samples at each corner. signoff labels every row of this configuration "on the schematic",
-although the benches named below hold the extracted column.
+sequencer (`make flow`) as the kit's transistors. The replica, the row and control drivers, the decoder and
+the kit's cells are simulated from their netlists. Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, and
+mismatch rows take 30 samples at each corner. signoff labels the rows of signoff/brevane.toml "on the
+schematic", although the benches named in the tables hold the extracted column. The tables are generated:
 
-| Row | Limit | Worst figure | At | Netlist | Status |
-|---|---|---|---|---|---|
-| macro_typical: zeros87 written and read back, errors of 256 | 0 | 0 | tt | extracted column | met |
-| full_pattern: the same at every corner, each write flipping its cell | 0 | 0 | all five | extracted column | met |
-| access_time: CLK edge to valid DOUT at 1.14 V | at most 4 ns | 3.202 ns | ss_cold | extracted column, routed sequencer | met (2.738 ns at tt, 2.415 ns at ff_hot) |
-| access_time_stretch | at most 2.5 ns | 3.202 ns | ss_cold | extracted column | missed, stretch |
-| bitline_split at SAE, 1.14 V, -40 C | at least 60 mV | 81.2 mV | ss_cold | extracted column, routed sequencer | met |
-| sense_offset_sigma, untrimmed | at most 10 mV | 5.69 mV | ff_hot | extracted column | met |
-| read_snm_0, mean minus 3 sigma | at least 50 mV | 259.5 mV | ff_hot | cell schematic | met |
-| read_snm_1, mean minus 3 sigma | at least 50 mV | 184.8 mV | fs_hot | cell schematic | met |
-| leakage_cut: per-bit standby leakage of zeros87 below an all-sg13_lv cell, 1.26 V, 85 C | at least 40 % | 99.67 % | ff_hot | cell schematic | met |
-| leakage_cut_stretch | at least 60 % | 99.67 % | ff_hot | cell schematic | met |
-| read_power: continuous reads at 100 MHz, the routed sequencer included | at most 500 uW | 497.3 uW | tt | extracted column | met |
-| model_agreement: model against transistors on access time, 1.14 V | at most 10 % | 0.84 % | sf_cold | model and extracted column | met |
-| sequencer_bench: Verilator bench around the model | 0 | 0 | - | RTL | met |
-| sequencer_reset: unknown outputs after reset, Icarus | 0 | 0 | - | RTL | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 0.0069 ns, 0.0765 ns | slow, fast Liberty | routed gates | met |
+Generated by tools/plots.py rows --markdown from /work/ci_clone/build/signoff/brevane/report.json (the CI run of commit 4834b87 (clean clone, .ci/run)), /work/ci_clone/build/signoff/brv_column/report.json (the CI run of commit 4834b87 (clean clone, .ci/run)).
 
-The project's own rows, run in the same sign-off:
+| Row | Limit | Worst | Corner | Source | Bench | Status |
+|---|---|---|---|---|---|---|
+| `macro_typical`: Write and read-back of the zeros87 pattern at 100 MHz, typical corner (errors of 256) | at most 0 bits | 0 bits | tt | extracted column | macro_pattern | met |
+| `full_pattern`: Full-pattern write and read-back at 100 MHz, every corner (errors of 256) | at most 0 bits | 0 bits | every corner | extracted column | macro_pattern | met |
+| `access_time`: Clock edge to valid output at 1.14 V, extracted column in the schematic macro | at most 4 ns | 2.439 ns | ss_cold vdd=1.14 | extracted column | macro_access | met |
+| `access_time_stretch`: Clock edge to valid output at 1.14 V (stretch) | at most 2.5 ns | 2.439 ns | ss_cold vdd=1.14 | extracted column | macro_access | met (stretch) |
+| `bitline_split`: Bitline split at sense enable, slow corner, 1.14 V, -40 C, extracted column | at least 60 mV | 159.6 mV | ss_cold vdd=1.14 | extracted column | macro_access | met |
+| `sense_offset_sigma`: Sense-path input offset sigma, extracted, untrimmed | at most 10 mV | 7.403 mV | ff_hot, sigma of 30 samples | extracted column | sense_offset | met |
+| `read_snm_0`: Read static noise margin, stored 0, mean minus 3 sigma over mismatch | at least 50 mV | 259.5 mV | ff_hot, 3 sigma of 30 samples | schematic | snm | met |
+| `read_snm_1`: Read static noise margin, stored 1, mean minus 3 sigma over mismatch | at least 50 mV | 184.8 mV | fs_hot, 3 sigma of 30 samples | schematic | snm | met |
+| `leakage_cut`: Mean per-bit standby leakage of the zeros87 pattern below an all-sg13_lv cell of equal sizes, fast corner, 1.26 V, 85 C | at least 40 % | 99.67 % | ff_hot | schematic | leakage | met |
+| `leakage_cut_stretch`: Per-bit standby leakage cut (stretch) | at least 60 % | 99.67 % | ff_hot | schematic | leakage | met (stretch) |
+| `read_power`: Supply power of the whole circuit, continuous reads at 100 MHz, typical corner: checkerboard words, each read stepping two or more address bits, so that every DOUT changes on every read | at most 500 uW | 468.4 uW | tt | extracted column | macro_power | met |
+| `model_agreement`: Real-number model against the transistors on access time at 1.14 V | at most 10 % | 3.626 % | ss_cold vdd=1.14 | model and extracted column | model | met |
+| `sequencer_bench`: Self-checking sequencer bench around the macro model (Verilator) | at most 0 checks | 0 checks | tt | RTL | sequencer | met |
+| `sequencer_reset`: Outputs unknown after reset (Icarus) | at most 0 outputs | 0 outputs | tt | RTL | sequencer | met |
+| `flow_violations`: Sequencer through the kit's stock OpenROAD flow: routing violations | at most 0 markers | 0 markers | tt | routed gates | flow | met |
+| `flow_setup_slack`: Worst setup slack at the slow corner with a 5% derate | at least 0 ns | 0 ns | tt | routed gates | flow | met |
+| `flow_hold_slack`: Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.4086 ns | tt | routed gates | flow | met |
 
-| Row | Limit | Worst figure | At |
-|---|---|---|---|
-| bitline_balance: C_BL against C_BLB in the read state, extracted | at most 2 % | 0.91 % | ff_hot |
-| leakage_cut_plain_6t: zeros87 below a plain minimum-size sg13_lv 6T cell, 1.26 V, 85 C | at least 75 % | 86.63 % | ff_hot |
-| read_current_0: stored-0 read current, fitted by the model bench | at least 8 uA | 17.5 uA | ss_cold |
-| flow_addr_q_lead: earliest WLEN rise less the latest ADDR_Q change, routed | at least 0 ns | 0.020 ns | worse Liberty corner |
-| sense_offset_high, sense_offset_low: offset mean plus and minus 3 sigma, extracted | within plus and minus 30 mV | 16.63, -17.50 mV | ff_hot |
-| sense_offset_nominal: offset without mismatch, extracted | within plus and minus 6 mV | 0.91 mV | ss_cold |
-| read_snm_0_lvfast, read_snm_1_lvfast: sg13_lv ff, sg13_hv ss | at least 50 mV | 397.2, 98.5 mV | fs_hot |
-| read_snm_0_lvslow, read_snm_1_lvslow: sg13_lv ss, sg13_hv ff | at least 50 mV | 183.0, 310.6 mV | fs_hot |
-| cell_write_0, cell_write_1: write over the opposite value | at most 1000 ps | 358.5, 576.0 ps | fs_hot, ss_cold |
-| cell_write_0_skew_*, cell_write_1_skew_*: the same with the oxides apart | at most 1000 ps | 447.1, 531.0 ps | fs_hot, sf_cold |
-| column_rw (signoff/brv_column.toml): the drawn column written and read, errors of 4 | 0 | 0 | all five |
-
-The drawn column passes the kit's KLayout DRC with no error, and its LVS matches, in `make layout` of the
-same CI run. The project's rule script finds no LU.b violation and no wide-metal spacing violation on
-Metal1 to Metal5 and TopMetal2. The planted faults are all caught in that run. In signoff/brevane.toml:
-one_finger_pull_down (a circuit slip: read_snm_1_lvfast 24.56 mV at fs_hot), long_pass_gate (a circuit
-slip that moves the model: the fitted read current 4.27 uA at ss_cold, read_current_0), phase_count_binary
-(a logic slip: 201 failed checks in the Verilator bench) and near_bitline_shield (a layout slip: bitline
-imbalance 6.66 % at ss_cold). In signoff/brv_column.toml: sense_amp_ties and tied_input_gate.
-The read power meets its row by 2.7 uW, so it has little margin at tt.
-
-### Schematic against extracted
-
-The three rows that the specification sets on the extracted column were run on the schematic column at
-commit 35d9556, before the read-power rework, with the sequencer by d_cosim: access 1.999 ns against
-2.588 ns extracted at ss_cold, split 475.5 mV against 218.8 mV at ss_cold, and offset sigma 6.20 mV against
-8.31 mV at ff_hot. On the final design (commit d86e15a, `signoff sim ... --schematic`), sense_offset at
-ff_hot with 30 samples gives a sigma of 4.78 mV on the schematic against 5.69 mV extracted, but a nominal
-offset of -7.14 mV, outside the plus and minus 6 mV of sense_offset_nominal, against 0.91 mV (ss_cold,
-worst) extracted. The cause of that shift was not looked into; the row is judged on the extracted column,
-where it is met. macro_access could not run on the schematic column: its deck sets the cells' starting
-state through the extracted column's flat net names (such as xcell0_a), which the schematic column does
-not have, so ngspice stops on the .ic line. In the read state the drawn column carries 61 fF on BL at
-1.14 V (the model bench's fit), against 29.7 fF for the schematic column, so the split at SAE is smaller
-on the drawn column.
-
-### Read power
-
-Energy a read at tt, by supply, in macro_pattern of the same CI run. Each block has a supply of its own
-in the bench.
+| Row | Limit | Worst | Corner | Source | Bench | Status |
+|---|---|---|---|---|---|---|
+| `read_power_budget`: Read power on the checkerboard reads of read_power, 10 % under the specification's limit | at most 450 uW | 468.4 uW | tt | extracted column | macro_power | missed (open) |
+| `access_bit_errors`: Reads of macro_access with CLK high 40 % of the period, far address steps and both values in every column | at most 0 bits | 0 bits | every corner | extracted column | macro_access | met |
+| `reset_in_write`: RST_N asserted 1 ns into a write of word 9: word 0, where the cleared address points, read back unchanged | at most 0 bits | 0 bits | every corner | extracted column | macro_access | met |
+| `split_every_corner`: Bitline split at SAE with the read self-timed by the replica, CLK high 40 % | at least 100 mV | 132.2 mV | ff_hot vdd=1.14 | extracted column | macro_access | met |
+| `wordline_peak`: Highest level of a wordline in an access that does not select it, address steps 0 to 15 and 5 to 10 and a reset | at most 100 mV | 2.8 mV | ff_hot vdd=1.14 | extracted column | macro_access | met |
+| `margin_bit_errors`: macro_access with MARGIN high | at most 0 bits | 0 bits | every corner | extracted column | macro_access_margin | met |
+| `margin_access_time`: Clock edge to valid output with MARGIN high | at most 4 ns | 3.024 ns | ss_cold | extracted column | macro_access_margin | met |
+| `margin_bitline_low`: Lowest level of a read's discharged bitline with MARGIN high | at least -20 mV | 134.5 mV | ss_cold | extracted column | macro_access_margin | met |
+| `idle_running`: Whole macro with CEN high and CLK running at 100 MHz, every supply | at most 5 uW | 3.043 uW | tt | extracted column | macro_idle | met |
+| `idle_stopped`: Whole macro with CEN high and CLK stopped low, every supply, 25 C | at most 40 nA | 36.09 nA | tt | extracted column | macro_idle | met |
+| `bitline_balance`: C_BL against C_BLB of the column in the read state, so that kickback stays common-mode | at most 2 % | 0.9622 % | ff_hot | extracted column | column_balance | met |
+| `leakage_cut_plain_6t`: Mean per-bit standby leakage of zeros87 below a plain minimum-size sg13_lv 6T cell, fast corner, 1.26 V, 85 C | at least 75 % | 86.63 % | ff_hot | schematic | leakage | met |
+| `read_current_0`: Stored-0 read current into the extracted bitline, as the model bench fits it from the split's slope and C_BL | at least 8 uA | 16.57 uA | ss_cold vdd=1.14 | model and extracted column | model | met |
+| `model_reads`: Bits read wrong by the model bench's front-end run and transistor macro, which hold the model to the transistors | at most 0 bits | 0 bits | every corner | model and extracted column | model | met |
+| `flow_addr_q_lead`: Earliest WLEN rise less the latest ADDR_Q change of the routed sequencer, worse of the slow and fast corners | at least 0 ns | 0.8586 ns | tt | routed gates | flow | met |
+| `sense_offset_high`: Sense-path input offset, extracted, mean plus 3 sigma; half of the 60 mV split at SAE | at most 30 mV | 21.6 mV | ff_hot, 3 sigma of 30 samples | extracted column | sense_offset | met |
+| `sense_offset_low`: Sense-path input offset, extracted, mean minus 3 sigma; half of the 60 mV split at SAE | at least -30 mV | -22.81 mV | ff_hot, 3 sigma of 30 samples | extracted column | sense_offset | met |
+| `sense_offset_nominal`: Sense-path input offset without mismatch, extracted; with 3 sigma of 8 mV it leaves the mean rows met | -6 to 6 mV | -1.186 mV | ff_hot | extracted column | sense_offset | met |
+| `read_snm_0_lvfast`: Read SNM, stored 0, sg13_lv at ff and sg13_hv at ss, mean minus 3 sigma | at least 50 mV | 397.2 mV | fs_hot, 3 sigma of 30 samples | schematic | snm_skew | met |
+| `read_snm_1_lvfast`: Read SNM, stored 1, sg13_lv at ff and sg13_hv at ss, mean minus 3 sigma | at least 50 mV | 98.5 mV | fs_hot, 3 sigma of 30 samples | schematic | snm_skew | met |
+| `read_snm_0_lvslow`: Read SNM, stored 0, sg13_lv at ss and sg13_hv at ff, mean minus 3 sigma | at least 50 mV | 183 mV | fs_hot, 3 sigma of 30 samples | schematic | snm_skew | met |
+| `read_snm_1_lvslow`: Read SNM, stored 1, sg13_lv at ss and sg13_hv at ff, mean minus 3 sigma | at least 50 mV | 310.6 mV | fs_hot, 3 sigma of 30 samples | schematic | snm_skew | met |
+| `cell_write_0`: Write of 0 over a stored 1 through a write-driver pull-down, wordline at 50 % to node A at 50 % | at most 1000 ps | 358.5 ps | fs_hot | schematic | cell_write | met |
+| `cell_write_1`: Write of 1 over a stored 0 through a write-driver pull-down, wordline at 50 % to node A at 50 % | at most 1000 ps | 575.9 ps | ss_cold | schematic | cell_write | met |
+| `cell_write_0_skew_lvfast`: Write of 0 over a stored 1, sg13_lv at ff and sg13_hv at ss | at most 1000 ps | 447.1 ps | fs_hot | schematic | cell_write_skew | met |
+| `cell_write_1_skew_lvfast`: Write of 1 over a stored 0, sg13_lv at ff and sg13_hv at ss | at most 1000 ps | 531 ps | sf_cold | schematic | cell_write_skew | met |
+| `cell_write_0_skew_lvslow`: Write of 0 over a stored 1, sg13_lv at ss and sg13_hv at ff | at most 1000 ps | 369.2 ps | fs_hot | schematic | cell_write_skew | met |
+| `cell_write_1_skew_lvslow`: Write of 1 over a stored 0, sg13_lv at ss and sg13_hv at ff | at most 1000 ps | 368.4 ps | fs_hot | schematic | cell_write_skew | met |
+| `replica_split`: Bitline split at SAE of word 15, the read timed by the replica, extracted column, smaller of a stored 0 and 1 | at least 100 mV | 142.3 mV | sf_cold | extracted column | read_path | met |
+| `replica_split_lvfast`: Bitline split at SAE timed by the replica, sg13_lv at ff and sg13_hv at ss | at least 100 mV | 107 mV | fs_hot | extracted column | read_path_skew | met |
+| `replica_split_lvslow`: Bitline split at SAE timed by the replica, sg13_lv at ss and sg13_hv at ff | at least 100 mV | 175.5 mV | fs_hot | extracted column | read_path_skew | met |
+| `replica_current`: Read current of one replica cell against a real cell holding 0, both bitlines at the supply | 0.95 to 1.05 ratio | 1 ratio | ss_cold | extracted column | replica_load | met |
+| `replica_current_lvfast`: Read current of one replica cell against a real cell, sg13_lv at ff and sg13_hv at ss | 0.95 to 1.05 ratio | 1 ratio | fs_hot | extracted column | replica_load_skew | met |
+| `replica_current_lvslow`: Read current of one replica cell against a real cell, sg13_lv at ss and sg13_hv at ff | 0.95 to 1.05 ratio | 1 ratio | fs_hot | extracted column | replica_load_skew | met |
+| `replica_load`: Replica bitline capacitance against the extracted column's C_BL in the read state; the replica's wire is cparasitic, which follows the corner's cap setting while the extraction does not | -10 to 10 % | -7.12 % | ff_hot | extracted column | replica_load | met |
+| `replica_margin_access`: Clock edge to DOUT in a margin read of word 15, the clock edge taken 0.2 ns ahead of the sequencer's outputs | at most 4 ns | 2.71 ns | ss_cold | extracted column | read_path | met |
+| `replica_bitline_low`: Lowest level of either bitline over a default read | at least -20 mV | 425.2 mV | fs_hot | extracted column | read_path | met |
+| `replica_bitline_low_margin`: Lowest level of either bitline over a margin read | at least -20 mV | 158.9 mV | ss_cold | extracted column | read_path | met |
+| `read_path_errors`: Reads of word 15 in the read path bench that end with the wrong DOUT (of 4) | at most 0 reads | 0 reads | every corner | extracted column | read_path | met |
+| `write_end_wordline_first`: At the end of a write, the wordline falling (50 %) ahead of WDEN falling (50 %) | at least 50 ps | 208.9 ps | ff_hot | extracted column | read_path | met |
+| `write_end_precharge_last`: At the end of a write, WDEN falling (50 %) ahead of PRE_N falling (50 %) | at least 50 ps | 184.1 ps | ff_hot | extracted column | read_path | met |
+| `write_reset_wordline_first`: A write cut by a reset, WLEN_IN and WDEN_IN falling together: the wordline falling ahead of WDEN | at least 50 ps | 208.9 ps | ff_hot | extracted column | read_path | met |
+| `write_reset_precharge_last`: A write cut by a reset: WDEN falling ahead of PRE_N falling | at least 50 ps | 2414 ps | ss_cold | extracted column | read_path | met |
+| `column_rw`: Drawn column, extracted: a write of each value and its read-back at 100 MHz (errors of 4) | at most 0 bits | 0 bits | every corner | extracted column | column_rw | met |
 
 | Part | Energy a read | Power at 100 MHz |
 |---|---|---|
-| Sense amplifiers, 16 | 1928 fJ | 192.8 uW |
-| Control lines and their drivers | 1104 fJ | 110.4 uW |
-| Sequencer, routed gates | 1046 fJ | 104.6 uW |
-| Bitlines (precharge supply) | 464 fJ | 46.4 uW |
-| Decoder and wordlines | 429 fJ | 42.9 uW |
-| Array | 1 fJ | 0.1 uW |
-| Total | 4973 fJ | 497.3 uW |
+| Array and write drivers (VDD) | 2 fJ | 0.2 uW |
+| Bitlines, precharge supply (VDD_PRE) | 585 fJ | 58.5 uW |
+| Sense amplifiers, 16 (VDD_SA) | 1777 fJ | 177.7 uW |
+| Control lines and their drivers (VDD_CTRL) | 1250 fJ | 125.0 uW |
+| Decoder and wordlines (VDD_DEC) | 593 fJ | 59.3 uW |
+| Sequencer, synthesized gates | 477 fJ | 47.7 uW |
+| Total | 4684 fJ | 468.4 uW |
 
-It took three attempts, recorded in doc/failures.rst (Sequencer): from 752.1 uW in the CI run of commit
-63fb6c7 to 497.3 uW.
-macro_pattern reads the words in order. Reads that step two to four address bits each draw 507.9 uW
-at 1.2 V and 25 C (make sweeps, power record), above the limit; that case stays open in signoff/pending.
+The specification's rows are all met, the stretch rows too: the access takes 2.439 ns at ss_cold against
+2.5 ns, with the address latched before the clock edge and the wordline one gate from CLK. One project row
+is missed: `read_power_budget`, 468.4 uW at tt on macro_power against the 450 uW budget, 10 % under the
+specification's 500 uW, after three recorded attempts (doc/failures.rst). It stands in `signoff/pending` with
+what holds it. The planted faults are all caught in the same run: one_finger_pull_down (a cell slip,
+read_snm_1_lvfast), long_pass_gate (a cell slip that moves the model's fitted read current, read_current_0),
+write_enable_captured (a logic slip, WDEN's gate enabled from a WE captured at R, sequencer_bench),
+near_bitline_shield (a layout slip, bitline_balance) and replica_node_a_low (the replica cells with node A
+tied low, replica_current); in signoff/brv_column.toml, sense_amp_ties and tied_input_gate.
+
+The read power of the one-clock macro by block, on checkerboard reads that change every DOUT, is in the
+last table. The sense amplifiers' rework took 480 fJ a read off, and a smaller decoder and more replica
+cells another 170 fJ.
 
 ### Layout
 
@@ -124,54 +140,46 @@ at 1.2 V and 25 C (make sweeps, power record), above the limit; that case stays 
 
 | Cell | Size | Area |
 |---|---|---|
-| brv_bitcell | 8.64 x 6.34 um | 65.06 um2 |
-| brv_sense_amp | 8.64 x 46.50 um | 401.76 um2 |
-| brv_column | 8.64 x 196.63 um | 1698.9 um2 |
+| brv_bitcell | 8.64 x 6.34 um pitch | 65.06 um2 (box) |
+| brv_sense_amp | 8.64 um wide | 362.97 um2 |
+| brv_column | 8.64 x 192.14 um | 1660.1 um2 |
 
-The areas are signoff's CELL.area_um2 figures. The array of 16 columns is about 138 by 197 um before the
-row drivers, decoder and sequencer are placed.
+The array of 16 columns is 26561 um2, and the macro about 34700 um2 with the decoder, wordline drivers,
+control driver and sequencer counted by channel width (`python3 tools/plots.py area`).
+
+The areas are signoff's CELL.area_um2 figures. The replica column is not drawn yet (`signoff/pending`).
 
 ### CPU time
 
-CPU minutes of the CI run of commit e35e099 on 8 cores, read from the times of each run's files in the
-sign-off folder, against the plan's table. The command benches (model, sequencer, flow, snm_skew,
-cell_write_skew) are not all in this count. The model bench's files span 5.3 to 6.2 minutes a corner in
-that run, against an aim of 4 CPU minutes; it ran beside seven other simulations.
+CPU minutes of the CI run of commit 4834b87 on 8 cores, read from the times of each run's files in the
+sign-off folder, each run beside up to seven others.
 
-| Runs | Plan, all | This run, tt | This run, all |
+| Runs | Plan | This run, tt | This run, all |
 |---|---|---|---|
-| macro_pattern, 5 corners, routed sequencer as gates | 75 | 23.1 | 111.9 |
-| macro_access, 5 corners, routed sequencer as gates | 15 | 7.3 | 36.1 |
-| sense_offset, 155 runs | 30 | 0.20 | 41.8 |
-| snm, 150 samples | 8 | | 1.2 |
-| leakage, cell_write, column_balance, the skew benches | 15 | | 1.2 |
-| planted faults, four (files of the run folders) | 20 | | 7.0 |
-| brv_column's own sign-off (column_rw, faults) | | | 4.5 |
-| Total counted | 183, about 25 minutes wall | | 203.7 |
+| macro_pattern, 5 corners | 65 | 13.7 | 66.2 |
+| macro_access, 5 corners | 25 | 7.7 | 38.0 |
+| model, 5 corners | 20 | 4.1 | 19.7 |
+| sense_offset, 155 runs | 35 | 15.8 | 83.0 |
+| macro_power at tt, macro_access_margin at ss_cold and ff_hot, macro_idle at tt | 35 | 16.3 | 31.6 |
+| read_path, read_path_skew, replica_load and its skew | | | 13.5 |
+| snm, leakage, cell_write, column_balance, the skew benches, sequencer, flow | 10 | | 3.3 |
+| Total counted | 215 | | 255.4 |
 
-The whole .ci/run took 38.3 minutes wall and 233.4 CPU minutes (user time of all it ran, from `time`),
-of which make layout 1.2 minutes wall and the sign-off of the macro 35.3. That is longer than the plan's
-25 minutes and the specification's aim of 30, because the macro benches run the routed sequencer as
-transistors and the longest macro_pattern run sets the wall time. Both configurations give SIGNOFF PASS.
+The whole .ci/run took 44.3 minutes wall and 267.4 CPU minutes (user time of all it ran, from `time`), of
+which make layout 1.4 minutes and the macro's sign-off 40.9. That is over the specification's aim of 30
+minutes. The sense offset's 155 runs took twice their CPU time of the phase-clock macro's CI run (41.8
+minutes), now with the toggling reads of the energy figure and beside the longer macro runs, and
+macro_pattern's longest run, 14.0 minutes, sets the end of the run. The plan's faults are counted in the run's
+own time (259 s wall for the five).
 
 ### Sweeps
 
-`make sweeps` records, typical process, each run from a fresh clone (leakage and standby at commit d86e15a,
-access, power and yield at commit 1746e1b; the design is the same in both). The datasheet has the tables.
-
-- Leakage a bit of zeros87 at 1.26 V: 3.5, 7.1 and 41.2 pA at -40, 25 and 85 C. The cut against the
-  specification's all-sg13_lv cell is 97.66, 99.55 and 99.79 %, against the plain minimum-size 6T cell
-  44.8, 68.2 and 81.6 %.
-- Whole macro idle at 1.26 V: 0.19, 0.33 and 0.79 uA with CLK stopped, 19.4 to 20.3 uA with the 400 MHz
-  clock running.
-- Access time at 25 C: 2.738, 2.564 and 2.410 ns at 1.14, 1.2 and 1.26 V; margin mode about 1.27 ns longer
-  (4.010 ns at 1.14 V).
-- Read power at 25 C with every read stepping two to four address bits: 449.2, 507.9 and 572.3 uW at 1.14,
-  1.2 and 1.26 V. At 1.2 V that is 7.9 uW over the 500 uW of read_power, which macro_pattern's reads in
-  word order meet (signoff/pending, read_power_address_order).
-- Read-failure yield at ss_cold, 1.14 V, on the model: no failure in 4,096,000 bit reads of 8000 macros,
-  a 95 % bound of 7.3e-7 a bit read; the margins are 15.1 and 15.2 sigma, and the Gaussian tail gives
-  3.7e-52 a bit read.
+`make sweeps` was not rerun on the one-clock macro. Its records of the idle macro, the access and read
+power against supply and temperature and the read-failure yield (doc/sweeps/) are of the phase-clock design
+and are listed in `signoff/pending`. The leakage record is of the unchanged cells: at 1.26 V a bit of
+zeros87 leaks 3.5, 7.1 and 41.2 pA at -40, 25 and 85 C, a cut of 97.66, 99.55 and 99.79 % against the
+specification's all-sg13_lv cell and 44.8, 68.2 and 81.6 % against the plain minimum-size 6T cell (fresh
+clone of commit d86e15a).
 
 ## Ports
 
