@@ -268,12 +268,12 @@ def pattern_deck(pattern_file, out):
                   accesses, start, PATTERN_DUTY, out)
 
 
-def power_deck(out):
+def power_deck(out, margin=0):
     words = {address: 0xAAAA if address & 1 else 0x5555 for address in range(WORDS)}
     accesses = [("w", address, words[address]) for address in range(WORDS)] + [("r", address, None) for address in POWER_READS]
     start = {address: ~word & 0xFFFF for address, word in words.items()}
     schedule_deck("macro_power: checkerboard reads, every DOUT changing on every read", accesses, start, 0.5, out,
-                  power=WORDS + 1)
+                  margin=margin, power=WORDS + 1)
 
 
 def access_deck(out, margin=0, cosim=False):

@@ -198,14 +198,7 @@ def access(jobs):
 
 
 def power_deck(mode, folder):
-    deck = folder / "macro_power.sp"
-    mb.power_deck(deck)
-    if mode == "margin":
-        text = deck.read_text()
-        held_low = "v_margin margin_src 0 pwl(0 0)"
-        if text.count(held_low) != 1:
-            raise SweepError("the power deck holds no single MARGIN source held low")
-        deck.write_text(text.replace(held_low, "v_margin margin_src 0 pwl(0 {vdd})"))
+    mb.power_deck(folder / "macro_power.sp", margin=int(mode == "margin"))
 
 
 def power(jobs):
