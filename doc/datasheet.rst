@@ -5,10 +5,11 @@ Brevane is a single-port SRAM macro of 16 words by 16 bits on IHP SG13G2, built 
 configuration RAM of a microcontroller. Its bit cell is an asymmetric 6T cell tuned for the state that such
 a RAM holds most of the time, a stored 0 in standby. In that state the B-side pull-down, the A-side pull-up
 and the A-side pass gate are off under bias, and these three devices are thick-oxide sg13_hv. The other
-three stay sg13_lv. A pattern that is mostly zeros therefore leaks far less than a plain sg13_lv array,
-while the macro still reads at 100 MHz. The periphery is static CMOS in sg13_lv. A synthesizable
-SystemVerilog sequencer takes one access on each rising edge of CLK, and the read is timed by a replica
-bitline, so the sense amplifiers fire at the same bitline split whatever the clock's duty cycle.
+three stay sg13_lv. A pattern that is mostly zeros therefore leaks far less than an all-sg13_lv array of
+the same device sizes, while the macro still reads at 100 MHz. The periphery is static CMOS in sg13_lv.
+A synthesizable SystemVerilog sequencer takes one access on each rising edge of CLK, and the read is timed
+by a replica bitline, so the sense amplifiers fire at the same bitline split whatever the clock's duty
+cycle.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +178,10 @@ Mean standby leakage a bit of the array at 1.26 V and the typical process corner
 cell and its two references are unchanged since that run, which was not repeated. The
 cuts compare the same pattern held in the specification's all-sg13_lv reference cell and in a plain
 minimum-size sg13_lv 6T cell. The row ``leakage_cut`` is judged at ff_hot, 1.26 V, where the sign-off run
-gives 99.67 %; the plain-cell cut falls below 75 % when cold, where no row judges it.
+gives 99.67 %; the plain-cell cut falls below 75 % when cold, where no row judges it. With sg13_hv at its
+fast corner and sg13_lv at its slow one, at 1.26 V and 85 C, a zeros87 bit leaks more than the plain
+minimum-size cell, because the wide sg13_hv pull-down then leaks more than the plain cell's small sg13_lv
+devices.
 
 .. list-table::
    :header-rows: 1

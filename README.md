@@ -4,9 +4,10 @@ Brevane is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 for the alwa
 a microcontroller. Its bit cell is an asymmetric 6T cell. The three devices that are off under bias while a
 cell holds 0 in standby (the B-side pull-down, the A-side pull-up and the A-side pass gate) are thick-oxide
 sg13_hv, and the other three are sg13_lv. A configuration pattern that is mostly zeros therefore leaks far
-less than a plain sg13_lv array, and the macro still reads at 100 MHz. The periphery is static CMOS in
-sg13_lv. A synthesisable SystemVerilog sequencer takes one access on each rising edge of CLK, and a replica
-bitline times the read, so the sense amplifiers fire at the same split whatever the clock's duty cycle.
+less than an all-sg13_lv array of the same device sizes, and the macro still reads at 100 MHz. The
+periphery is static CMOS in sg13_lv. A synthesisable SystemVerilog sequencer takes one access on each
+rising edge of CLK, and a replica bitline times the read, so the sense amplifiers fire at the same split
+whatever the clock's duty cycle.
 
 ```
             CLK  RST_N  CEN  WE  ADDR[3:0]  DIN[15:0]  MARGIN
